@@ -1,0 +1,19 @@
+* cruxquiet_ldo
+.subckt cruxquiet_ldo vin vss vout sel trim3 trim2 trim1 trim0 test_en test_sel1 test_sel0 atest
+
+* REFERENCE
+* amp_out and mirror_gate are the bandgap loop's break.
+xbgr vin vss vref ibias_ea ibias_mon ibias_mux trim3 trim2 trim1 trim0 amp_out amp_out bgr
+
+* REGULATOR
+* fb and ea_inn are the regulator loop's break.
+xreg vin vss vout vref sel ibias_ea fb fb sense regulator
+
+* MONITOR
+* ota_out and cascode_gate are the monitor loop's break.
+ximon vin vss vout sense mon_out mon_enable mon_enable_b ibias_mon ota_out ota_out imon
+
+* TEST MUX
+xmux vin vss vref fb mon_out test_en test_sel1 test_sel0 ibias_mux mon_enable mon_enable_b atest test_mux
+
+.ends cruxquiet_ldo

@@ -1,0 +1,4 @@
+* divider
+.subckt divider a b
+r1 a b 1k
+.ends divider

@@ -1,0 +1,4 @@
+* ea
+.subckt ea a b
+r1 a b 1k
+.ends ea

@@ -1,0 +1,4 @@
+* imon
+.subckt imon a b
+r1 a b 1k
+.ends imon
