@@ -98,6 +98,49 @@ def loadstep(path, edge_start, edge_end, window_end):
     return {"undershoot_mv": undershoot * 1e3, "settle_us": settle * 1e6}
 
 
+# POWER-UP
+
+def powerup(times, vin, vout, sel, vce, band=0.02, alive=0.06):
+    """Figures of a power-up run with sel high first and low later.
+
+    VIN counts as settled once it is within 0.1% of its last value. Each selection's final level is
+    the mean over the last 5% of its segment. A final level more than 6% from the nominal target
+    means the regulator never arrived: t_start is then the run's length, and neither the overshoot
+    nor the npn voltage is printed, because a dead circuit would meet both.
+    """
+    if not (len(times) == len(vin) == len(vout) == len(sel) == len(vce)) or len(times) < 10:
+        raise MeasureError("the power-up columns differ in length or are too short")
+    settled_at = next(t for t, v in zip(times, vin) if abs(v - vin[-1]) <= 1e-3 * abs(vin[-1]))
+    high = 0.5 * max(sel)
+    switched = next((t for t, s in zip(times, sel) if t > settled_at and s < high), None)
+    if max(sel) <= 0 or switched is None:
+        raise MeasureError("sel never goes high and then low, so the two selections cannot be told apart")
+    segments = [(1.2, settled_at, switched), (1.0, switched, times[-1])]
+    finals = []
+    for target, start, end in segments:
+        tail = [v for t, v in zip(times, vout) if end - 0.05 * (end - start) <= t <= end]
+        finals.append(sum(tail) / len(tail))
+    figures = {"vout_err_pct": [100.0 * (final / target - 1.0) for final, (target, _, _) in zip(finals, segments)]}
+    final, (target, start, end) = finals[0], segments[0]
+    if abs(final / target - 1.0) > alive:
+        figures["t_start_us"] = [times[-1] * 1e6]
+        return figures
+    last_out = settled_at
+    for t, v in zip(times, vout):
+        if settled_at <= t <= end and abs(v - final) > band * final:
+            last_out = t
+    figures["t_start_us"] = [(last_out - settled_at) * 1e6]
+    peak = max(v for t, v in zip(times, vout) if t <= end)
+    figures["vout_peak_pct"] = [100.0 * (peak / final - 1.0)]
+    figures["vce_max_v"] = [max(vce)]
+    return figures
+
+
+def powerup_file(path):
+    rows = read_columns(path, 5)
+    return powerup(*([row[i] for row in rows] for i in range(5)))
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -110,17 +153,22 @@ def main(argv=None):
     command.add_argument("edge_start", type=float)
     command.add_argument("edge_end", type=float)
     command.add_argument("window_end", type=float)
+    command = commands.add_parser("powerup", help="file of time, VIN, VOUT, sel and the highest npn VCE")
+    command.add_argument("path")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "loop":
             figures = loop(arguments.path)
+        elif arguments.command == "powerup":
+            figures = powerup_file(arguments.path)
         else:
             figures = loadstep(arguments.path, arguments.edge_start, arguments.edge_end, arguments.window_end)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for name, values in figures.items():
+        for value in values if isinstance(values, list) else [values]:
+            print(f"{name} = {value:.6g}")
     return 0
 
 

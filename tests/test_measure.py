@@ -1,0 +1,179 @@
+import cmath
+import math
+
+import pytest
+
+from cruxquiet import measure
+
+
+# LOOP GAIN
+
+def two_pole_loop(gain, first_pole_hz, second_pole_hz, frequencies):
+    return [gain / ((1 + 1j * f / first_pole_hz) * (1 + 1j * f / second_pole_hz)) for f in frequencies]
+
+
+def log_sweep(start, stop, per_decade=200):
+    count = int(per_decade * math.log10(stop / start))
+    return [start * (stop / start) ** (i / count) for i in range(count + 1)]
+
+
+def exact_crossing(gain, first, second):
+    low, high = first, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        magnitude = abs(two_pole_loop(gain, first, second, [middle])[0])
+        low, high = (middle, high) if magnitude > 1 else (low, middle)
+    phase = -math.degrees(math.atan(low / first) + math.atan(low / second))
+    return 180 + phase, low
+
+
+@pytest.mark.parametrize("second_pole_hz", [1e6, 3e6, 10e6])
+def test_two_pole_margin_matches_the_closed_form(second_pole_hz):
+    frequencies = log_sweep(1, 1e9)
+    margin, crossing = measure.phase_margin(frequencies, two_pole_loop(1000, 1e3, second_pole_hz, frequencies))
+    expected_margin, expected_crossing = exact_crossing(1000, 1e3, second_pole_hz)
+    assert margin == pytest.approx(expected_margin, abs=0.2)
+    assert crossing == pytest.approx(expected_crossing, rel=0.01)
+
+
+def test_three_poles_past_the_crossing_give_a_negative_margin():
+    frequencies = log_sweep(1, 1e9)
+    gains = [g / (1 + 1j * f / 1.5e6) ** 2 for g, f in zip(two_pole_loop(1e4, 1e3, 1.5e6, frequencies), frequencies)]
+    margin, _ = measure.phase_margin(frequencies, gains)
+    assert margin < 0
+
+
+def test_an_inverted_loop_is_refused():
+    frequencies = log_sweep(1, 1e9)
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        measure.phase_margin(frequencies, [-g for g in two_pole_loop(1000, 1e3, 1e6, frequencies)])
+
+
+def test_a_loop_below_unity_is_refused():
+    frequencies = log_sweep(1, 1e9)
+    with pytest.raises(measure.MeasureError, match="no crossing"):
+        measure.phase_margin(frequencies, two_pole_loop(0.5, 1e3, 1e6, frequencies))
+
+
+def test_loop_file_round_trip(tmp_path):
+    frequencies = log_sweep(10, 1e9, 50)
+    path = tmp_path / "loop.txt"
+    path.write_text("".join(f"{f:.8e} {g.real:.8e} {g.imag:.8e}\n" for f, g in zip(frequencies, two_pole_loop(1000, 1e3, 3e6, frequencies))))
+    figures = measure.loop(path)
+    assert figures["pm_deg"] == pytest.approx(exact_crossing(1000, 1e3, 3e6)[0], abs=0.5)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such"):
+        measure.loop(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("1 2 3\n2 3 4\n3 4 nonsense\n")
+    with pytest.raises(measure.MeasureError, match="not a row of numbers"):
+        measure.loop(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text("1 2 3\n2 3\n3 4 5\n")
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.loop(short)
+
+
+# LOAD STEP
+
+def recovery(depth, tau, level=1.2, final=1.19, start=10e-6, end=11e-6, stop=40e-6, step=5e-9):
+    times = [i * step for i in range(int(stop / step) + 1)]
+    values = []
+    for t in times:
+        if t < start:
+            values.append(level)
+        elif t < end:
+            values.append(level - depth * (t - start) / (end - start))
+        else:
+            values.append(final - (final - level + depth) * math.exp(-(t - end) / tau))
+    return times, values
+
+
+def test_step_known_undershoot_and_settling():
+    times, values = recovery(0.05, 0.3e-6)
+    undershoot, settle, final = measure.step_response(times, values, 10e-6, 11e-6, 40e-6)
+    assert undershoot == pytest.approx(0.05, rel=0.01)
+    expected = 0.3e-6 * math.log((1.19 - 1.2 + 0.05) / (0.01 * 1.19))
+    assert settle == pytest.approx(expected, rel=0.02)
+    assert final == pytest.approx(1.19, rel=1e-4)
+
+
+def test_step_takes_the_deeper_of_two_dips_in_either_order():
+    times, values = recovery(0.03, 0.2e-6)
+    for first, second in ((1.10, 1.16), (1.16, 1.10)):
+        dipped = [first if 11.5e-6 <= t <= 11.6e-6 else second if 30e-6 <= t <= 30.1e-6 else v for t, v in zip(times, values)]
+        undershoot, settle, _ = measure.step_response(times, dipped, 10e-6, 11e-6, 40e-6)
+        assert undershoot == pytest.approx(1.2 - 1.10, abs=1e-6)
+        assert settle == pytest.approx(30.1e-6 - 11e-6, abs=0.01e-6)
+
+
+def test_step_that_never_settles_reads_the_whole_window():
+    times, values = recovery(0.05, 0.3e-6)
+    ringing = [v + (0.05 * math.sin(2e6 * t) if t > 11e-6 else 0) for t, v in zip(times, values)]
+    _, settle, _ = measure.step_response(times, ringing, 10e-6, 11e-6, 40e-6)
+    assert settle > 25e-6
+
+
+def test_step_outside_the_data_fails():
+    times, values = recovery(0.05, 0.3e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(times, values, 50e-6, 51e-6, 60e-6)
+
+
+# POWER-UP
+
+def powerup_run(level_high=1.2, level_low=1.0, tau=20e-6, ramp=10e-6, switch=600e-6, stop=900e-6, step=1e-6, overshoot=0.0):
+    times = [i * step for i in range(int(stop / step) + 1)]
+    vin = [3.3 * min(t / ramp, 1.0) for t in times]
+    sel = [3.3 * min(t / ramp, 1.0) if t < switch else 0.0 for t in times]
+    vout = []
+    for t in times:
+        if t < ramp:
+            vout.append(0.0)
+        elif t < switch:
+            vout.append(level_high * (1 - math.exp(-(t - ramp) / tau)) + overshoot * math.exp(-((t - ramp - 10 * tau) / tau) ** 2))
+        else:
+            vout.append(level_low + (level_high - level_low) * math.exp(-(t - switch) / tau))
+    vce = [min(v, 0.75) for v in vin]
+    return times, vin, vout, sel, vce
+
+
+def test_powerup_known_start_time_and_errors():
+    figures = measure.powerup(*powerup_run(level_high=1.212, level_low=0.99))
+    expected = 20e-6 * math.log(1 / 0.02)
+    assert figures["t_start_us"][0] == pytest.approx(expected * 1e6, abs=1.5)
+    assert figures["vout_err_pct"][0] == pytest.approx(1.0, abs=0.01)
+    assert figures["vout_err_pct"][1] == pytest.approx(-1.0, abs=0.01)
+    assert figures["vce_max_v"][0] == pytest.approx(0.75)
+    assert figures["vout_peak_pct"][0] == pytest.approx(0.0, abs=0.01)
+
+
+def test_powerup_overshoot_is_read_against_the_final_level():
+    figures = measure.powerup(*powerup_run(overshoot=0.12))
+    assert figures["vout_peak_pct"][0] == pytest.approx(10.0, abs=0.5)
+
+
+def test_dead_regulator_reads_the_run_length_and_no_overshoot():
+    times, vin, vout, sel, vce = powerup_run()
+    figures = measure.powerup(times, vin, [0.6 * v for v in vout], sel, vce)
+    assert figures["t_start_us"][0] == pytest.approx(times[-1] * 1e6)
+    assert "vout_peak_pct" not in figures and "vce_max_v" not in figures
+    assert figures["vout_err_pct"][0] == pytest.approx(-40.0, abs=0.1)
+
+
+def test_powerup_without_a_selection_change_fails():
+    times, vin, vout, sel, vce = powerup_run()
+    with pytest.raises(measure.MeasureError, match="sel"):
+        measure.powerup(times, vin, vout, [3.3] * len(sel), vce)
+
+
+def test_powerup_command_prints_each_value(tmp_path, capsys):
+    path = tmp_path / "powerup.txt"
+    path.write_text("".join(" ".join(f"{x:.9e}" for x in row) + "\n" for row in zip(*powerup_run())))
+    assert measure.main(["powerup", str(path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert sum(line.startswith("vout_err_pct = ") for line in lines) == 2
+    assert any(line.startswith("t_start_us = ") for line in lines)
+    assert measure.main(["powerup", str(tmp_path / "absent.txt")]) == 1
