@@ -38,7 +38,8 @@ meas tran array_v avg v(xdut.xbgr.xcore.nr) from=650u to=700u
 let ptat = ptat_v - array_v
 * The supply source's current is negative while it delivers power.
 let iq_ua = (-supply_a - 100e-6)*1e6
-if abs(vout_v/1.2 - 1) < 0.06 and ptat > 0.03 and ptat < 0.08
+* In control blocks < and > redirect, so the comparisons are written lt and gt.
+if abs(vout_v/1.2 - 1) lt 0.06 and ptat gt 0.03 and ptat lt 0.08
   print iq_ua
 end
 .endc

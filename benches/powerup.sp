@@ -2,6 +2,7 @@ powerup of the whole macro, 1.2 V then 1.0 V, 1 mA, code 1000
 .include ../ip/bgr.sp
 .include ../ip/regulator.sp
 .include ../ip/cruxquiet_ldo.sp
+.param ramp=10u
 
 * SUPPLY RAMP
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
@@ -31,12 +32,14 @@ xdut vin 0 vout sel trim3 trim2 trim1 trim0 test_en test_sel1 test_sel0 atest cr
 
 .tran 0.5u {ramp+900u} 0 1u
 .control
-save v(supply) v(vout) v(sel_drive) v(xdut.xbgr.xcore.na) v(xdut.xbgr.xcore.nr)
+save v(supply) v(vout) v(sel_drive) v(xdut.xbgr.xcore.na) v(xdut.xbgr.xcore.nr) v(xdut.xbgr.xcore.sense)
 run
-* The npn are diode-connected with grounded emitters, so VCE is the diode node.
-let vce = v(xdut.xbgr.xcore.na)
-let vce_array = v(xdut.xbgr.xcore.nr)
-let vce_max = vce*(vce ge vce_array) + vce_array*(vce lt vce_array)
+* Every npn has its emitter at vss, so its VCE is its collector node.
+let unit = v(xdut.xbgr.xcore.na)
+let array = v(xdut.xbgr.xcore.nr)
+let sense = v(xdut.xbgr.xcore.sense)
+let pair = unit*(unit ge array) + array*(unit lt array)
+let vce_max = pair*(pair ge sense) + sense*(pair lt sense)
 set wr_singlescale
 wrdata powerup.txt v(supply) v(vout) v(sel_drive) vce_max
 .endc

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the specification and the plan. They worked concrete cases by hand, and the plan was fixed before any circuit was drawn. A second reading of the plan later added the cases R-1 to R-4. Each row names the test or run in this project that covers the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR-1
+     - The first plan's PSRR paths add by magnitude to just under 30 dB at 100 kHz, and the sense units' Cgd was left out.
+     - breaks psrr_100k
+     - Loop path 42 dB with gm_ea·β over all 84 units' Cgd, reference path 48 dB, EA injection and drain path 50 dB each. VREF at 0.9 V, so β is 0.75.
+     - psrr bench at every corner and both loads
+   * - DR-2
+     - Two short sense units give a monitor ratio sigma of 2.3 to 2.7%, so 3 sigma plus systematic error reaches 7 to 9% at 1 mA.
+     - breaks monitor_ratio
+     - Pass and sense at L near 1 um, sense as 4 instances of at least 450 um² in all, OTA offset sigma at most 0.2 mV.
+     - imon bench with 12 samples at three corners; ``make imon-samples`` for 200 samples at slow_cold
+   * - DR-3
+     - A PMOS-input OTA puts its mirror diode about 0.3 V above the level its output must reach, which is a systematic offset of several percent of the ratio. A cascode in a well at VIN cannot conduct at 1.0 V.
+     - breaks monitor_ratio
+     - OTA arranged so that its mirror diode sits at the cascode gate level at the 1 mA end, gain at least 46 dB, cascode in its own well tied to its source.
+     - imon bench, which prints sense_offset_mv and ota_out_v beside the ratio error
+   * - DR-4
+     - Shunt switches of 120 to 150 Ohm make the 0111 to 1000 carry 0.90 to 0.95% against 0.8%.
+     - breaks trim_step
+     - Each switch's on-resistance is about 3% of its own segment.
+     - trim bench, all 15 steps at three corners
+   * - DR-5
+     - One npn against eight, with the kit's 10% area error per instance, spreads VREF by 2.4% sigma, beyond the trim range.
+     - breaks trim_cover and output_error
+     - 8 unit instances against 64, nominal halfway between codes 0111 and 1000, steps of 0.72%.
+     - trim bench rows trim_cover and output_error, 12 samples; bgr bench
+   * - DR-6
+     - Poles at 3× and 5× the UGF give 49 degrees, and the EA mirror pole was not placed at all.
+     - breaks phase_margin
+     - Output pole at least 4× the UGF, every other pole at least 10×, UGF 1.0 to 2.9 MHz set by the gate capacitor, capacitors across the divider's upper sections.
+     - loop bench, which prints pm_deg and ugf_hz at both loads, both capacitances and both selections
+   * - DR-7
+     - The noise budget left out the divider and the filter's kT/C.
+     - margin on a stretch row
+     - Each contribution budgeted apart, β of 0.75 lowers each one's gain.
+     - noise bench, which prints each contribution beside vn_uvrms
+   * - DR-8
+     - The filtered reference reached atest through a gate alone, so a tester holding atest at 0 V pulled vref down, a skew between the test_sel bits passed through mode 00, and a forced atest could drive VOUT above the load's rating.
+     - damages the load, moves the trim
+     - vref reaches atest only through a follower that runs in mode 00, R_iso of at least 2 MOhm, test_sel changed only while test_en is low.
+     - testmode bench and its rows; the trim procedure's tests
+   * - DR-9
+     - At 3.6 V the trim switches, decode and mux gates see 3.6 V across their gate oxide.
+     - device reliability
+     - Every HV device whose gate can see more than 3.3 V uses L of at least 0.6 um (NMOS) and 0.5 um (PMOS), and the trim switches sit at the reference end of R3.
+     - testmode bench, which prints vgs_max_v at every corner
+   * - DR-10
+     - A bench starting from an operating point can land in the bandgap's zero-current state and still read a good PSRR.
+     - a locked row that cannot fail
+     - Benches that start from an operating point print their figures only when VOUT is within 6% of target and the bandgap's PTAT voltage is in range.
+     - test case ``tests/cases/psrr_dead.sp`` in ``tests/test_dead_bandgap.py``, which forces the zero state and finds no figure printed
+   * - DR-11
+     - A power-up bench judged against its own final value passes a regulator that never starts, and an ideal current sink drives a dead VOUT negative.
+     - locked rows that cannot fail
+     - The power-up bench judges against the nominal target, prints the run length as t_start when VOUT never arrives, and uses a resistor load.
+     - planted fault ``tests/faults/no_startup.patch`` at both ramps; ``tests/test_measure.py``
+   * - DR-12
+     - An rhigh filter resistor spreads the filter pole by 2.6× over the corners.
+     - breaks startup or psrr_100k
+     - Filter resistor in rppd, pole 1.9 to 2.5 kHz at typical.
+     - powerup at slow_cold with the 10 us ramp and psrr at fast_hot
+   * - DR-13
+     - The CI time was not measured, and reading trim codes through R_iso into 100 pF in a transient takes about 9 ms of simulated time a sample.
+     - slows CI
+     - The trim bench reads settled values by operating points.
+     - one slow_cold trim sample timed, and CI's wall time recorded in the notes
+   * - R-1
+     - With the npn off at power-up in the cold, both branch currents flow in R2 and an amplifier offset or mirror error of one sign can hold the bandgap there once start-up releases.
+     - breaks function and startup
+     - Start-up releases only on sensed npn current.
+     - bgr bench, which prints start_vref_min_v over four start-ups with 3-sigma offset and mirror error forced in both signs
+   * - R-2
+     - The monitor was sized and checked at 1.2 V only, and at 1.0 V the cascode's overdrive shrinks.
+     - breaks monitor_ratio at 1.0 V
+     - Monitor sized for 1.0 V at slow_cold, benches run both selections.
+     - imon and imonloop benches in both selections
+   * - R-3
+     - Every regulator bench stays on schematics, so source metal in the drawn pass device would move the monitor ratio and the load regulation unseen.
+     - binding rows unchecked after extraction
+     - The extracted ea and pass_sense netlists go back into the regulator benches once drawn.
+     - not built yet, listed in ``signoff/pending``
+   * - R-4
+     - A fast load release takes VOUT above 1.32 V, and nothing measured it.
+     - damages the load
+     - A release bench and a row on peak VOUT.
+     - release bench and its row

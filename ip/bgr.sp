@@ -1,0 +1,20 @@
+* bgr
+.subckt bgr vin vss vref ibias_ea ibias_mon ibias_mux trim3 trim2 trim1 trim0 amp_out mirror_gate
+
+* CORE AND AMPLIFIER
+* ngspice names a port net after its parent, so the amplifier inputs carry the core's own node
+* names here. That keeps v(xbgr.xcore.na) and v(xbgr.xcore.nb) valid probes from any level.
+xcore vin vss mirror_gate xcore.na xcore.nb vbg ibias_ea ibias_mon ibias_mux bgr_core
+xamp vin vss xcore.nb xcore.na amp_out mirror_gate bgr_amp
+
+* OUTPUT RESISTOR AND FILTER
+xtrim vin vss vbg trim3 trim2 trim1 trim0 bgr_trim
+xfilter vbg vref vss ref_filter
+
+* WIRE LOADS
+cwire_mirror_gate mirror_gate vss 50f ; gate line along the six mirror devices
+cwire_na xcore.na vss 20f ; core to amplifier input
+cwire_nb xcore.nb vss 20f ; core to amplifier input
+cwire_vbg vbg vss 20f ; core to trim resistor
+
+.ends bgr
