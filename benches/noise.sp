@@ -1,0 +1,76 @@
+output noise of the whole macro, 10 Hz to 100 kHz, 1 mA, 1.2 V
+.include ../ip/bgr.sp
+.include ../ip/regulator.sp
+.include ../ip/cruxquiet_ldo.sp
+
+* SUPPLY
+vsupply supply 0 dc {vdd} ac 1
+rsupply supply vin 0.1
+
+* CONTROL PINS
+vhigh high 0 {vdd}
+vlow low 0 0
+rsel high sel 1k
+rtrim3 high trim3 1k
+rtrim2 low trim2 1k
+rtrim1 low trim1 1k
+rtrim0 low trim0 1k
+rtest_en low test_en 1k
+rtest_sel1 low test_sel1 1k
+rtest_sel0 low test_sel0 1k
+
+* TESTER AND LOAD
+rtester atest 0 1g
+ctester atest 0 100p
+iload vout 0 1m
+cload vout 0 40p
+
+xdut vin 0 vout sel trim3 trim2 trim1 trim0 test_en test_sel1 test_sel0 atest cruxquiet_ldo
+
+.control
+op
+let ptat = v(xdut.xbgr.xcore.nb) - v(xdut.xbgr.xcore.nr)
+if abs(v(vout)/1.2 - 1) < 0.06 and ptat > 0.03 and ptat < 0.08
+  set regulating
+end
+noise v(vout) vsupply dec 20 10 100k 1
+setplot noise1
+let band = integ(onoise_spectrum^2)
+let vn_uvrms = sqrt(band[length(band) - 1])*1e6
+
+* CONTRIBUTIONS
+* Each block's share is the root sum of squares of its devices' spectra over the band.
+let ea_power = 0
+foreach device xbias.nsg13_hv_nmos xbias_feed.nsg13_hv_nmos xcascode_n_diode.nsg13_hv_nmos xcascode_p_feed.nsg13_hv_nmos xsink_mirror.nsg13_hv_nmos xsink_out.nsg13_hv_nmos xcascode_mirror.nsg13_hv_nmos xcascode_out.nsg13_hv_nmos xboost_source.nsg13_hv_nmos xboost_sink.nsg13_hv_nmos xhold_release.nsg13_hv_nmos xhold.nsg13_hv_nmos
+  let density = onoise_n.xdut.xreg.xea.$device
+  let part = integ(density^2)
+  let ea_power = ea_power + part[length(part) - 1]
+end
+foreach device xbias_p.nsg13_hv_pmos xcascode_n_feed.nsg13_hv_pmos xcascode_p_diode.nsg13_hv_pmos xtail.nsg13_hv_pmos xinput_p.nsg13_hv_pmos xinput_n.nsg13_hv_pmos xtop_mirror.nsg13_hv_pmos xtop_out.nsg13_hv_pmos xload_mirror.nsg13_hv_pmos xload_out.nsg13_hv_pmos xhold_up.nsg13_hv_pmos
+  let density = onoise_n.xdut.xreg.xea.$device
+  let part = integ(density^2)
+  let ea_power = ea_power + part[length(part) - 1]
+end
+let divider_power = 0
+foreach device xunit1.nr1 xunit2.nr1 xunit3.nr1 xunit4.nr1 xunit5.nr1 xunit6.nr1 xunit7.nr1 xunit8.nr1 xunit9.nr1 xunit10.nr1 xunit11.nr1 xunit12.nr1 xunit13.nr1 xunit14.nr1 xunit15.nr1 xunit16.nr1 xunit17.nr1 xunit18.nr1 xunit19.nr1 xunit20.nr1
+  let density = onoise_n.xdut.xreg.xdivider.$device
+  let part = integ(density^2)
+  let divider_power = divider_power + part[length(part) - 1]
+end
+let filter_power = 0
+foreach device xrfilter.nr1
+  let density = onoise_n.xdut.xbgr.xfilter.$device
+  let part = integ(density^2)
+  let filter_power = filter_power + part[length(part) - 1]
+end
+let total_power = band[length(band) - 1]
+let rest_power = total_power - ea_power - divider_power - filter_power
+let noise_ea_uvrms = sqrt(ea_power)*1e6
+let noise_divider_uvrms = sqrt(divider_power)*1e6
+let noise_filter_uvrms = sqrt(filter_power)*1e6
+let noise_bgr_uvrms = sqrt(rest_power*(rest_power gt 0))*1e6
+if $?regulating
+  print vn_uvrms noise_ea_uvrms noise_divider_uvrms noise_filter_uvrms noise_bgr_uvrms
+end
+.endc
+.end
