@@ -12,6 +12,9 @@ ISOLATION_OHM = 2.0e6
 TESTER_OHM = 1.0e9
 SETTLE_S = 5e-3
 CODES = range(16)
+# A singular-matrix warning during gmin or source stepping is no failure, but a transient
+# operating point is: it stands in for an operating point that did not converge.
+FAILED = re.compile(r"(?i)^\s*error|aborted|timestep too small|iteration limit|source stepping failed|transient op started")
 PINS = ("sel", "trim3", "trim2", "trim1", "trim0", "test_en", "test_sel1", "test_sel0")
 
 
@@ -113,7 +116,7 @@ class NgspiceTester:
 
     def value(self, lines, name):
         for line in lines:
-            if re.search(r"(?i)\berror\b|singular|timestep too small|no convergence", line):
+            if FAILED.search(line):
                 raise TrimError(f"ngspice: {line.strip()}")
         for line in lines:
             match = re.match(rf"\s*{re.escape(name)}\s*=\s*(\S+)", line)
