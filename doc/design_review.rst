@@ -61,7 +61,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A bench starting from an operating point can land in the bandgap's zero-current state and still read a good PSRR.
      - a locked row that cannot fail
      - Benches that start from an operating point print their figures only when VOUT is within 6% of target and the bandgap's PTAT voltage is in range.
-     - test case ``tests/cases/psrr_dead.sp`` in ``tests/test_dead_bandgap.py``, which forces the zero state and finds no figure printed
+     - ``tests/test_dead_bandgap.py`` with the case patch ``tests/cases/zero_bandgap.patch``, which pins the bandgap at zero current and finds no psrr figure printed. A ``.nodeset`` at the zero state was tried first and did not hold it.
    * - DR-11
      - A power-up bench judged against its own final value passes a regulator that never starts, and an ideal current sink drives a dead VOUT negative.
      - locked rows that cannot fail
