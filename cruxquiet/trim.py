@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 TARGET_FEEDBACK_V = 0.900
-ISOLATION_OHM = 2.0e6
+ISOLATION_OHM = 6.0e6
 TESTER_OHM = 1.0e9
 SETTLE_S = 5e-3
 CODES = range(16)
@@ -111,13 +111,14 @@ class NgspiceTester:
                 raise TrimError(f"ngspice stopped; see {self.folder / 'trim.log'}")
             self.log.write(line)
             if line.strip() == marker:
-                return lines
+                break
             lines.append(line)
-
-    def value(self, lines, name):
         for line in lines:
             if FAILED.search(line):
                 raise TrimError(f"ngspice: {line.strip()}")
+        return lines
+
+    def value(self, lines, name):
         for line in lines:
             match = re.match(rf"\s*{re.escape(name)}\s*=\s*(\S+)", line)
             if match:

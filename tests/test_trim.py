@@ -43,7 +43,7 @@ def test_isolation_division_is_corrected():
     die = ModelDie(0.0)
     result = trim.trim(die)
     assert result.readings[7] == pytest.approx(0.9 * (1 - 0.5 * 0.0072), rel=1e-9)
-    assert trim.feedback_from_atest(0.9) == pytest.approx(0.9 * 1.002, rel=1e-12)
+    assert trim.feedback_from_atest(0.9) == pytest.approx(0.9 * 1.006, rel=1e-12)
 
 
 def test_steps_and_cover_margin():
