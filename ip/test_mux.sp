@@ -1,4 +1,88 @@
 * test_mux
-.subckt test_mux a b
-r1 a b 1k
+.subckt test_mux vin vss vref fb mon_out test_en test_sel1 test_sel0 ibias mon_enable mon_enable_b atest
+
+* TEST ENABLE PULL-DOWN
+xpulldown test_en vss vss rhigh w=0.5u l=340u b=0 ; about 1 MOhm, 3.6 uA with test_en high
+
+* INPUT INVERTERS
+xen_p enable_b test_en vin vin sg13_hv_pmos w=2u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
+xen_n enable_b test_en vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; static logic, gm/ID under 2 at L=0.6u (tt table), gate at VIN
+xsel1_p sel1_b test_sel1 vin vin sg13_hv_pmos w=2u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
+xsel1_n sel1_b test_sel1 vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; static logic, gm/ID under 2 at L=0.6u (tt table), gate at VIN
+xsel0_p sel0_b test_sel0 vin vin sg13_hv_pmos w=2u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
+xsel0_n sel0_b test_sel0 vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; static logic, gm/ID under 2 at L=0.6u (tt table), gate at VIN
+
+* DECODE
+* Each mode is a NAND3 of test_en and the two select levels, followed by an inverter.
+xmode00_pa mode00_b test_en vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
+xmode00_pb mode00_b sel1_b vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
+xmode00_pc mode00_b sel0_b vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
+xmode00_na mode00_b test_en mode00_stack1 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, gm/ID under 2 at L=0.6u (tt table), gate at VIN
+xmode00_nb mode00_stack1 sel1_b mode00_stack2 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, gm/ID under 2 at L=0.6u (tt table), gate at VIN
+xmode00_nc mode00_stack2 sel0_b vss vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, gm/ID under 2 at L=0.6u (tt table), gate at VIN
+xmode00_ip mode00 mode00_b vin vin sg13_hv_pmos w=2u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
+xmode00_in mode00 mode00_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; static logic, gm/ID under 2 at L=0.6u (tt table), gate at VIN
+
+xmode01_pa mode01_b test_en vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
+xmode01_pb mode01_b sel1_b vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
+xmode01_pc mode01_b test_sel0 vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
+xmode01_na mode01_b test_en mode01_stack1 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, gm/ID under 2 at L=0.6u (tt table), gate at VIN
+xmode01_nb mode01_stack1 sel1_b mode01_stack2 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, gm/ID under 2 at L=0.6u (tt table), gate at VIN
+xmode01_nc mode01_stack2 test_sel0 vss vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, gm/ID under 2 at L=0.6u (tt table), gate at VIN
+xmode01_ip mode01 mode01_b vin vin sg13_hv_pmos w=2u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
+xmode01_in mode01 mode01_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; static logic, gm/ID under 2 at L=0.6u (tt table), gate at VIN
+
+xmode10_pa mon_enable_b test_en vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
+xmode10_pb mon_enable_b test_sel1 vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
+xmode10_pc mon_enable_b sel0_b vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
+xmode10_na mon_enable_b test_en mode10_stack1 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, gm/ID under 2 at L=0.6u (tt table), gate at VIN
+xmode10_nb mode10_stack1 test_sel1 mode10_stack2 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, gm/ID under 2 at L=0.6u (tt table), gate at VIN
+xmode10_nc mode10_stack2 sel0_b vss vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, gm/ID under 2 at L=0.6u (tt table), gate at VIN
+xmode10_ip mon_enable mon_enable_b vin vin sg13_hv_pmos w=4u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), also drives the monitor, gate at VIN
+xmode10_in mon_enable mon_enable_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1 ; static logic, gm/ID under 2 at L=0.6u (tt table), also drives the monitor, gate at VIN
+
+* REFERENCE FOLLOWER
+* It runs in mode 00 alone, and vref meets only the gate of its input device.
+xbias_switch ibias mode00 bias_n vss sg13_hv_nmos w=4u l=0.6u ng=1 ; switch, gm/ID under 2 at L=0.6u (tt table), 5 uA at a few mV, gate at VIN
+xbias_diode bias_n bias_n vss vss sg13_hv_nmos w=10u l=4u ng=1 ; gm/ID 8.5 at L=4u (tt table), 5 uA
+xbias_feed bias_p bias_n vss vss sg13_hv_nmos w=10u l=4u ng=1 ; copy of xbias_diode, 5 uA into the PMOS diode
+xbias_pdiode bias_p bias_p vin vin sg13_hv_pmos w=10u l=4u ng=1 ; gm/ID 5 at L=4u (tt table), 5 uA
+xbias_off_n bias_n mode00_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; switch, gm/ID under 2 at L=0.6u (tt table), holds the sinks off, gate at VIN
+xbias_off_p bias_p mode00 vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; switch, gm/ID under 2 at L=0.5u (tt table), holds the tail off, gate at VIN
+xtail tail bias_p vin vin sg13_hv_pmos w=10u l=4u ng=1 ; copy of xbias_pdiode, 5 uA
+xinput_plus follower_mirror vref tail tail sg13_hv_pmos w=8u l=2u ng=1 ; gm/ID 8.7 at L=2u (tt table), 2.5 uA, small gate on vref
+xinput_minus follower_out follower_out tail tail sg13_hv_pmos w=8u l=2u ng=1 ; gm/ID 8.7 at L=2u (tt table), 2.5 uA, gate can see 3.6 V
+xmirror_diode follower_mirror follower_mirror vss vss sg13_hv_nmos w=4u l=4u ng=1 ; gm/ID 7.7 at L=4u (tt table), 2.5 uA
+xmirror_out follower_out follower_mirror vss vss sg13_hv_nmos w=4u l=4u ng=1 ; copy of xmirror_diode
+xmirror_off follower_mirror mode00_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; switch, gm/ID under 2 at L=0.6u (tt table), holds the mirror off, gate at VIN
+xcompensation follower_out vss cap_cmim w=26u l=26u ; 1 pF, keeps the follower stable with atest open
+
+* ATEST SWITCHES
+* Mode 00, the follower output.
+xref_n follower_out mode00 atest vss sg13_hv_nmos w=4u l=0.6u ng=1 ; switch, gm/ID under 2 at L=0.6u (tt table), gate at VIN
+xref_p follower_out mode00_b atest vin sg13_hv_pmos w=4u l=0.5u ng=1 ; switch, gm/ID under 2 at L=0.5u (tt table), gate at VIN
+* Mode 01, fb through R_iso. The switch sits at the atest end, so the charge that the tester leaves
+* on atest reaches fb only through R_iso. R_iso and its capacitance therefore stay on fb in every mode.
+* R_iso is 6 MOhm so that a tester left at VIN moves VOUT by under 30 mV when it meets fb.
+xisolation1 fb isolation1 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
+xisolation2 isolation1 isolation2 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
+xisolation3 isolation2 isolation3 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
+xisolation4 isolation3 isolation4 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
+xisolation5 isolation4 isolation5 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
+xisolation6 isolation5 isolation6 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
+xisolation7 isolation6 isolation7 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
+xisolation8 isolation7 isolation8 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
+xisolation9 isolation8 isolation9 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
+xisolation10 isolation9 isolation10 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
+xisolation11 isolation10 isolation11 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
+xisolation12 isolation11 isolation vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
+xfb_n isolation mode01 atest vss sg13_hv_nmos w=1u l=0.6u ng=1 ; switch, gm/ID under 2 at L=0.6u (tt table), nA only, gate at VIN
+xfb_p isolation mode01_b atest vin sg13_hv_pmos w=1u l=0.5u ng=1 ; switch, gm/ID under 2 at L=0.5u (tt table), nA only, gate at VIN
+* Mode 10, the monitor current of up to 1 mA.
+xmon_n mon_out mon_enable atest vss sg13_hv_nmos w=40u l=0.6u ng=4 ; switch, gm/ID under 2 at L=0.6u (tt table), 70 Ohm for 1 mA, gate at VIN
+xmon_p mon_out mon_enable_b atest vin sg13_hv_pmos w=40u l=0.5u ng=4 ; switch, gm/ID under 2 at L=0.5u (tt table), gate at VIN
+
+* WIRE LOADS
+cwire_atest atest vss 200f ; route to the pad
+
 .ends test_mux

@@ -1,0 +1,145 @@
+test mode sequences 10 to 01 and 10 to 00 with select skews, atest forced at 0 V and VIN through the tester
+.include ../ip/bgr.sp
+.include ../ip/regulator.sp
+.include ../ip/cruxquiet_ldo.sp
+
+* SUPPLY
+vsupply supply 0 {vdd}
+rsupply supply vin 0.1
+
+* CONTROL PINS
+* test_en rises at 10 us with the selection at 10. Every 60 us one sequence leaves mode 10 and returns
+* to it 30 us later: 10 to 01 with both bits together, then with test_sel1 first by 100 ns, test_sel0
+* first by 100 ns, test_sel1 first by 1 us and test_sel0 first by 1 us, and last 10 to 00.
+vhigh high 0 {vdd}
+vlow low 0 0
+rsel high sel 1k
+rtrim3 high trim3 1k
+rtrim2 low trim2 1k
+rtrim1 low trim1 1k
+rtrim0 low trim0 1k
+vtest_en test_en_drive 0 pwl(0 0 10u 0 10.001u {vdd})
+rtest_en test_en_drive test_en 1k
+vtest_sel1 sel1_drive 0 pwl(0 {vdd}
++ 40u {vdd} 40.001u 0 70u 0 70.001u {vdd}
++ 100u {vdd} 100.001u 0 130u 0 130.001u {vdd}
++ 160.1u {vdd} 160.101u 0 190u 0 190.001u {vdd}
++ 220u {vdd} 220.001u 0 250u 0 250.001u {vdd}
++ 281u {vdd} 281.001u 0 310u 0 310.001u {vdd}
++ 340u {vdd} 340.001u 0 370u 0 370.001u {vdd})
+rtest_sel1 sel1_drive test_sel1 1k
+vtest_sel0 sel0_drive 0 pwl(0 0
++ 40u 0 40.001u {vdd} 70u {vdd} 70.001u 0
++ 100.1u 0 100.101u {vdd} 130u {vdd} 130.001u 0
++ 160u 0 160.001u {vdd} 190u {vdd} 190.001u 0
++ 221u 0 221.001u {vdd} 250u {vdd} 250.001u 0
++ 280u 0 280.001u {vdd} 310u {vdd} 310.001u 0)
+rtest_sel0 sel0_drive test_sel0 1k
+
+* TESTER AND LOAD
+* The tester model sits between the pin and a source at 0 V or VIN, and a meter reads the pin current.
+* The forcing level is a share of the supply.
+vforce_share force_share 0 0
+bforce force 0 v = v(force_share)*v(supply)
+rtester tester force 1g
+ctester tester force 100p
+vmeter tester atest 0
+iload vout 0 1m
+cload vout 0 40p
+
+xdut vin 0 vout sel trim3 trim2 trim1 trim0 test_en test_sel1 test_sel0 atest cruxquiet_ldo
+
+.control
+save v(vout) v(vin) v(atest) v(xdut.vref) v(xdut.mon_out) v(xdut.mon_enable) v(xdut.mon_enable_b)
++ v(xdut.xmux.mode00) v(xdut.xmux.mode00_b) v(xdut.xmux.mode01) v(xdut.xmux.mode01_b)
++ v(xdut.xmux.follower_out) v(xdut.xmux.isolation) i(vmeter) v(xdut.xbgr.xcore.nb) v(xdut.xbgr.xcore.nr)
+compose force_shares values 0 1
+let k = 0
+while k < 2
+  let force_share = force_shares[k]
+  alter vforce_share = $&force_share
+
+* LEAKAGE
+* Test mode is off at the start of the sources. The tester resistor is shorted for this point alone,
+* so the pin sits at the forcing level and the meter reads the pin's own current.
+  alter rtester = 1
+  op
+  let ptat = v(xdut.xbgr.xcore.nb) - v(xdut.xbgr.xcore.nr)
+  if abs(v(vout)/1.2 - 1) < 0.06 and ptat > 0.03 and ptat < 0.08
+    let atest_leak_na = abs(i(vmeter))*1e9
+    print atest_leak_na
+  end
+  destroy all
+  alter rtester = 1g
+
+* SEQUENCES
+  tran 0.05u 400u
+* Resampled at the 0.05 us step, so 5 us is index 100.
+  linearize v(vout) v(atest) v(xdut.vref) v(xdut.mon_out) v(xdut.mon_enable) v(xdut.mon_enable_b) v(xdut.xmux.mode00) v(xdut.xmux.mode00_b) v(xdut.xmux.mode01) v(xdut.xmux.mode01_b) v(xdut.xmux.follower_out) v(xdut.xmux.isolation) v(xdut.xbgr.xcore.nb) v(xdut.xbgr.xcore.nr)
+  let last = length(v(vout)) - 1
+  let vout_settled = mean(v(vout)[100,200])
+  let vref_settled = mean(v(xdut.vref)[100,200])
+  let ptat = mean(v(xdut.xbgr.xcore.nb)[100,200] - v(xdut.xbgr.xcore.nr)[100,200])
+  if abs(vout_settled/1.2 - 1) < 0.06 and ptat > 0.03 and ptat < 0.08
+    let vout_run = v(vout)[100,last]
+    let vout_max_v = vecmax(vout_run)
+    let vout_min_v = vecmin(vout_run)
+    let vout_excursion_mv = vecmax(abs(vout_run - vout_settled))*1e3
+    let vref_excursion_mv = vecmax(abs(v(xdut.vref)[100,last] - vref_settled))*1e3
+    print vout_max_v vout_min_v vout_excursion_mv vref_excursion_mv
+
+* DEVICE VOLTAGES
+* Gate to drain and gate to source of the six atest switches.
+    let gate_stress = vecmax(abs(v(xdut.xmux.mode00) - v(xdut.xmux.follower_out)))
+    let stress = vecmax(abs(v(xdut.xmux.mode00) - v(atest)))
+    if stress > gate_stress
+      let gate_stress = stress
+    end
+    let stress = vecmax(abs(v(xdut.xmux.mode00_b) - v(xdut.xmux.follower_out)))
+    if stress > gate_stress
+      let gate_stress = stress
+    end
+    let stress = vecmax(abs(v(xdut.xmux.mode00_b) - v(atest)))
+    if stress > gate_stress
+      let gate_stress = stress
+    end
+    let stress = vecmax(abs(v(xdut.xmux.mode01) - v(atest)))
+    if stress > gate_stress
+      let gate_stress = stress
+    end
+    let stress = vecmax(abs(v(xdut.xmux.mode01) - v(xdut.xmux.isolation)))
+    if stress > gate_stress
+      let gate_stress = stress
+    end
+    let stress = vecmax(abs(v(xdut.xmux.mode01_b) - v(atest)))
+    if stress > gate_stress
+      let gate_stress = stress
+    end
+    let stress = vecmax(abs(v(xdut.xmux.mode01_b) - v(xdut.xmux.isolation)))
+    if stress > gate_stress
+      let gate_stress = stress
+    end
+    let stress = vecmax(abs(v(xdut.mon_enable) - v(xdut.mon_out)))
+    if stress > gate_stress
+      let gate_stress = stress
+    end
+    let stress = vecmax(abs(v(xdut.mon_enable) - v(atest)))
+    if stress > gate_stress
+      let gate_stress = stress
+    end
+    let stress = vecmax(abs(v(xdut.mon_enable_b) - v(xdut.mon_out)))
+    if stress > gate_stress
+      let gate_stress = stress
+    end
+    let stress = vecmax(abs(v(xdut.mon_enable_b) - v(atest)))
+    if stress > gate_stress
+      let gate_stress = stress
+    end
+    let vgs_max_v = gate_stress
+    print vgs_max_v
+  end
+  destroy all
+  let k = k + 1
+end
+.endc
+.end
