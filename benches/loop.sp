@@ -40,7 +40,7 @@ let ptat = v(xbgr.xcore.nb) - v(xbgr.xcore.nr)
 if abs(v(vout)/target - 1) < 0.06 and ptat > 0.03 and ptat < 0.08
   set regulating
 end
-ac dec 40 1k 1g
+ac dec 40 1 1g
 let t = -v(fb)/v(ea_inn)
 if $?regulating
   wrdata loop.txt t

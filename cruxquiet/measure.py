@@ -120,7 +120,7 @@ def powerup(times, vin, vout, sel, vce, band=0.02, alive=0.06):
     for target, start, end in segments:
         tail = [v for t, v in zip(times, vout) if end - 0.05 * (end - start) <= t <= end]
         finals.append(sum(tail) / len(tail))
-    figures = {"vout_err_pct": [100.0 * (final / target - 1.0) for final, (target, _, _) in zip(finals, segments)]}
+    figures = {"vout_v": finals, "vout_err_pct": [100.0 * (final / target - 1.0) for final, (target, _, _) in zip(finals, segments)]}
     final, (target, start, end) = finals[0], segments[0]
     if abs(final / target - 1.0) > alive:
         figures["t_start_us"] = [times[-1] * 1e6]

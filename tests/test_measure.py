@@ -146,6 +146,7 @@ def test_powerup_known_start_time_and_errors():
     assert figures["t_start_us"][0] == pytest.approx(expected * 1e6, abs=1.5)
     assert figures["vout_err_pct"][0] == pytest.approx(1.0, abs=0.01)
     assert figures["vout_err_pct"][1] == pytest.approx(-1.0, abs=0.01)
+    assert figures["vout_v"] == pytest.approx([1.212, 0.99], abs=1e-4)
     assert figures["vce_max_v"][0] == pytest.approx(0.75)
     assert figures["vout_peak_pct"][0] == pytest.approx(0.0, abs=0.01)
 
