@@ -1,16 +1,20 @@
-load release of the whole macro, 20 mA to 100 uA in 20 ns, 1.2 V
+load release of the whole macro, 20 mA to 100 uA in 20 ns, 1.2 V then 1.0 V
 .include ../ip/bgr.sp
 .include ../ip/regulator.sp
 .include ../ip/cruxquiet_ldo.sp
 
 * SUPPLY
-vsupply supply 0 {vdd}
+* The run starts from VIN = 0, because the whole macro's DC operating point does not converge and
+* the transient one that ngspice falls back to can fail. The release comes after the reference
+* filter has settled.
+vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vin 0.1
 
 * CONTROL PINS
-vhigh high 0 {vdd}
+vhigh high 0 pwl(0 0 10u {vdd})
 vlow low 0 0
-rsel high sel 1k
+vselect select_drive 0 pwl(0 0 10u {vdd})
+rsel select_drive sel 1k
 rtrim3 high trim3 1k
 rtrim2 low trim2 1k
 rtrim1 low trim1 1k
@@ -22,23 +26,32 @@ rtest_sel0 low test_sel0 1k
 * TESTER AND LOAD
 rtester atest 0 1g
 ctester atest 0 100p
-iload vout 0 pwl(0 20m 10u 20m 10.02u 100u)
+* The sink stays at zero through power-up and ramps to 20 mA well before the release.
+iload vout 0 pwl(0 0 550u 0 560u 20m 600u 20m 600.02u 100u)
 cload vout 0 {cload}
 
 xdut vin 0 vout sel trim3 trim2 trim1 trim0 test_en test_sel1 test_sel0 atest cruxquiet_ldo
 
 .control
 save v(vout) v(xdut.xbgr.xcore.nb) v(xdut.xbgr.xcore.nr)
-op
-let ptat = v(xdut.xbgr.xcore.nb) - v(xdut.xbgr.xcore.nr)
-if abs(v(vout)/1.2 - 1) < 0.06 and ptat > 0.03 and ptat < 0.08
-  set regulating
-end
-tran 2n 40u 0 5n
-let after = time ge 10u
-let vout_peak_v = vecmax(v(vout)*after)
-if $?regulating
-  print vout_peak_v
+
+* SELECTIONS
+* The first run has sel high, the second sel low, and each prints its own vout_peak_v.
+foreach level 1 0
+  if $level eq 0
+    alter @vselect[pwl] = [ 0 0 10u 0 ]
+  end
+  tran 20n 630u 0 100n
+  meas tran settled_v avg v(vout) from=590u to=599u
+  meas tran ptat_v avg v(xdut.xbgr.xcore.nb) from=590u to=599u
+  meas tran array_v avg v(xdut.xbgr.xcore.nr) from=590u to=599u
+  let target = 1.0 + 0.2*$level
+  let ptat = ptat_v - array_v
+  let after = time ge 600u
+  let vout_peak_v = vecmax(v(vout)*after)
+  if abs(settled_v/target - 1) lt 0.06 and ptat gt 0.03 and ptat lt 0.08
+    print vout_peak_v
+  end
 end
 .endc
 .end

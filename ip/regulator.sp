@@ -10,4 +10,8 @@ xpass vin gate vout sense vss pass_sense
 * FEEDBACK DIVIDER
 xdivider vin vss vout fb sel divider
 
+* OVERSHOOT CLAMP
+* Off at rest. It sinks VOUT once fb passes vref by about 2%, for load releases faster than the loop.
+xclamp vin vss vout fb vref ibias_ea clamp
+
 .ends regulator
