@@ -60,7 +60,7 @@ xload4 bias4 bias4 0 0 sg13_hv_nmos w=6u l=1u ng=1 ; one diode for the three bia
 
 .control
 save v(vref) v(xbgr.xcore.nb) v(xbgr.xcore.nr) v(vref1) v(vref2) v(vref3) v(vref4)
-tran 0.5u 2200u 0 1u
+tran 0.5u 2200u 0 0.5u
 
 * SETTLED VALUES
 meas tran vref_v find v(vref) at=780u
