@@ -36,6 +36,17 @@ def read_columns(path, count):
 
 # LOOP GAIN
 
+def unwrapped_phases(gains):
+    """Phases in degrees, unwrapped from the first point."""
+    phases, previous = [], 0.0
+    for gain in gains:
+        phase = math.degrees(cmath.phase(gain))
+        phase += 360.0 * round((previous - phase) / 360.0)
+        phases.append(phase)
+        previous = phase
+    return phases
+
+
 def phase_margin(frequencies, gains):
     """Phase margin and unity-gain frequency of a loop gain that is positive and real at low frequency.
 
@@ -48,12 +59,7 @@ def phase_margin(frequencies, gains):
         raise MeasureError(f"the loop gain is {abs(gains[0]):.3g} at the lowest frequency, so there is no crossing of unity")
     if gains[0].real <= 0:
         raise MeasureError("the loop gain is not positive at the lowest frequency: the break or its sign is wrong")
-    phases, previous = [], 0.0
-    for gain in gains:
-        phase = math.degrees(cmath.phase(gain))
-        phase += 360.0 * round((previous - phase) / 360.0)
-        phases.append(phase)
-        previous = phase
+    phases = unwrapped_phases(gains)
     for i in range(1, len(gains)):
         low, high = abs(gains[i - 1]), abs(gains[i])
         if low > 1 >= high:

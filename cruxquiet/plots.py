@@ -1,7 +1,6 @@
 """Datasheet plots, drawn from the run folders that the last signoff run left in build/."""
 
 import argparse
-import cmath
 import math
 import re
 from pathlib import Path
@@ -10,6 +9,8 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+
+from cruxquiet.measure import unwrapped_phases
 
 RUNS = Path("build/signoff/cruxquiet/spec")
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -40,12 +41,7 @@ def loop(folder, output):
     for condition in ("iload_100u", "iload_20m"):
         frequency, real, imaginary = columns(folder / "loop" / f"tt_cload_40p_{condition}_vsel_1" / "loop.txt", 3)
         gains = [complex(a, b) for a, b in zip(real, imaginary)]
-        unwrapped, previous = [], 0.0
-        for gain in gains:
-            value = math.degrees(cmath.phase(gain))
-            value += 360.0 * round((previous - value) / 360.0)
-            unwrapped.append(value)
-            previous = value
+        unwrapped = unwrapped_phases(gains)
         label = condition.replace("iload_", "") + "A"
         magnitude.semilogx(frequency, [20 * math.log10(abs(g)) for g in gains], label=label)
         phase.semilogx(frequency, unwrapped, label=label)

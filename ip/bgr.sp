@@ -4,12 +4,12 @@
 * CORE AND AMPLIFIER
 * ngspice names a port net after its parent, so the amplifier inputs carry the core's own node
 * names here. That keeps v(xbgr.xcore.na) and v(xbgr.xcore.nb) valid probes from any level.
-xcore vin vss mirror_gate xcore.na xcore.nb vbg ibias_ea ibias_mon ibias_mux bgr_core
-xamp vin vss xcore.nb xcore.na amp_out mirror_gate bgr_amp
+xcore vin vss mirror_gate xcore.na xcore.nb vbg ibias_ea ibias_mon ibias_mux bgr_core ; npn pair, R1, R2, mirrors and start-up
+xamp vin vss xcore.nb xcore.na amp_out mirror_gate bgr_amp ; holds na and nb equal
 
 * OUTPUT RESISTOR AND FILTER
-xtrim vin vss vbg trim3 trim2 trim1 trim0 bgr_trim
-xfilter vbg vref vss ref_filter
+xtrim vin vss vbg trim3 trim2 trim1 trim0 bgr_trim ; R3 with its 4-bit section
+xfilter vbg vref vss ref_filter ; 2.2 kHz pole, vbg to vref
 
 * WIRE LOADS
 cwire_mirror_gate mirror_gate vss 50f ; gate line along the six mirror devices

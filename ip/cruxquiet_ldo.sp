@@ -3,17 +3,17 @@
 
 * REFERENCE
 * amp_out and mirror_gate are the bandgap loop's break.
-xbgr vin vss vref ibias_ea ibias_mon ibias_mux trim3 trim2 trim1 trim0 amp_out amp_out bgr
+xbgr vin vss vref ibias_ea ibias_mon ibias_mux trim3 trim2 trim1 trim0 amp_out amp_out bgr ; 0.9 V reference and three 5 uA bias outputs
 
 * REGULATOR
 * fb and ea_inn are the regulator loop's break.
-xreg vin vss vout vref sel ibias_ea fb fb sense regulator
+xreg vin vss vout vref sel ibias_ea fb fb sense regulator ; EA, pass and sense array, divider and clamp
 
 * MONITOR
 * ota_out and cascode_gate are the monitor loop's break.
-ximon vin vss vout sense mon_out mon_enable mon_enable_b ibias_mon ota_out ota_out imon
+ximon vin vss vout sense mon_out mon_enable mon_enable_b ibias_mon ota_out ota_out imon ; 1/20 load-current monitor, on in mode 10 only
 
 * TEST MUX
-xmux vin vss vref fb mon_out test_en test_sel1 test_sel0 ibias_mux mon_enable mon_enable_b atest test_mux
+xmux vin vss vref fb mon_out test_en test_sel1 test_sel0 ibias_mux mon_enable mon_enable_b atest test_mux ; decode, vref follower, R_iso and atest switches
 
 .ends cruxquiet_ldo
