@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from cruxquiet.trim import PINS, NgspiceTester, TrimError, code_pins, trim
+from cruxquiet.trim import PINS, TARGET_FEEDBACK_V, NgspiceTester, TrimError, code_pins, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
@@ -13,6 +13,7 @@ SUPPLIES_V = (3.0, 3.3, 3.6)
 TEMPERATURES_C = (-20.0, 27.0, 85.0)
 TARGET_V = 1.2
 LOAD_A = 1e-3
+UNTRIMMED_CODE = 8
 
 
 def deck(header, netlist):
@@ -77,6 +78,7 @@ def main():
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
     print(f"trim_code = {result.code}")
+    print(f"pretrim_err_pct = {100.0 * (result.readings[UNTRIMMED_CODE] / TARGET_FEEDBACK_V - 1.0):.5f}")
     for reading in result.readings:
         print(f"feedback_v = {reading:.6f}")
     for step in result.steps_pct:

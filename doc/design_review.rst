@@ -25,8 +25,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - DR-3
      - A PMOS-input OTA puts its mirror diode about 0.3 V above the level its output must reach, which is a systematic offset of several percent of the ratio. A cascode in a well at VIN cannot conduct at 1.0 V.
      - breaks monitor_ratio
-     - OTA arranged so that its mirror diode sits at the cascode gate level at the 1 mA end, gain at least 46 dB, cascode in its own well tied to its source.
-     - imon bench, which prints sense_offset_mv and ota_out_v beside the ratio error
+     - Cascode in its own well tied to its source. The OTA as built differs from the plan's suggestion: an NMOS pair referred to VOUT would run in triode at 1.0 V and 20 mA at slow_cold, so a PMOS pair from VIN with long mirror stacks takes the systematic offset down by gain (46 dB at that corner).
+     - imon bench, which prints sense_offset_mv and ota_out_v beside the ratio error in both selections
    * - DR-4
      - Shunt switches of 120 to 150 Ohm make the 0111 to 1000 carry 0.90 to 0.95% against 0.8%.
      - breaks trim_step
@@ -50,8 +50,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - DR-8
      - The filtered reference reached atest through a gate alone, so a tester holding atest at 0 V pulled vref down, a skew between the test_sel bits passed through mode 00, and a forced atest could drive VOUT above the load's rating.
      - damages the load, moves the trim
-     - vref reaches atest only through a follower that runs in mode 00, R_iso of at least 2 MOhm, test_sel changed only while test_en is low.
-     - testmode bench and its rows; the trim procedure's tests
+     - vref reaches atest only through a follower that runs in mode 00. R_iso is 6 MOhm of rppd with its switch at the atest end, because 2 MOhm would let a tester left at VIN move VOUT by about 80 mV. test_sel changes only while test_en is low.
+     - testmode bench and the rows test_entry_excursion, test_vout_peak, test_vref_excursion and atest_leakage; ``tests/test_trim.py``
    * - DR-9
      - At 3.6 V the trim switches, decode and mux gates see 3.6 V across their gate oxide.
      - device reliability
@@ -76,17 +76,17 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The CI time was not measured, and reading trim codes through R_iso into 100 pF in a transient takes about 9 ms of simulated time a sample.
      - slows CI
      - The trim bench reads settled values by operating points.
-     - one slow_cold trim sample timed, and CI's wall time recorded in the notes
+     - one slow_cold trim sample took 45 s on one core, and a whole ``signoff run`` took 9 minutes on 8 cores
    * - R-1
      - With the npn off at power-up in the cold, both branch currents flow in R2 and an amplifier offset or mirror error of one sign can hold the bandgap there once start-up releases.
      - breaks function and startup
-     - Start-up releases only on sensed npn current.
-     - bgr bench, which prints start_vref_min_v over four start-ups with 3-sigma offset and mirror error forced in both signs
+     - Start-up releases only once two sense npn, copies of the 8-instance side, carry the weak start-up current.
+     - bgr bench and its row bgr_forced_startup, four start-ups from VIN = 0 with 3-sigma offset and mirror error forced in both signs at every corner
    * - R-2
      - The monitor was sized and checked at 1.2 V only, and at 1.0 V the cascode's overdrive shrinks.
      - breaks monitor_ratio at 1.0 V
-     - Monitor sized for 1.0 V at slow_cold, benches run both selections.
-     - imon and imonloop benches in both selections
+     - Cascode and OTA output level sized for 1.0 V at slow_cold, and the benches run both selections.
+     - imon bench (ratio error in both selections, 12 samples at three corners) and imonloop in both selections
    * - R-3
      - Every regulator bench stays on schematics, so source metal in the drawn pass device would move the monitor ratio and the load regulation unseen.
      - binding rows unchecked after extraction
@@ -95,5 +95,5 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R-4
      - A fast load release takes VOUT above 1.32 V, and nothing measured it.
      - damages the load
-     - A release bench and a row on peak VOUT.
-     - release bench and its row
+     - A clamp at VOUT that sinks about 12 mA once fb passes vref by about 2%, and a release row limited to 1.32 V. Releases of 20 ns and slower are covered.
+     - release bench and its row release_peak, both selections and both loads at every corner
