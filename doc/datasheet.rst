@@ -1,0 +1,68 @@
+CruxQuietLDO datasheet
+======================
+
+CruxQuietLDO is a capless linear regulator for an on-chip analog domain on IHP SG13G2. An HV NMOS source follower passes up to 20 mA from the 3.0 to 3.6 V rail to a 1.2 V or 1.0 V output loaded with 5 to 40 pF. The error amplifier is a single-stage folded cascode whose gate capacitor sets a unity-gain frequency near 2 MHz, and the follower's low output resistance keeps the output pole well above it. A current-mode bandgap on npn13G2 makes the 0.9 V reference, trimmed by a 4-bit code in its output resistor and filtered at 2.2 kHz, which also gives the output its soft start. A shunt clamp at VOUT catches fast load releases that the follower cannot sink. A test mux brings the filtered reference, the feedback node or a 1/20 copy of the load current to the atest pin.
+
+Every figure below is on the schematic, simulated in ngspice by ``signoff run signoff/cruxquiet.toml``, the run that CI makes. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, worst-case passives and bipolars) and fast_hot (ff, 3.6 V, 85 C, best-case passives and bipolars). Rows marked with samples ran 12 fixed-seed mismatch samples at each corner. No block is drawn yet, so no figure is after extraction.
+
+Operation
+---------
+
+- **Power-up.** The gate is held low until the bandgap bias flows. VOUT then follows the filtered reference up, so it arrives with little overshoot.
+- **Output selection.** sel high gives 1.2 V (β = 0.75), sel low gives 1.0 V (β = 0.9). sel may change at any time.
+- **Trim.** The output rises with the code. Code 1000 is the untrimmed setting, and the nominal output lies halfway between 0111 and 1000.
+- **Test mode.** test_en high with test_sel 00 buffers vref onto atest, 01 connects the feedback node through 6 MOhm, 10 enables the monitor, whose current flows out of atest while the tester holds it between 0 and 0.4 V, and 11 leaves atest open. Change test_sel only while test_en is low.
+- **Load edges.** Load releases from 20 mA to 100 uA as fast as 20 ns are covered by the release row.
+
+Trim procedure
+--------------
+
+``cruxquiet/trim.py`` is the production procedure. With test_en low it selects 1.2 V and mode 01, raises test_en, steps through all 16 codes and reads atest after each settles. It corrects each reading for R_iso against the tester's 1 GOhm, refuses a missing, garbled or non-monotonic set of readings, and programs the code whose feedback reading lies nearest 0.900 V. The trim corrects both the bandgap error and the EA offset. Only the divider ratio stays untrimmed.
+
+Results
+-------
+
+The figures come from the same run as the README's results table, which holds every row. The output error is given before and after trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output error
+     - Conditions
+     - Range
+   * - Before trim, no mismatch
+     - code 1000, 1 mA, both selections, three corners (row function)
+     - -0.07 to +0.70%
+   * - Before trim, with mismatch
+     - feedback node at code 1000, 27 C, 3.3 V, 12 samples at each corner (row pretrim_error)
+     - -1.43 to +2.20%
+   * - After trim at 27 C
+     - 1.2 V, 1 mA, -20 to 85 C, 3.0 to 3.6 V, 12 samples at each corner (row output_error)
+     - -0.55 to +0.66%
+
+The trim steps lie between 0.68% and 0.77%, and the trim range leaves 2.6% of margin at 3 sigma on the nearer side.
+
+Curves
+------
+
+The plots are drawn by ``python3 -m cruxquiet.plots`` from the run folders of the last ``signoff run``.
+
+.. image:: plots/powerup.png
+
+Power-up with the 10 us ramp at each corner, 1.2 kOhm load, code 1000. sel falls 600 us after the ramp.
+
+.. image:: plots/loop_gain.png
+
+Regulator loop gain at tt, 40 pF, 1.2 V, at both load ends.
+
+.. image:: plots/trim_codes.png
+
+Feedback node against trim code for the 12 mismatch samples at tt.
+
+Conditions and limits of use
+----------------------------
+
+- VIN 3.0 to 3.6 V, -20 to 85 C, load 100 uA to 20 mA, 5 to 40 pF on chip.
+- Every HV device whose gate can see more than 3.3 V has L of at least 0.6 um (NMOS) or 0.5 um (PMOS), because VIN reaches 3.6 V.
+- When sel falls at a 100 uA load, the clamp takes VOUT to about 0.91 V for a few ns before the loop brings it to 1.0 V. No row covers this yet.
+- Supply rejection at 10 MHz and output noise miss their stretch targets, as the results table shows.

@@ -1,0 +1,17 @@
+Whole macro and trim: failures met during integration
+=====================================================
+
+Operating points
+----------------
+
+- The trim bench read VOUT 0.13 V at -20 C after a good trim at 27 C. The operating point had failed, and the transient operating point that ngspice falls back to ended with vref at 0.1 V, because the reference filter's 72 us time constant had not run out. A transient power-up at the same corner reached 1.2 V.
+- The failure showed a singular matrix in the mux's isolation resistor chain, and in test mode the operating point failed again once the monitor was in the netlist. Single-device mirrors in place of the monitor's stacks converged, in a scratch copy.
+- We set ``rshunt=1e11`` for every bench. 1 TOhm cured the cold case but not test mode, and 10 GOhm loaded R_iso enough to read the feedback node 1.7% low. At 100 GOhm every bench converges, and the trim reading is about 0.1% low.
+- The trim back end now treats a transient operating point, a failed source stepping or any ngspice error as a failed reading, so such a die gives no code.
+
+Benches
+-------
+
+- The loop bench's sweep began at 1 kHz, where the clamp's low-frequency coupling had already turned the loop gain's phase past -90 degrees, and the phase margin measurement refused it. The sweep now begins at 1 Hz.
+- The forced start-ups of the bgr bench stopped with a time step too small, first at fast_hot and then, with a 1 us step limit, at slow_cold. A 0.5 us step limit runs at all three corners.
+- A ``.nodeset`` at the bandgap's zero state, with the start-up disabled, did not hold the psrr bench there: its operating point found the running bandgap. The DR-10 case pins the mirror off with a case patch instead.

@@ -1,0 +1,91 @@
+# CruxQuietLDO
+
+CruxQuietLDO is a capless 20 mA linear regulator hard macro on IHP SG13G2. It takes the 3.3 V rail that the chip's logic shares and makes 1.2 V or 1.0 V for an on-chip analog domain loaded with 5 to 40 pF. The pass device is an HV NMOS source follower, so the output pole sits at high frequency and the loop needs no external capacitor. A current-mode bandgap on npn13G2 makes a 0.9 V reference with a 4-bit trim, and a test mux brings the filtered reference, the feedback node or a 1/20 load-current monitor to one analog pin. The macro has no logic. Every block is a hand-written SPICE subcircuit in `ip/`, sized from gm/ID tables that `cruxquiet/gmid.py` builds from ngspice sweeps on the kit.
+
+```
+VIN ─┬─────────────┬───────────────────────────────┬──────────────────────┐
+     │             │                               │ drains               │
+ bgr_core ◄──► bgr_amp           ┌──────────── pass_sense ─────────┐      │
+     │ ibias_ea, ibias_mon,      │ gate     pass ×80   sense ×4    │      │
+     │ ibias_mux                 │ Cp         │          │         │      │
+ bgr_trim (R3, trim3..0)         │          VOUT ─┬─ clamp   sense ── imon ┐
+     │ vbg                       │                │                       │
+ ref_filter ── vref ──► ea (+) ──┘   fb ◄── divider (sel, Cff) ◄┘        │
+                        ea (−) ◄── fb                                    │
+ test_mux (test_en, test_sel1..0): vref through a follower | fb through R_iso | imon ──► atest
+```
+
+## Ports
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| vin | supply | 3.0 to 3.6 V | input rail, shared with 3.3 V logic |
+| vss | ground | 0 V | substrate and return |
+| vout | output | 1.0 or 1.2 V | 100 uA to 20 mA, 5 to 40 pF on chip |
+| sel | input | 0 or VIN | high selects 1.2 V, low selects 1.0 V |
+| trim3..trim0 | input | 0 or VIN | binary code, output rises with the code, nominal halfway between 0111 and 1000 |
+| test_en | input | 0 or VIN | high enables test mode, 1 MOhm pull-down inside |
+| test_sel1, test_sel0 | input | 0 or VIN | 00 filtered reference, 01 feedback node, 10 monitor, 11 open |
+| atest | inout | 0 to VIN | high impedance with test mode off |
+
+The top subcircuit is `cruxquiet_ldo vin vss vout sel trim3 trim2 trim1 trim0 test_en test_sel1 test_sel0 atest` in `ip/cruxquiet_ldo.sp`. The specification holds from -20 to 85 C.
+
+## Results
+
+The table is `build/signoff/cruxquiet/spec/table.md` of the `signoff run signoff/cruxquiet.toml` that `.ci/run` made on a clean clone of commit 8a8eadc, whose verdict was SIGNOFF OPEN. Every figure is on the schematic: no block is drawn yet. Worst is the value nearest its limit over the corners tt, slow_cold and fast_hot, and rows with samples ran 12 fixed-seed mismatch samples at each. Stretch rows gate nothing. The rows after the monitor loop's are the project's own. What is not met or not built stands in `signoff/pending`, which CI prints.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Output error at 1.2 V, 1 mA, after trim at 27 C, over -20..85 C and 3.0..3.6 V | at least -2, at most 2 % | 0.66257 % | slow_cold sample 2 | met |
+| PSRR at 100 kHz, 20 mA | at least 30 dB | 43.249 dB | tt cload=5p | met |
+| Undershoot for a 100 uA to 10 mA load step in 1 us | at most 100 mV | 54.947 mV | fast_hot cload=40p | met |
+| Settling to 1% after the end of the 100 uA to 10 mA edge | at most 2 us | 0 us | tt cload=5p | met |
+| Load regulation, 100 uA to 20 mA | at most 10 mV | 0.013017 mV | tt | met |
+| Regulator loop phase margin, 100 uA and 20 mA, 5 and 40 pF, both output selections | at least 45 deg | 80.21 deg | fast_hot cload=40p iload=100u vsel=0 | met |
+| Quiescent current, 100 uA load, test mode off | at most 160 uA | 126.83 uA | tt | met |
+| Load-current monitor ratio error against 1/20, 1 to 20 mA | at least -5, at most 5 % | -1.5167 % | slow_cold sample 12 | met |
+| Output step between adjacent trim codes, rising with the code | at least 0, at most 0.8 % | 0.77077 % | fast_hot sample 4 | met |
+| Margin from the 1.2 V target to the nearer end of the trim range, at 3 sigma | at least 0 % | 2.5852 % | fast_hot, 3sigma of 12 samples | met |
+| Whole regulator after power-up, 1 mA, mid trim code, both selections: output error | at least -3, at most 3 % | 0.35148 % | tt | met |
+| Whole regulator after power-up at every corner, mid trim code: output inside the trim range | at least -6, at most 6 % | 0.69888 % | slow_cold | met |
+| Time after VIN settles until VOUT is within 2% of its final value, 10 us and 1 ms ramps | at most 500 us | 348.08 us | slow_cold ramp=10u | met |
+| Highest VOUT during power-up, above its final value | at most 10 % | 1.0436 % | slow_cold ramp=1m | met |
+| Highest collector-emitter voltage of any npn13G2 during power-up | at most 1.5 V | 0.7416 V | slow_cold ramp=1m | met |
+| Error amplifier output high level below VIN, driving the pass device at 20 mA into 1.2 V | at most 350 mV | 101.78 mV | fast_hot | met |
+| Bandgap amplifier loop phase margin | at least 45 deg | 82.667 deg | slow_cold | met |
+| Monitor loop phase margin, 1 mA and 20 mA | at least 45 deg | 65.319 deg | slow_cold iload=20m | met |
+| Model against transistors: PSRR at 100 kHz, 20 mA | at most 3 dB | none | - | not built |
+| PSRR at 10 MHz, 20 mA | at least 20 dB | 17.798 dB | fast_hot cload=40p | missed (stretch) |
+| Output noise 10 Hz to 100 kHz, estimated from .noise | at most 60 uV | 80.414 uV | fast_hot | missed (stretch) |
+| Highest VOUT after a 20 mA to 100 uA load release in 20 ns, both selections | at most 1.32 V | 1.3061 V | fast_hot cload=40p | met |
+| Feedback node before trim at code 1000, 27 C, 3.3 V, against 0.900 V, within the plan's pre-trim budget | at least -4.5, at most 4.5 % | 2.2023 % | slow_cold sample 11 | met (stretch) |
+| Lowest settled VREF over four start-ups with 3-sigma amplifier offset and mirror error forced in both signs | at least 0.846 V | 0.8751 V | fast_hot | met |
+| Largest VOUT move in the test sequences 10 to 01 and 10 to 00, skews up to 1 us, atest forced at 0 V and VIN | at most 40 mV | 16.113 mV | fast_hot | met |
+| Highest VOUT in the test sequences, against the load's LV rating with margin | at most 1.32 V | 1.2119 V | slow_cold | met |
+| Largest vref move in the test sequences, 1% of VREF | at most 9 mV | 3.2776 mV | tt | met |
+| atest leakage with test mode off, atest at 0 V and VIN | at most 10 nA | 0.56125 nA | fast_hot | met |
+| Monitor current with test mode off | at most 1 uA | 0.0016536 uA | fast_hot | met |
+
+## Getting started
+
+The project needs these tools on the machine: the `signoff` command (the project's sign-off), ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+Two commands do all the set-up on a fresh machine.
+
+```
+make powerup    # power-up of the macro at typical, prints VOUT at 1.2 V and 1.0 V
+make check      # the project's tests, then signoff run on signoff/cruxquiet.toml
+```
+
+`.ci/run` installs what CI needs and runs `make check`. While designing, one bench at one corner runs with `signoff sim signoff/cruxquiet.toml BENCH --corner tt`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `ip/` | one SPICE file a block, and the levels `bgr`, `regulator` and `cruxquiet_ldo` |
+| `benches/` | ngspice decks, one a bench |
+| `cruxquiet/` | gm/ID tables, the measurements behind the benches, the trim procedure and its bench |
+| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `tests/` | tests of the measurements and the trim procedure, planted faults and cases |
+| `doc/` | datasheet, design review and the design failure notes |
