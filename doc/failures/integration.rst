@@ -6,7 +6,7 @@ Operating points
 
 - The trim bench read VOUT 0.13 V at -20 C after a good trim at 27 C. The operating point had failed, and the transient operating point that ngspice falls back to ended with vref at 0.1 V, because the reference filter's 72 us time constant had not run out. A transient power-up at the same corner reached 1.2 V.
 - The failure showed a singular matrix in the mux's isolation resistor chain, and in test mode the operating point failed again once the monitor was in the netlist. Single-device mirrors in place of the monitor's stacks converged, in a scratch copy.
-- We set ``rshunt=1e11`` for every bench. 1 TOhm cured the cold case but not test mode, and 10 GOhm loaded R_iso enough to read the feedback node 1.7% low. At 100 GOhm every bench converges, and the trim reading is about 0.1% low.
+- We set ``rshunt=1e11`` for every bench. 1 TOhm cured the cold case but not test mode, and 10 GOhm loaded R_iso enough to read the feedback node 1.1% low after the R_iso correction. At 100 GOhm every bench converges, and the trim reading is about 0.1% low.
 - The trim back end now treats a transient operating point, a failed source stepping or any ngspice error as a failed reading, so such a die gives no code.
 
 Benches

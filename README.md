@@ -3,16 +3,15 @@
 CruxQuietLDO is a capless 20 mA linear regulator hard macro on IHP SG13G2. It takes the 3.3 V rail that the chip's logic shares and makes 1.2 V or 1.0 V for an on-chip analog domain loaded with 5 to 40 pF. The pass device is an HV NMOS source follower, so the output pole sits at high frequency and the loop needs no external capacitor. A current-mode bandgap on npn13G2 makes a 0.9 V reference with a 4-bit trim, and a test mux brings the filtered reference, the feedback node or a 1/20 load-current monitor to one analog pin. The macro has no logic. Every block is a hand-written SPICE subcircuit in `ip/`, sized from gm/ID tables that `cruxquiet/gmid.py` builds from ngspice sweeps on the kit.
 
 ```
-VIN ─┬─────────────┬───────────────────────────────┬──────────────────────┐
-     │             │                               │ drains               │
- bgr_core ◄──► bgr_amp           ┌──────────── pass_sense ─────────┐      │
-     │ ibias_ea, ibias_mon,      │ gate     pass ×80   sense ×4    │      │
-     │ ibias_mux                 │ Cp         │          │         │      │
- bgr_trim (R3, trim3..0)         │          VOUT ─┬─ clamp   sense ── imon ┐
-     │ vbg                       │                │                       │
- ref_filter ── vref ──► ea (+) ──┘   fb ◄── divider (sel, Cff) ◄┘        │
-                        ea (−) ◄── fb                                    │
- test_mux (test_en, test_sel1..0): vref through a follower | fb through R_iso | imon ──► atest
+VIN ──┬──────────────────────┬─────────────────────────────┬──────────────┐
+      │                      │                             │ drains       │
+  bgr_core ◄──► bgr_amp      │          pass_sense: pass ×80, sense ×4    │
+      │ ibias outputs        │          gate ──┘    │ VOUT       │ sense  │
+  bgr_trim (trim3..0)        │                      │            │        │
+      │ vbg                  ea ── gate, Cp         ├── clamp    imon ────┤
+  ref_filter ── vref ──► ea (+)                     ├── load     │ mon_out│
+                         ea (−) ◄── fb ◄── divider ◄┘ (sel)      │        │
+  test_mux (test_en, test_sel1..0): vref follower | fb via R_iso | mon_out ──► atest
 ```
 
 ## Ports
@@ -32,7 +31,7 @@ The top subcircuit is `cruxquiet_ldo vin vss vout sel trim3 trim2 trim1 trim0 te
 
 ## Results
 
-The table is `build/signoff/cruxquiet/spec/table.md` of the `signoff run signoff/cruxquiet.toml` that `.ci/run` made on a clean clone of commit 8a8eadc, whose verdict was SIGNOFF OPEN. Every figure is on the schematic: no block is drawn yet. Worst is the value nearest its limit over the corners tt, slow_cold and fast_hot, and rows with samples ran 12 fixed-seed mismatch samples at each. Stretch rows gate nothing. The rows after the monitor loop's are the project's own. What is not met or not built stands in `signoff/pending`, which CI prints.
+The table is `build/signoff/cruxquiet/spec/table.md` of the `signoff run signoff/cruxquiet.toml` that `.ci/run` made on a clean clone of commit 8a8eadc, whose verdict was SIGNOFF OPEN. Every figure is on the schematic: no block is drawn yet. Worst is the value nearest its limit over the corners tt, slow_cold and fast_hot, and rows with samples ran 12 fixed-seed mismatch samples at each. Stretch rows gate nothing. The last eight rows, from the load release on, are the project's own. What is not met or not built stands in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
