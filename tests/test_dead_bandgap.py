@@ -2,13 +2,16 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
+from cruxquiet.trim_bench import spiceinit
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-LEAVES = ["bgr_core", "bgr_amp", "bgr_trim", "ref_filter", "ea", "pass_sense", "divider", "clamp", "imon", "test_mux"]
+LEAVES = tomllib.loads((ROOT / "signoff" / "cruxquiet.toml").read_text())["library"]["cells"]
 MODELS = [("cornerMOSlv", "mos_tt"), ("cornerMOShv", "mos_tt"), ("cornerRES", "res_typ"), ("cornerCAP", "cap_typ"), ("cornerHBT", "hbt_typ")]
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or not KIT.exists(), reason="ngspice or the kit is missing")
@@ -26,7 +29,7 @@ def typical_deck(folder, bench):
 
 
 def run(folder, deck):
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in sorted((KIT / "osdi").glob("*.osdi"))))
+    spiceinit(folder)
     (folder / "run.sp").write_text(deck)
     return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600).stdout
 
