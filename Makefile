@@ -1,21 +1,31 @@
-PYTHON ?= python3
 CONFIG := signoff/cruxquiet.toml
+VENV := build/venv
 
-.PHONY: all gmid deps test signoff check powerup imon-samples clean
+# The venv's bin comes first on PATH, so the tests and every command bench that signoff starts
+# run its python3. A Debian system python refuses pip outside a venv.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python3
 
-all: gmid
+.PHONY: all venv gmid test signoff check powerup imon-samples clean
+
+all: venv gmid
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # SIZING TABLES
 gmid: build/gmid/nmos_tt.csv
 
-build/gmid/nmos_tt.csv: cruxquiet/gmid.py
+build/gmid/nmos_tt.csv: cruxquiet/gmid.py | venv
 	$(PYTHON) -m cruxquiet.gmid build
 
 # TESTS AND SIGN-OFF
-deps:
-	$(PYTHON) -m pip install -q -r requirements.txt
-
-test: deps
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
