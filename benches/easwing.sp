@@ -4,16 +4,11 @@ error amplifier high level, driving pass_sense into 1.2 V until the loop lets go
 
 * SUPPLY
 vsupply supply 0 {vdd}
-rsupply supply vin 0.1
 
 * CONTROL PINS
-vhigh high 0 {vdd}
-vlow low 0 0
-rsel high sel 1k
-rtrim3 high trim3 1k
-rtrim2 low trim2 1k
-rtrim1 low trim1 1k
-rtrim0 low trim0 1k
+vsel sel_drive supply 0
+vforce tester_force 0 0
+.include fixture.inc
 
 * BLOCKS
 xbgr vin 0 vref ibias_ea ibias_mon ibias_mux trim3 trim2 trim1 trim0 amp_out amp_out bgr

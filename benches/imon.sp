@@ -6,7 +6,7 @@ load-current monitor ratio, test mode 10, 1 to 20 mA, atest at 0 and 0.4 V, both
 * The run starts from the operating point with test mode off and steps through one condition every 20 us.
 * Window 0 is 1.2 V at 1 mA with test mode off. Windows 1 to 6 select 1.2 V and windows 7 to 12 select 1.0 V,
 * each as atest 0 V at 1, 5 and 20 mA, then atest 0.4 V at 1, 5 and 20 mA.
-vselect select_drive 0 pwl(0 {vdd} 140u {vdd} 140.001u 0)
+vselect sel_drive 0 pwl(0 {vdd} 140u {vdd} 140.001u 0)
 vtest_en_drive test_en_drive 0 pwl(0 0 20u 0 20.001u {vdd})
 vatest_set atest_set 0 pwl(0 0.4 20u 0.4 20.001u 0 80u 0 80.001u 0.4 140u 0.4 140.001u 0 200u 0 200.001u 0.4)
 iload vout 0 pwl(0 1m 40u 1m 40.1u 5m 60u 5m 60.1u 20m 80u 20m 80.1u 1m 100u 1m 100.1u 5m 120u 5m 120.1u 20m
@@ -14,19 +14,12 @@ iload vout 0 pwl(0 1m 40u 1m 40.1u 5m 60u 5m 60.1u 20m 80u 20m 80.1u 1m 100u 1m 
 
 * SUPPLY
 vsupply supply 0 {vdd}
-rsupply supply vin 0.1
 
 * CONTROL PINS
-vhigh high 0 {vdd}
-vlow low 0 0
-rsel select_drive sel 1k
-rtrim3 high trim3 1k
-rtrim2 low trim2 1k
-rtrim1 low trim1 1k
-rtrim0 low trim0 1k
-rtest_en test_en_drive test_en 1k
-rtest_sel1 high test_sel1 1k
-rtest_sel0 low test_sel0 1k
+vtest_sel1 test_sel1_drive supply 0
+vtest_sel0 test_sel0_drive 0 0
+vforce tester_force 0 0
+.include fixture.inc
 
 * BLOCKS
 * Wired as in cruxquiet_ldo, with meters in the monitor's supply, sense and bias lines.
@@ -41,8 +34,6 @@ xmux vin 0 vref fb mon_out test_en test_sel1 test_sel0 ibias_mux mon_enable mon_
 
 * TESTER AND LOAD
 * The tester holds atest through its own source and reads the current that the pin delivers.
-rtester atest 0 1g
-ctester atest 0 100p
 vatest atest atest_set 0
 cload vout 0 40p
 

@@ -4,22 +4,16 @@ monitor loop gain, opened at ota_out and cascode_gate, test mode 10, both select
 
 * SUPPLY
 vsupply supply 0 {vdd}
-rsupply supply vin 0.1
 
 * CONTROL PINS
 * sel starts high and the control block drops it for the 1.0 V run.
 vselect_share select_share 0 1
-bselect select_drive 0 v = v(select_share)*v(supply)
-vhigh high 0 {vdd}
-vlow low 0 0
-rsel select_drive sel 1k
-rtrim3 high trim3 1k
-rtrim2 low trim2 1k
-rtrim1 low trim1 1k
-rtrim0 low trim0 1k
-rtest_en high test_en 1k
-rtest_sel1 high test_sel1 1k
-rtest_sel0 low test_sel0 1k
+bselect sel_drive 0 v = v(select_share)*v(supply)
+vtest_en test_en_drive supply 0
+vtest_sel1 test_sel1_drive supply 0
+vtest_sel0 test_sel0_drive 0 0
+vforce tester_force 0 0
+.include fixture.inc
 
 * BLOCKS
 * Wired as in cruxquiet_ldo, with the monitor loop open.
@@ -36,8 +30,6 @@ vinject cascode_gate ota_out dc 0 ac 1
 iinject 0 cascode_gate dc 0 ac 0
 
 * TESTER AND LOAD
-rtester atest 0 1g
-ctester atest 0 100p
 vatest atest 0 0.4
 iload vout 0 {iload}
 cload vout 0 40p

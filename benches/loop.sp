@@ -4,17 +4,11 @@ regulator loop gain, opened at fb and ea_inn
 
 * SUPPLY
 vsupply supply 0 {vdd}
-rsupply supply vin 0.1
 
 * CONTROL PINS
-vhigh high 0 {vdd}
-vlow low 0 0
-vselect select_drive 0 {vsel*vdd}
-rsel select_drive sel 1k
-rtrim3 high trim3 1k
-rtrim2 low trim2 1k
-rtrim1 low trim1 1k
-rtrim0 low trim0 1k
+vselect sel_drive 0 {vsel*vdd}
+vforce tester_force 0 0
+.include fixture.inc
 
 * BLOCKS
 * Wired as in cruxquiet_ldo. The monitor is off, so the sense source only gets a 1 GOhm path.
@@ -26,22 +20,37 @@ rmonitor_bias ibias_mon 0 100k
 rmux_bias ibias_mux 0 100k
 
 * LOOP BREAK
+* Above about 100 MHz the EA input's gate capacitance is no open beside the divider's source
+* impedance, so a series voltage source alone misreads the loop there. We add a current injection at
+* the same break and combine the two runs (Middlebrook), which is exact for any impedances on the two
+* sides, and sweep to 20 GHz so that every crossing of unity and of -180 degrees is seen.
 vbreak ea_inn fb dc 0 ac 1
+ibreak 0 ea_inn dc 0 ac 0
 
 * LOAD
 iload vout 0 {iload}
 cload vout 0 {cload}
 
 .control
-save v(vout) v(vin) v(select_drive) v(fb) v(ea_inn) v(xbgr.xcore.nb) v(xbgr.xcore.nr)
+save v(vout) v(vin) v(sel_drive) v(fb) v(ea_inn) i(vbreak) v(xbgr.xcore.nb) v(xbgr.xcore.nr)
 op
-let target = 1.0 + 0.2*(v(select_drive) gt 0.5*v(vin))
+let target = 1.0 + 0.2*(v(sel_drive) gt 0.5*v(vin))
 let ptat = v(xbgr.xcore.nb) - v(xbgr.xcore.nr)
 if abs(v(vout)/target - 1) < 0.06 and ptat > 0.03 and ptat < 0.08
   set regulating
 end
-ac dec 40 1 1g
-let t = -v(fb)/v(ea_inn)
+
+* VOLTAGE INJECTION
+ac dec 40 1 20g
+let tv = -v(fb)/v(ea_inn)
+
+* CURRENT INJECTION
+* i(vbreak) is the current that flows from the break back into the divider.
+alter vbreak acmag = 0
+alter ibreak acmag = 1
+ac dec 40 1 20g
+let ti = ac2.i(vbreak)/(1 - ac2.i(vbreak))
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 if $?regulating
   wrdata loop.txt t
 end

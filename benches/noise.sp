@@ -5,23 +5,16 @@ output noise of the whole macro, 10 Hz to 100 kHz, 1 mA, 1.2 V
 
 * SUPPLY
 vsupply supply 0 dc {vdd} ac 1
-rsupply supply vin 0.1
 
 * CONTROL PINS
-vhigh high 0 {vdd}
-vlow low 0 0
-rsel high sel 1k
-rtrim3 high trim3 1k
-rtrim2 low trim2 1k
-rtrim1 low trim1 1k
-rtrim0 low trim0 1k
-rtest_en low test_en 1k
-rtest_sel1 low test_sel1 1k
-rtest_sel0 low test_sel0 1k
+vsel sel_drive supply 0
+vtest_en test_en_drive 0 0
+vtest_sel1 test_sel1_drive 0 0
+vtest_sel0 test_sel0_drive 0 0
+vforce tester_force 0 0
+.include fixture.inc
 
-* TESTER AND LOAD
-rtester atest 0 1g
-ctester atest 0 100p
+* LOAD
 iload vout 0 1m
 cload vout 0 40p
 

@@ -6,25 +6,17 @@ powerup of the whole macro, 1.2 V then 1.0 V, 1 mA, code 1000
 
 * SUPPLY RAMP
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
-rsupply supply vin 0.1
 
 * CONTROL PINS
 * sel rises with VIN and drops 600 us after the ramp to select 1.0 V.
 vsel sel_drive 0 pwl(0 0 {ramp} {vdd} {ramp+600u} {vdd} {ramp+600u+1n} 0)
-rsel sel_drive sel 1k
-vtrim3 trim3_drive 0 pwl(0 0 {ramp} {vdd})
-rtrim3 trim3_drive trim3 1k
-vlow low 0 0
-rtrim2 low trim2 1k
-rtrim1 low trim1 1k
-rtrim0 low trim0 1k
-rtest_en low test_en 1k
-rtest_sel1 low test_sel1 1k
-rtest_sel0 low test_sel0 1k
+vtest_en test_en_drive 0 0
+vtest_sel1 test_sel1_drive 0 0
+vtest_sel0 test_sel0_drive 0 0
+vforce tester_force 0 0
+.include fixture.inc
 
-* TESTER AND LOAD
-rtester atest 0 1g
-ctester atest 0 100p
+* LOAD
 rload vout 0 1.2k
 cload vout 0 40p
 

@@ -8,24 +8,16 @@ load release of the whole macro, 20 mA to 100 uA in 20 ns, 1.2 V then 1.0 V
 * the transient one that ngspice falls back to can fail. The release comes after the reference
 * filter has settled.
 vsupply supply 0 pwl(0 0 10u {vdd})
-rsupply supply vin 0.1
 
 * CONTROL PINS
-vhigh high 0 pwl(0 0 10u {vdd})
-vlow low 0 0
-vselect select_drive 0 pwl(0 0 10u {vdd})
-rsel select_drive sel 1k
-rtrim3 high trim3 1k
-rtrim2 low trim2 1k
-rtrim1 low trim1 1k
-rtrim0 low trim0 1k
-rtest_en low test_en 1k
-rtest_sel1 low test_sel1 1k
-rtest_sel0 low test_sel0 1k
+vselect sel_drive 0 pwl(0 0 10u {vdd})
+vtest_en test_en_drive 0 0
+vtest_sel1 test_sel1_drive 0 0
+vtest_sel0 test_sel0_drive 0 0
+vforce tester_force 0 0
+.include fixture.inc
 
-* TESTER AND LOAD
-rtester atest 0 1g
-ctester atest 0 100p
+* LOAD
 * The sink stays at zero through power-up and ramps to 20 mA well before the release.
 iload vout 0 pwl(0 0 550u 0 560u 20m 600u 20m 600.02u 100u)
 cload vout 0 {cload}

@@ -5,45 +5,34 @@ test mode sequences 10 to 01 and 10 to 00 with select skews, atest forced at 0 V
 
 * SUPPLY
 vsupply supply 0 {vdd}
-rsupply supply vin 0.1
 
 * CONTROL PINS
 * test_en rises at 10 us with the selection at 10. Every 60 us one sequence leaves mode 10 and returns
 * to it 30 us later: 10 to 01 with both bits together, then with test_sel1 first by 100 ns, test_sel0
 * first by 100 ns, test_sel1 first by 1 us and test_sel0 first by 1 us, and last 10 to 00.
-vhigh high 0 {vdd}
-vlow low 0 0
-rsel high sel 1k
-rtrim3 high trim3 1k
-rtrim2 low trim2 1k
-rtrim1 low trim1 1k
-rtrim0 low trim0 1k
+vsel sel_drive supply 0
 vtest_en test_en_drive 0 pwl(0 0 10u 0 10.001u {vdd})
-rtest_en test_en_drive test_en 1k
-vtest_sel1 sel1_drive 0 pwl(0 {vdd}
+vtest_sel1 test_sel1_drive 0 pwl(0 {vdd}
 + 40u {vdd} 40.001u 0 70u 0 70.001u {vdd}
 + 100u {vdd} 100.001u 0 130u 0 130.001u {vdd}
 + 160.1u {vdd} 160.101u 0 190u 0 190.001u {vdd}
 + 220u {vdd} 220.001u 0 250u 0 250.001u {vdd}
 + 281u {vdd} 281.001u 0 310u 0 310.001u {vdd}
 + 340u {vdd} 340.001u 0 370u 0 370.001u {vdd})
-rtest_sel1 sel1_drive test_sel1 1k
-vtest_sel0 sel0_drive 0 pwl(0 0
+vtest_sel0 test_sel0_drive 0 pwl(0 0
 + 40u 0 40.001u {vdd} 70u {vdd} 70.001u 0
 + 100.1u 0 100.101u {vdd} 130u {vdd} 130.001u 0
 + 160u 0 160.001u {vdd} 190u {vdd} 190.001u 0
 + 221u 0 221.001u {vdd} 250u {vdd} 250.001u 0
 + 280u 0 280.001u {vdd} 310u {vdd} 310.001u 0)
-rtest_sel0 sel0_drive test_sel0 1k
 
 * TESTER AND LOAD
-* The tester model sits between the pin and a source at 0 V or VIN, and a meter reads the pin current.
+* The tester model sits between the pin and a source at 0 V or VIN, and a meter in series reads the pin current.
 * The forcing level is a share of the supply.
 vforce_share force_share 0 0
 bforce force 0 v = v(force_share)*v(supply)
-rtester tester force 1g
-ctester tester force 100p
-vmeter tester atest 0
+vmeter force tester_force 0
+.include fixture.inc
 iload vout 0 1m
 cload vout 0 40p
 
