@@ -76,6 +76,44 @@ def loop(path):
     return {"pm_deg": margin, "ugf_hz": crossing}
 
 
+def angle_to_minus_one(gain):
+    """Angle in degrees between a gain and the negative real axis, 0 to 180."""
+    return 180.0 - abs(math.degrees(cmath.phase(gain)))
+
+
+def stability_margins(frequencies, gains):
+    """Phase margin over every crossing of unity, gain margin and the lowest |1+T| above the first crossing.
+
+    The first crossing keeps the signed margin of phase_margin. At each later crossing, up or down,
+    the margin is the angle between the loop gain and -1. The gain margin is the smallest
+    -20·log10|T| where T crosses the negative real axis above the first crossing.
+    """
+    margin, crossing = phase_margin(frequencies, gains)
+    first = next(i for i in range(1, len(gains)) if abs(gains[i - 1]) > 1 >= abs(gains[i]))
+    for i in range(first + 1, len(gains)):
+        low, high = abs(gains[i - 1]), abs(gains[i])
+        if (low - 1) * (high - 1) < 0:
+            share = math.log(low) / (math.log(low) - math.log(high))
+            gain = gains[i - 1] + share * (gains[i] - gains[i - 1])
+            margin = min(margin, angle_to_minus_one(gain))
+    gain_margins = []
+    for i in range(first, len(gains)):
+        before, after = gains[i - 1], gains[i]
+        if before.imag * after.imag < 0 and before.real < 0 and after.real < 0:
+            share = before.imag / (before.imag - after.imag)
+            magnitude = math.exp(math.log(abs(before)) + share * (math.log(abs(after)) - math.log(abs(before))))
+            gain_margins.append(-20.0 * math.log10(magnitude))
+    if not gain_margins:
+        raise MeasureError("the loop gain never crosses -180 degrees above unity gain in the swept range, so there is no gain margin")
+    return_min = min(abs(1 + gain) for gain in gains[first:])
+    return {"pm_deg": margin, "ugf_hz": crossing, "gm_db": min(gain_margins), "return_min": return_min}
+
+
+def margins(path):
+    rows = read_columns(path, 3)
+    return stability_margins([row[0] for row in rows], [complex(row[1], row[2]) for row in rows])
+
+
 # LOAD STEP
 
 def step_response(times, values, edge_start, edge_end, window_end, band=0.01):
@@ -154,6 +192,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("loop", help="file of frequency, real and imaginary loop gain")
     command.add_argument("path")
+    command = commands.add_parser("margins", help="file of frequency, real and imaginary loop gain, judged at every crossing")
+    command.add_argument("path")
     command = commands.add_parser("loadstep", help="file of time and VOUT")
     command.add_argument("path")
     command.add_argument("edge_start", type=float)
@@ -165,6 +205,8 @@ def main(argv=None):
     try:
         if arguments.command == "loop":
             figures = loop(arguments.path)
+        elif arguments.command == "margins":
+            figures = margins(arguments.path)
         elif arguments.command == "powerup":
             figures = powerup_file(arguments.path)
         else:

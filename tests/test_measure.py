@@ -76,6 +76,78 @@ def test_missing_and_garbled_files_fail(tmp_path):
         measure.loop(short)
 
 
+# STABILITY MARGINS
+
+def three_equal_poles(gain, pole_hz, frequencies):
+    return [gain / (1 + 1j * f / pole_hz) ** 3 for f in frequencies]
+
+
+def test_three_equal_poles_give_the_closed_form_margins():
+    # Phase reaches -180 degrees at sqrt(3) times the pole, where |T| is gain/8: 6.02 dB for a gain of 4.
+    # |T| is 1 at 1.233 times the pole, where the phase is -152.9 degrees.
+    frequencies = log_sweep(1e3, 1e9)
+    figures = measure.stability_margins(frequencies, three_equal_poles(4, 1e5, frequencies))
+    assert figures["gm_db"] == pytest.approx(20 * math.log10(2), abs=0.02)
+    assert figures["pm_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(math.sqrt(4 ** (2 / 3) - 1))), abs=0.2)
+    assert figures["ugf_hz"] == pytest.approx(1e5 * math.sqrt(4 ** (2 / 3) - 1), rel=0.01)
+
+
+def test_lowest_return_difference_above_the_crossing():
+    # Above the crossing T is 0.3, then -0.6, then -0.2: |1+T| is lowest, 0.4, at -0.6.
+    frequencies = [1, 2, 3, 4, 5, 6]
+    gains = [10, 3, 0.3, 0.3j - 0.6, -0.6 - 0.3j, -0.2]
+    figures = measure.stability_margins(frequencies, [complex(g) for g in gains])
+    assert figures["return_min"] == pytest.approx(abs(1 - 0.6 + 0.3j), abs=1e-9)
+    assert figures["gm_db"] == pytest.approx(-20 * math.log10(abs(0.6 + 0.3j)), abs=1e-9)
+
+
+def crossing_path(first_magnitude, second_magnitude):
+    # Phase runs from -90 down to -600 degrees, so T meets the negative real axis at -180 and -540.
+    frequencies = log_sweep(1, 1e6, 100)
+    gains = []
+    for f in frequencies:
+        share = math.log10(f) / 6
+        phase = -90 - 510 * share
+        if phase > -135:
+            magnitude = 100 * 10 ** (-share * 20)
+        elif phase > -360:
+            magnitude = first_magnitude
+        else:
+            magnitude = second_magnitude
+        gains.append(magnitude * cmath.exp(1j * math.radians(phase)))
+    return frequencies, gains
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.1), (0.1, 0.5)])
+def test_the_worst_gain_margin_counts_in_either_order(first, second):
+    frequencies, gains = crossing_path(first, second)
+    assert measure.stability_margins(frequencies, gains)["gm_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+@pytest.mark.parametrize("later_phase, expected", [(-150, 30), (-100, 55)])
+def test_a_later_crossing_of_unity_is_judged_too(later_phase, expected):
+    # The first crossing has 55 degrees of margin; the loop climbs above unity again and falls back at later_phase.
+    frequencies = [1, 2, 3, 4, 5, 6, 7]
+    angles = [-10, -125, -125, later_phase, later_phase, -200, -200]
+    magnitudes = [10, 2, 0.5, 2, 0.5, 0.5, 0.2]
+    gains = [m * cmath.exp(1j * math.radians(a)) for m, a in zip(magnitudes, angles)]
+    figures = measure.stability_margins(frequencies, gains)
+    assert figures["pm_deg"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_no_phase_crossing_is_refused():
+    frequencies = log_sweep(1, 1e9)
+    with pytest.raises(measure.MeasureError, match="never crosses -180"):
+        measure.stability_margins(frequencies, two_pole_loop(1000, 1e3, 1e6, frequencies))
+
+
+def test_margins_file_fails_on_garbled_input(tmp_path):
+    garbled = tmp_path / "loop.txt"
+    garbled.write_text("1 2 3\n2 3 4\n3 4 five\n")
+    with pytest.raises(measure.MeasureError, match="not a row of numbers"):
+        measure.margins(garbled)
+
+
 # LOAD STEP
 
 def recovery(depth, tau, level=1.2, final=1.19, start=10e-6, end=11e-6, stop=40e-6, step=5e-9):
