@@ -21,6 +21,7 @@ def typical_deck(folder, bench):
     """The bench at tt as one plain deck, on the copy of ip/ in folder."""
     lines = bench.read_text().splitlines()
     body = [re.sub(r"^\.include \.\./ip/", f".include {folder}/ip/", line) for line in lines[1:]]
+    body = [re.sub(r"^\.include (\w+\.inc)$", rf".include {bench.parent}/\1", line) for line in body]
     body = [line + ("\nprint ptat" if line.startswith("let ptat") else "") for line in body]
     header = [lines[0]] + [f".lib {KIT}/models/{name}.lib {section}" for name, section in MODELS]
     header += [".temp 27", ".param vdd=3.3 cload=5p", ".option reltol=1e-4 method=gear"]
