@@ -30,7 +30,7 @@ vmeter_vout vout monitor_vout 0
 vmeter_sense sense monitor_sense 0
 vmeter_bias ibias_mon monitor_bias 0
 ximon monitor_vin 0 monitor_vout monitor_sense mon_out mon_enable mon_enable_b monitor_bias ota_out ota_out imon
-xmux vin 0 vref fb mon_out test_en test_sel1 test_sel0 ibias_mux mon_enable mon_enable_b atest test_mux
+xmux vin 0 vref fb mon_out test_en test_sel1 test_sel0 ibias_mux mon_enable mon_enable_b atest follower follower test_mux
 
 * TESTER AND LOAD
 * The tester holds atest through its own source and reads the current that the pin delivers.

@@ -28,9 +28,10 @@ vtest_sel0 test_sel0_drive 0 pwl(0 0
 
 * TESTER AND LOAD
 * The tester model sits between the pin and a source at 0 V or VIN, and a meter in series reads the pin current.
-* The forcing level is a share of the supply.
+* The forcing level is a share of the supply plus an offset.
 vforce_share force_share 0 0
-bforce force 0 v = v(force_share)*v(supply)
+vforce_offset force_offset 0 0
+bforce force 0 v = v(force_share)*v(supply) + v(force_offset)
 vmeter force tester_force 0
 .include fixture.inc
 iload vout 0 1m
@@ -39,9 +40,9 @@ cload vout 0 40p
 xdut vin 0 vout sel trim3 trim2 trim1 trim0 test_en test_sel1 test_sel0 atest cruxquiet_ldo
 
 .control
-save v(vout) v(vin) v(atest) v(xdut.vref) v(xdut.mon_out) v(xdut.mon_enable) v(xdut.mon_enable_b)
+save v(vout) v(vin) v(atest) v(xdut.vref) v(xdut.mon_out) v(xdut.xmux.mon_gate) v(xdut.xmux.mon_gate_b)
 + v(xdut.xmux.mode00) v(xdut.xmux.mode00_b) v(xdut.xmux.mode01) v(xdut.xmux.mode01_b)
-+ v(xdut.xmux.follower_out) v(xdut.xmux.isolation) i(vmeter) v(xdut.xbgr.xcore.nb) v(xdut.xbgr.xcore.nr)
++ v(xdut.follower) v(xdut.xmux.isolation) i(vmeter) v(xdut.xbgr.xcore.nb) v(xdut.xbgr.xcore.nr)
 compose force_shares values 0 1
 let k = 0
 while k < 2
@@ -64,7 +65,7 @@ while k < 2
 * SEQUENCES
   tran 0.05u 400u
 * Resampled at the 0.05 us step, so 5 us is index 100.
-  linearize v(vout) v(atest) v(xdut.vref) v(xdut.mon_out) v(xdut.mon_enable) v(xdut.mon_enable_b) v(xdut.xmux.mode00) v(xdut.xmux.mode00_b) v(xdut.xmux.mode01) v(xdut.xmux.mode01_b) v(xdut.xmux.follower_out) v(xdut.xmux.isolation) v(xdut.xbgr.xcore.nb) v(xdut.xbgr.xcore.nr)
+  linearize v(vout) v(atest) v(xdut.vref) v(xdut.mon_out) v(xdut.xmux.mon_gate) v(xdut.xmux.mon_gate_b) v(xdut.xmux.mode00) v(xdut.xmux.mode00_b) v(xdut.xmux.mode01) v(xdut.xmux.mode01_b) v(xdut.follower) v(xdut.xmux.isolation) v(xdut.xbgr.xcore.nb) v(xdut.xbgr.xcore.nr)
   let last = length(v(vout)) - 1
   let vout_settled = mean(v(vout)[100,200])
   let vref_settled = mean(v(xdut.vref)[100,200])
@@ -79,12 +80,12 @@ while k < 2
 
 * DEVICE VOLTAGES
 * Gate to drain and gate to source of the six atest switches.
-    let gate_stress = vecmax(abs(v(xdut.xmux.mode00) - v(xdut.xmux.follower_out)))
+    let gate_stress = vecmax(abs(v(xdut.xmux.mode00) - v(xdut.follower)))
     let stress = vecmax(abs(v(xdut.xmux.mode00) - v(atest)))
     if stress > gate_stress
       let gate_stress = stress
     end
-    let stress = vecmax(abs(v(xdut.xmux.mode00_b) - v(xdut.xmux.follower_out)))
+    let stress = vecmax(abs(v(xdut.xmux.mode00_b) - v(xdut.follower)))
     if stress > gate_stress
       let gate_stress = stress
     end
@@ -108,24 +109,53 @@ while k < 2
     if stress > gate_stress
       let gate_stress = stress
     end
-    let stress = vecmax(abs(v(xdut.mon_enable) - v(xdut.mon_out)))
+    let stress = vecmax(abs(v(xdut.xmux.mon_gate) - v(xdut.mon_out)))
     if stress > gate_stress
       let gate_stress = stress
     end
-    let stress = vecmax(abs(v(xdut.mon_enable) - v(atest)))
+    let stress = vecmax(abs(v(xdut.xmux.mon_gate) - v(atest)))
     if stress > gate_stress
       let gate_stress = stress
     end
-    let stress = vecmax(abs(v(xdut.mon_enable_b) - v(xdut.mon_out)))
+    let stress = vecmax(abs(v(xdut.xmux.mon_gate_b) - v(xdut.mon_out)))
     if stress > gate_stress
       let gate_stress = stress
     end
-    let stress = vecmax(abs(v(xdut.mon_enable_b) - v(atest)))
+    let stress = vecmax(abs(v(xdut.xmux.mon_gate_b) - v(atest)))
     if stress > gate_stress
       let gate_stress = stress
     end
     let vgs_max_v = gate_stress
     print vgs_max_v
+  end
+  destroy all
+  let k = k + 1
+end
+
+* MONITOR ENTRY
+* test_en rises at 10 us with the selection at 10, at 100 uA and 5 pF, while the tester holds atest
+* hard at 0 V and then at 0.4 V. The excursion counts against the same limit as the sequences.
+alter iload dc = 100u
+alter cload = 5p
+alter rtester = 1
+alter vforce_share = 0
+compose hold_levels values 0 0.4
+let k = 0
+while k < 2
+  let hold_level = hold_levels[k]
+  alter vforce_offset = $&hold_level
+  tran 0.02u 40u
+  linearize v(vout) i(vmeter) v(xdut.xbgr.xcore.nb) v(xdut.xbgr.xcore.nr)
+* Resampled at the 0.02 us step, so 5 us is index 250 and 10 us index 500.
+  let last = length(v(vout)) - 1
+  let vout_settled = mean(v(vout)[250,499])
+  let ptat = mean(v(xdut.xbgr.xcore.nb)[250,499] - v(xdut.xbgr.xcore.nr)[250,499])
+  if abs(vout_settled/1.2 - 1) < 0.06 and ptat > 0.03 and ptat < 0.08
+    let vout_run = v(vout)[500,last]
+    let vout_max_v = vecmax(vout_run)
+    let vout_excursion_mv = vecmax(abs(vout_run - vout_settled))*1e3
+    let entry_atest_peak_ma = vecmax(abs(i(vmeter)[500,last]))*1e3
+    print vout_max_v vout_excursion_mv entry_atest_peak_ma
   end
   destroy all
   let k = k + 1

@@ -14,6 +14,7 @@ xreg vin vss vout vref sel ibias_ea fb fb sense regulator ; EA, pass and sense a
 ximon vin vss vout sense mon_out mon_enable mon_enable_b ibias_mon ota_out ota_out imon ; 1/20 load-current monitor, on in mode 10 only
 
 * TEST MUX
-xmux vin vss vref fb mon_out test_en test_sel1 test_sel0 ibias_mux mon_enable mon_enable_b atest test_mux ; decode, vref follower, R_iso and atest switches
+* The two follower nets are the reference follower's loop break.
+xmux vin vss vref fb mon_out test_en test_sel1 test_sel0 ibias_mux mon_enable mon_enable_b atest follower follower test_mux ; decode, vref follower, R_iso and atest switches
 
 .ends cruxquiet_ldo

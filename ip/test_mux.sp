@@ -1,5 +1,5 @@
 * test_mux
-.subckt test_mux vin vss vref fb mon_out test_en test_sel1 test_sel0 ibias mon_enable mon_enable_b atest
+.subckt test_mux vin vss vref fb mon_out test_en test_sel1 test_sel0 ibias mon_enable mon_enable_b atest follower_out follower_feedback
 
 * TEST ENABLE PULL-DOWN
 xpulldown test_en vss vss rhigh w=0.5u l=340u b=0 ; about 1 MOhm, 3.6 uA with test_en high
@@ -51,7 +51,7 @@ xbias_off_n bias_n mode00_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; switch, gm/I
 xbias_off_p bias_p mode00 vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; switch, gm/ID under 2 at L=0.5u (tt table), holds the tail off, gate at VIN
 xtail tail bias_p vin vin sg13_hv_pmos w=10u l=4u ng=1 ; copy of xbias_pdiode, 5 uA
 xinput_plus follower_mirror vref tail tail sg13_hv_pmos w=8u l=2u ng=1 ; gm/ID 8.7 at L=2u (tt table), 2.5 uA, small gate on vref
-xinput_minus follower_out follower_out tail tail sg13_hv_pmos w=8u l=2u ng=1 ; gm/ID 8.7 at L=2u (tt table), 2.5 uA, gate can see 3.6 V
+xinput_minus follower_out follower_feedback tail tail sg13_hv_pmos w=8u l=2u ng=1 ; gm/ID 8.7 at L=2u (tt table), 2.5 uA, gate can see 3.6 V
 xmirror_diode follower_mirror follower_mirror vss vss sg13_hv_nmos w=4u l=4u ng=1 ; gm/ID 7.7 at L=4u (tt table), 2.5 uA
 xmirror_out follower_out follower_mirror vss vss sg13_hv_nmos w=4u l=4u ng=1 ; copy of xmirror_diode
 xmirror_off follower_mirror mode00_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; switch, gm/ID under 2 at L=0.6u (tt table), holds the mirror off, gate at VIN
@@ -79,8 +79,15 @@ xisolation12 isolation11 isolation vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of
 xfb_n isolation mode01 atest vss sg13_hv_nmos w=1u l=0.6u ng=1 ; switch, gm/ID under 2 at L=0.6u (tt table), nA only, gate at VIN
 xfb_p isolation mode01_b atest vin sg13_hv_pmos w=1u l=0.5u ng=1 ; switch, gm/ID under 2 at L=0.5u (tt table), nA only, gate at VIN
 * Mode 10, the monitor current of up to 1 mA.
-xmon_n mon_out mon_enable atest vss sg13_hv_nmos w=40u l=0.6u ng=4 ; switch, gm/ID under 2 at L=0.6u (tt table), 70 Ohm for 1 mA, gate at VIN
-xmon_p mon_out mon_enable_b atest vin sg13_hv_pmos w=40u l=0.5u ng=4 ; switch, gm/ID under 2 at L=0.5u (tt table), gate at VIN
+* The switch gates ramp over about a microsecond. A hard edge would pull mon_out from sense to the
+* tester's level in a nanosecond, and the cascode's drain-to-well junction would drag its well, which is
+* sense, down with it and kick the pass gate through the sense units' Cgs.
+xmon_gate_r mon_enable mon_gate vss rhigh w=0.5u l=340u b=0 ; about 1 MOhm, with the 1 pF a 1.2 us ramp
+xmon_gate_c mon_gate vss cap_cmim w=26u l=26u ; 1 pF
+xmon_gate_b_r mon_enable_b mon_gate_b vss rhigh w=0.5u l=340u b=0 ; about 1 MOhm, with the 1 pF a 1.2 us ramp
+xmon_gate_b_c mon_gate_b vss cap_cmim w=26u l=26u ; 1 pF
+xmon_n mon_out mon_gate atest vss sg13_hv_nmos w=40u l=0.6u ng=4 ; switch, gm/ID under 2 at L=0.6u (tt table), 70 Ohm for 1 mA, gate at VIN
+xmon_p mon_out mon_gate_b atest vin sg13_hv_pmos w=40u l=0.5u ng=4 ; switch, gm/ID under 2 at L=0.5u (tt table), gate at VIN
 
 * WIRE LOADS
 cwire_atest atest vss 200f ; route to the pad
