@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 CONFIG := signoff/cruxquiet.toml
 VENV := build/venv
 
@@ -6,7 +8,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all venv gmid test signoff check powerup imon-samples clean
+.PHONY: all venv gmid test signoff check powerup imon-samples trim-samples clean
 
 all: venv gmid
 
@@ -38,8 +40,13 @@ powerup: all
 	signoff sim $(CONFIG) powerup --corner tt --at ramp=10u
 
 # LONG RUNS OUTSIDE CI
+JOBS ?= $(shell nproc)
+
 imon-samples: all
-	signoff sim $(CONFIG) imon --corner slow_cold --samples 200 | tee build/imon_samples.txt
+	signoff sim $(CONFIG) imon --corner slow_cold --samples 200 -j $(JOBS) --out build/signoff/imon_samples | tee build/imon_samples.txt
+
+trim-samples: all
+	signoff sim $(CONFIG) trim --corner tt --samples 100 -j $(JOBS) --out build/signoff/trim_samples | tee build/trim_samples.txt
 
 clean:
 	rm -rf build

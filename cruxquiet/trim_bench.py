@@ -56,6 +56,8 @@ def run(header, netlist, folder):
         tester.set_conditions(*TRIM_CONDITION)
         result = trim(tester)
         tester.set_pins(sel=True, test_en=False, test_sel1=False, test_sel0=False, **code_pins(result.code))
+        # The loop holds fb on vref to within its offset, since 80 dB of gain leaves under 0.1 mV.
+        offset_v = tester.solve("v(xdut.fb) - v(xdut.vref)")
         errors = []
         for temp in TEMPERATURES_C:
             for supply in SUPPLIES_V:
@@ -63,7 +65,7 @@ def run(header, netlist, folder):
                 errors.append(100.0 * (tester.read_vout() / TARGET_V - 1.0))
     finally:
         tester.close()
-    return result, errors
+    return result, offset_v, errors
 
 
 def main():
@@ -73,7 +75,7 @@ def main():
         print(f"trim bench: {missing} is not set; signoff runs this bench", file=sys.stderr)
         return 2
     try:
-        result, errors = run(header, netlist, Path(folder))
+        result, offset_v, errors = run(header, netlist, Path(folder))
     except TrimError as error:
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
@@ -84,6 +86,7 @@ def main():
     for step in result.steps_pct:
         print(f"step_pct = {step:.5f}")
     print(f"cover_margin_pct = {result.cover_margin_pct:.5f}")
+    print(f"ea_offset_mv = {offset_v * 1e3:.5f}")
     for error in errors:
         print(f"vout_err_pct = {error:.5f}")
     return 0
