@@ -46,3 +46,8 @@ Bench pitfalls
 - In a control-section ``let``, the characters ``<`` and ``>`` redirect output. We use ``lt`` and ``gt``.
 - In ``foreach``, ``$device.nsg13_hv_nmos`` is read as one variable name. We put the model suffix in the
   loop items.
+
+Loop gain at high frequency
+---------------------------
+
+- The loop bench first opened the loop by a voltage source alone at fb and ea_inn, and its curve climbed back to +3 to +6 dB between 0.5 and 3 GHz. We added a current run at the same break and combined the two (Middlebrook). Above about 300 MHz the voltage and current ratios are reciprocal, Tv·Ti = 1 within a few tenths of a dB, which is what a passive divider between the divider's source impedance and the EA's input capacitance gives, and the combined loop gain falls below -75 dB there. We found no path with gain around the loop at those frequencies, so no series resistor went into the EA input. The gain margin reads 29 dB or more at every load, capacitance and selection at the three corners (loop bench, double injection to 20 GHz), against the project's row of 10 dB.
