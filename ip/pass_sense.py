@@ -21,15 +21,7 @@ def netlist():
     lines += ["", "* SENSE UNITS", "* Same unit as the pass array, so the ratio is 20 to 1 and the four units hold 864 um2 of gate."]
     for number in range(1, SENSE_UNITS + 1):
         lines.append(f"xsense{number} vin gate sense vss {UNIT} ; pass unit copy for 1/20 ratio")
-    lines += [
-        "",
-        "* WIRE LOADS",
-        "cwire_gate gate vss 200f ; gate bus along the 84-unit array",
-        "cwire_vout vout vss 300f ; wide source metal of the pass array",
-        "",
-        ".ends pass_sense",
-        "",
-    ]
+    lines += ["", ".ends pass_sense", ""]
     return "\n".join(lines)
 
 

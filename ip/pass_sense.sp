@@ -91,8 +91,4 @@ xsense2 vin gate sense vss sg13_hv_nmos w=216u l=1u ng=12 ; pass unit copy for 1
 xsense3 vin gate sense vss sg13_hv_nmos w=216u l=1u ng=12 ; pass unit copy for 1/20 ratio
 xsense4 vin gate sense vss sg13_hv_nmos w=216u l=1u ng=12 ; pass unit copy for 1/20 ratio
 
-* WIRE LOADS
-cwire_gate gate vss 200f ; gate bus along the 84-unit array
-cwire_vout vout vss 300f ; wide source metal of the pass array
-
 .ends pass_sense
