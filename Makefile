@@ -6,9 +6,9 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all venv gmid test signoff check powerup imon-samples clean
+.PHONY: all venv gmid layout test signoff check powerup imon-samples clean
 
-all: venv gmid
+all: venv gmid layout
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.installed
@@ -23,6 +23,12 @@ gmid: build/gmid/nmos_tt.csv
 
 build/gmid/nmos_tt.csv: cruxquiet/gmid.py | venv
 	$(PYTHON) -m cruxquiet.gmid build
+
+# LAYOUT
+layout: build/layout/pass_sense.gds
+
+build/layout/pass_sense.gds: layout/pass_sense.py layout/pcell_unit.py | venv
+	$(PYTHON) layout/pass_sense.py
 
 # TESTS AND SIGN-OFF
 test: venv
