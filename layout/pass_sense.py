@@ -128,7 +128,7 @@ def stack(cell, x0, y0, x1, y1, highest):
     return found
 
 
-def through(cuts, cut):
+def stack_resistance(cuts, cut):
     return sum(cut[name] / count for name, count in cuts.items())
 
 
@@ -280,7 +280,7 @@ def main():
         above = sum(1 for r, c in pass_units if r >= row)
         drop += sheet["TopMetal2"] * squares * above
         plate_drop.append(drop)
-    source_stack = via1_source + through(source_cuts, cut)
+    source_stack = via1_source + stack_resistance(source_cuts, cut)
     source = sum(plate_drop[r] + source_stack for r, c in pass_units) / len(pass_units) / len(pass_units)
     kelvin = plate_drop[3] / len(pass_units)
 
@@ -299,7 +299,7 @@ def main():
         drop += sheet["TopMetal1"] * (unit_x[column] - position) / finger_width * (COLUMNS - column)
         finger_drop[column] = drop
         position = unit_x[column]
-    drain_stack = via1_drain + through(drain_cuts, cut)
+    drain_stack = via1_drain + stack_resistance(drain_cuts, cut)
     drain = sum(trunk_drop[r] + finger_drop[c] + drain_stack for r, c in units) / len(units) / len(units)
 
     # Sense units feed the trunk halves through their own pads, four metals in parallel.
@@ -311,7 +311,7 @@ def main():
     lower = parallel * (2 * ROW_PITCH + band_middle - (join[0] + join[1]) / 2) / half_width * 2
     upper = lower + parallel * 2 * ROW_PITCH / half_width
     pad = parallel * (channel_left + 0.6 + half_width / 2 - unit_x[COLUMNS // 2 - 1]) / (SOURCE_BAND[1] - SOURCE_BAND[0])
-    sense_stack = via1_source + through(sense_cuts, cut) + pad
+    sense_stack = via1_source + stack_resistance(sense_cuts, cut) + pad
     sense = (join_drop + sense_stack + (lower + upper) / 2) / 4
 
     print(f"drain bus, vin pin to the units: {drain:.4f} ohm")
