@@ -37,7 +37,7 @@ def main(gds, output):
             axes.annotate(text.text, text.origin, fontsize=7, ha="center", va="top", color="black")
     (x0, y0), (x1, y1) = top.bounding_box()
     axes.set(xlim=(x0 - 2, x1 + 2), ylim=(y0 - 4, y1 + 2), aspect="equal", xlabel="um", ylabel="um",
-             title=f"pass_sense, {x1 - x0:.1f} um x {y1 - y0:.1f} um, sense units in rows 2 and 4 beside the channel")
+             title=f"pass_sense, {x1 - x0:.1f} um x {y1 - y0:.1f} um")
     axes.legend(handles=handles, fontsize=7, loc="upper left", bbox_to_anchor=(1.0, 1.0))
     figure.tight_layout()
     figure.savefig(output, dpi=90)
