@@ -24,9 +24,9 @@ vforce tester_force 0 0
 * BLOCKS
 * Wired as in cruxquiet_ldo, with meters in the monitor's supply, sense and bias lines.
 xbgr vin 0 vref ibias_ea ibias_mon ibias_mux trim3 trim2 trim1 trim0 amp_out amp_out bgr
-xreg vin 0 vout vref sel ibias_ea fb fb sense regulator
+xreg vin 0 vout vref sel ibias_ea fb fb sense kelvin regulator
 vmeter_vin vin monitor_vin 0
-vmeter_vout vout monitor_vout 0
+vmeter_vout kelvin monitor_vout 0
 vmeter_sense sense monitor_sense 0
 vmeter_bias ibias_mon monitor_bias 0
 ximon monitor_vin 0 monitor_vout monitor_sense mon_out mon_enable mon_enable_b monitor_bias ota_out ota_out imon
@@ -39,14 +39,14 @@ cload vout 0 40p
 
 .tran 0.1u 260u
 .control
-save v(vout) v(sel) v(vin) v(sense) v(ota_out) v(atest) i(vatest) i(vmeter_vin) i(vmeter_vout) i(vmeter_sense) i(vmeter_bias) v(xbgr.xcore.nb) v(xbgr.xcore.nr)
+save v(vout) v(kelvin) v(sel) v(vin) v(sense) v(ota_out) v(atest) i(vatest) i(vmeter_vin) i(vmeter_vout) i(vmeter_sense) i(vmeter_bias) v(xbgr.xcore.nb) v(xbgr.xcore.nr)
 run
 * The pin delivers the current into the tester source and its 1 GOhm.
 let delivered = i(vatest) + v(atest)/1e9
 * With the monitor off the sense units feed VOUT through the monitor, so that current is left out.
 let off_current = abs(i(vmeter_vin)) + abs(i(vmeter_bias)) + abs(i(vmeter_vout) + i(vmeter_sense))
 let ptat = v(xbgr.xcore.nb) - v(xbgr.xcore.nr)
-let offset = v(sense) - v(vout)
+let offset = v(sense) - v(kelvin)
 * Resampled at the 0.1 us step, so a window is a range of indices and meas prints nothing extra.
 linearize v(vout) v(ota_out) delivered off_current ptat offset
 compose targets values 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.0 1.0 1.0 1.0 1.0 1.0

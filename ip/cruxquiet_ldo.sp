@@ -7,11 +7,11 @@ xbgr vin vss vref ibias_ea ibias_mon ibias_mux trim3 trim2 trim1 trim0 amp_out a
 
 * REGULATOR
 * fb and ea_inn are the regulator loop's break.
-xreg vin vss vout vref sel ibias_ea fb fb sense regulator ; EA, pass and sense array, divider and clamp
+xreg vin vss vout vref sel ibias_ea fb fb sense kelvin regulator ; EA, pass and sense array, divider and clamp
 
 * MONITOR
 * ota_out and cascode_gate are the monitor loop's break.
-ximon vin vss vout sense mon_out mon_enable mon_enable_b ibias_mon ota_out ota_out imon ; 1/20 load-current monitor, on in mode 10 only
+ximon vin vss kelvin sense mon_out mon_enable mon_enable_b ibias_mon ota_out ota_out imon ; 1/20 load-current monitor, on in mode 10 only
 
 * TEST MUX
 * The two follower nets are the reference follower's loop break.

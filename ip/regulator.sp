@@ -1,14 +1,24 @@
 * regulator
-.subckt regulator vin vss vout vref sel ibias_ea fb ea_inn sense
+.subckt regulator vin vss vout vref sel ibias_ea fb ea_inn sense kelvin
 
 * ERROR AMPLIFIER
 xea vin vss vref ea_inn gate ibias_ea ea ; folded cascode driving the pass gate
 
 * PASS AND SENSE
-xpass vin gate vout sense vss pass_sense ; 80 pass and 4 sense units
+xpass drain gate source sense_units vss pass_sense ; 80 pass and 4 sense units
+
+* BUS RESISTANCE
+* Extraction is capacitance only, so the resistance of the array's buses stands here. The values are
+* computed by layout/pass_sense.py from the drawn widths and lengths and the kit's sheet resistance,
+* and make layout prints them. kelvin is the source plate's centre, where the divider and the
+* monitor's OTA sense the pass source.
+rdrain_bus vin drain 0.0614 ; drain bus, vin pin to the units
+rsource_bus source kelvin 0.0057 ; source plate, units to the Kelvin tap
+rkelvin_bus kelvin vout 0.0029 ; source plate, Kelvin tap to the vout pin
+rsense_bus sense_units sense 0.2164 ; sense route, sense units to the sense pin
 
 * FEEDBACK DIVIDER
-xdivider vin vss vout fb sel divider ; 1.2 V and 1.0 V taps
+xdivider vin vss kelvin fb sel divider ; 1.2 V and 1.0 V taps
 
 * OVERSHOOT CLAMP
 * Off at rest. It sinks VOUT once fb passes vref by about 2%, for load releases faster than the loop.
