@@ -46,13 +46,14 @@ powerup: all
 	signoff sim $(CONFIG) powerup --corner tt --at ramp=10u
 
 # LONG RUNS OUTSIDE CI
+# The sample runs use the schematics. Extraction adds capacitance alone, which no settled figure sees.
 JOBS ?= $(shell nproc)
 
 imon-samples: all
-	signoff sim $(CONFIG) imon --corner slow_cold --samples 200 -j $(JOBS) --out build/signoff/imon_samples | tee build/imon_samples.txt
+	signoff sim $(CONFIG) imon --corner slow_cold --samples 200 --schematic -j $(JOBS) --out build/signoff/imon_samples | tee build/imon_samples.txt
 
 trim-samples: all
-	signoff sim $(CONFIG) trim --corner tt --samples 100 -j $(JOBS) --out build/signoff/trim_samples | tee build/trim_samples.txt
+	signoff sim $(CONFIG) trim --corner tt --samples 100 --schematic -j $(JOBS) --out build/signoff/trim_samples | tee build/trim_samples.txt
 
 clean:
 	rm -rf build
