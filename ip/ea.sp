@@ -42,11 +42,10 @@ xhold_release hold ibias vss vss sg13_hv_nmos w=3.2u l=4u ng=1 ; 1/5 of xbias, 1
 xhold out hold vss vss sg13_hv_nmos w=2u l=1u ng=1 ; pulls the gate to ground, sinks the Cgd current of a 10 us ramp
 
 * COMPENSATION
-xcp out vss cap_cmim w=100u l=100u ; Cp 15 pF, places the loop's unity-gain frequency
-
-* WIRE LOADS
-cwire_fold_mirror fold_mirror vss 20f ; folding node routing
-cwire_fold_out fold_out vss 20f ; folding node routing
-cwire_mirror mirror vss 15f ; mirror gate routing
+* Cp is 15 pF in four equal units, since the kit allows at most 5625 um2 a MIM device (MIM.g).
+xcp1 out vss cap_cmim w=50u l=50u ; Cp quarter, places the loop's unity-gain frequency
+xcp2 out vss cap_cmim w=50u l=50u ; Cp quarter
+xcp3 out vss cap_cmim w=50u l=50u ; Cp quarter
+xcp4 out vss cap_cmim w=50u l=50u ; Cp quarter
 
 .ends ea
