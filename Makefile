@@ -6,9 +6,9 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all venv gmid test signoff check powerup imon-samples clean
+.PHONY: all venv gmid layout layout-plot test signoff check powerup imon-samples clean
 
-all: venv gmid
+all: venv gmid layout
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.installed
@@ -23,6 +23,18 @@ gmid: build/gmid/nmos_tt.csv
 
 build/gmid/nmos_tt.csv: cruxquiet/gmid.py | venv
 	$(PYTHON) -m cruxquiet.gmid build
+
+# LAYOUT
+# The GDS is built, never committed. The script runs KLayout for the kit's PCells.
+layout: build/layout/ea.gds
+
+build/layout/ea.gds: layout/ea.py layout/pcells.py | venv
+	$(PYTHON) layout/ea.py
+
+layout-plot: doc/plots/layout_ea.png
+
+doc/plots/layout_ea.png: layout/plot.py build/layout/ea.gds
+	$(PYTHON) layout/plot.py build/layout/ea.gds $@
 
 # TESTS AND SIGN-OFF
 test: venv
