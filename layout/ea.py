@@ -33,8 +33,8 @@ DEVICES = {
     "hold_release": ("nmosHV", "3.2u", "4u", 1),
 }
 CAP = ("cmim", "50u", "50u")  # Cp as four units, since MIM.g allows 5625 um2 a device
-TAPS = {f"{kind}_{height}": (kind, height) for kind, height in
-        [("ntap1", 40), ("ntap1", 15), ("ptap1", 14), ("ptap1", 16)]} | {"ntap1_long": ("ntap1", 0)}
+TAPS = {"ntap1_40": ("ntap1", "1u", "40u"), "ntap1_15": ("ntap1", "1u", "15u"), "ptap1_14": ("ptap1", "1u", "14u"),
+        "ptap1_16": ("ptap1", "1u", "16u"), "ntap1_long": ("ntap1", "96u", "1u")}
 
 # ROWS
 # Top to bottom. A unit is (device, gate, source/drain stripes left to right), a dummy ("dummy", device, net)
@@ -93,8 +93,8 @@ def make_pcells():
     """Every PCell that the layout places, made by the kit's KLayout library into one GDS."""
     devices = {name: [pcell, {"w": w, "l": l, "ng": str(ng)}] for name, (pcell, w, l, ng) in DEVICES.items()}
     devices["cap"] = [CAP[0], {"w": CAP[1], "l": CAP[2]}]
-    for name, (kind, height) in TAPS.items():
-        devices[name] = [kind, {"w": "96u", "l": "1u"} if name == "ntap1_long" else {"w": "1u", "l": f"{height}u"}]
+    for name, (kind, w, l) in TAPS.items():
+        devices[name] = [kind, {"w": w, "l": l}]
     (BUILD / "pcells.json").write_text(json.dumps(devices, indent=1))
     subprocess.run(["klayout", "-zz", "-rd", f"spec={BUILD / 'pcells.json'}", "-rd", f"out={BUILD / 'pcells.gds'}",
                     "-r", "layout/pcells.py"], check=True, env=os.environ | {"KLAYOUT_PATH": str(KIT)})
@@ -129,8 +129,8 @@ def cell_of(pcells, item):
     return pcells[item[1] if item[0] in ("tap", "dummy") else item[0]]
 
 
-def draw_row(top, pcells, well, items, y):
-    """Place one row with its Activ bottom at y. Returns the connections {net: [(x, y, kind)]} and the row's extent."""
+def draw_row(top, pcells, items, y):
+    """Place one row with its Activ bottom at y. Returns its pins (net, x, y, "up" or "down") and the Activ boxes."""
     x, pins, extent = 0.0, [], []
     for item in items:
         kind, cell = item[0], cell_of(pcells, item)
@@ -148,7 +148,7 @@ def draw_row(top, pcells, well, items, y):
             nets = [item[2]] * len(stripes) if kind == "dummy" else item[2]
             gate = item[2] if kind == "dummy" else item[1]
             assert len(nets) == len(stripes), f"{cell.name}: {len(stripes)} stripes"
-            # Gate: a poly bar over the finger ends, one contact a finger.
+            # The HV PCells draw no gate contact, so a poly bar joins the finger ends, one contact a finger.
             box(top, POLY, fingers[0][0], y + height + 0.10, fingers[-1][1], y + height + 0.62)
             centres = [(a + b) / 2 for a, b in fingers]
             for c in centres:
@@ -181,15 +181,16 @@ def main():
         height = max(activ(cell_of(pcells, item))[1][1] - activ(cell_of(pcells, item))[0][1] for item in items)
         gate_nets = list(dict.fromkeys(item[1] for item in items if item[0] not in ("tap", "dummy")))
         y -= len(gate_nets) * PITCH + height + 1.2
-        pins, extent = draw_row(top, pcells, well, items, y)
+        pins, extent = draw_row(top, pcells, items, y)
         gate_tracks = {net: y + height + 1.3 + i * PITCH for i, net in enumerate(gate_nets)}
         clear = 1.0
-        if number == 0:  # the 100 um device gets its n-well tie along its length
-            tap = pcells["ntap1_long"]
-            top.add(gdstk.Reference(tap, (2.3, y - 2.0)))
-            extent.append((2.3, y - 2.0, 98.3, y - 1.0))
-            box(top, M1, 50 - STRIPE / 2, y - 1.5, 50 + STRIPE / 2, y - 2.3)
-            pins.append(("vin", 50.0, y - 2.0, "down"))
+        if number == 0:  # the 100 um device gets its n-well tie along its length, for LU.a
+            (tx0, ty0), (tx1, ty1) = activ(pcells["ntap1_long"])
+            left, middle = (extent[0][2] - (tx1 - tx0)) / 2, extent[0][2] / 2
+            top.add(gdstk.Reference(pcells["ntap1_long"], (left - tx0, y - 2.0 - ty0)))
+            extent.append((left, y - 2.0, left + tx1 - tx0, y - 1.0))
+            box(top, M1, middle - STRIPE / 2, y - 1.5, middle + STRIPE / 2, y - 2.3)
+            pins.append(("vin", middle, y - 2.0, "down"))
             clear = 3.0
         sd_nets = list(dict.fromkeys(net for net, _, _, way in pins if way == "down"))
         sd_tracks = {net: y - clear - i * PITCH for i, net in enumerate(sd_nets)}
@@ -213,7 +214,7 @@ def main():
     for index, (tracks, pins) in enumerate(channels):
         for net in tracks:
             used.setdefault(net, []).append(index)
-    right = max(x1 for extent in row_extents for _, _, x1, _ in extent) + 2.0
+    right = max(e[2] for extent in row_extents for e in extent) + 2.0
     trunk_nets = [net for net in used if len(used[net]) > 1 or net in ("vin", "vss", "out", "ibias")]
     trunk_nets = [net for net in trunk_nets if net not in ("out", "vss")] + ["out", "vss"]
     trunks, x = {}, right
@@ -249,7 +250,7 @@ def main():
     vss_y = cap_y + size + gap + size / 2
     box(top, M5, trunks["vss"][0] - 1.5, vss_y - 2.5, cap_x, vss_y + 2.5)
 
-    # Via stacks down to the trunks.
+    # via stacks down to the trunks
     for net, level, y_at in (("out", TM1, out_y), ("vss", M5, vss_y)):
         centre = trunks[net][0]
         x0, x1, y0, y1 = centre - 1.0, centre + 1.0, y_at - 1.0, y_at + 1.0
@@ -271,6 +272,7 @@ def main():
         if well:
             box(top, NWELL, min(e[0] for e in extent) - 1.0, min(e[1] for e in extent) - 1.0,
                 max(e[2] for e in extent) + 1.0, max(e[3] for e in extent) + 1.0)
+    # One ThickGateOx over every row, so that no two devices' oxide edges come closer than TGO.e.
     everything = [e for extent in row_extents for e in extent]
     box(top, THICK_OXIDE, min(e[0] for e in everything) - 1.5, min(e[1] for e in everything) - 1.5,
         max(e[2] for e in everything) + 1.5, max(e[3] for e in everything) + 1.5)
