@@ -175,7 +175,7 @@ def main():
 
     # PLACEMENT AND CHANNELS
     # Each row has its gate tracks above and its source/drain tracks below, all on Metal2 and running
-    # right to the Metal3 trunks of the nets that leave the channel.
+    # left to the Metal3 trunks of the nets that leave the channel.
     channels, y, wells, row_extents = [], 0.0, [], []
     for number, (well, items) in enumerate(ROWS):
         height = max(activ(cell_of(pcells, item))[1][1] - activ(cell_of(pcells, item))[0][1] for item in items)
@@ -210,38 +210,40 @@ def main():
             vias(top, VIA1, x - 0.15, track - 0.25, x + 0.15, track + 0.25, margin=0.05)
 
     # TRUNKS
+    # Left of the rows: signal trunks nearest, then vin, out and vss, which the Cp straps reach across the rows.
     used = {}
     for index, (tracks, pins) in enumerate(channels):
         for net in tracks:
             used.setdefault(net, []).append(index)
-    right = max(e[2] for extent in row_extents for e in extent) + 2.0
-    trunk_nets = [net for net in used if len(used[net]) > 1 or net in ("vin", "vss", "out", "ibias")]
-    trunk_nets = [net for net in trunk_nets if net not in ("out", "vss")] + ["out", "vss"]
-    trunks, x = {}, right
+    wide = ["vin", "out", "vss"]
+    trunk_nets = [net for net in used if (len(used[net]) > 1 or net == "ibias") and net not in wide] + wide
+    trunks, x = {}, -2.0
     for net in trunk_nets:
-        width = WIDE if net in ("vin", "vss", "out") else TRACK
-        trunks[net] = (x + width / 2, width)
-        x += width + PITCH - TRACK
+        width = WIDE if net in wide else TRACK
+        trunks[net] = (x - width / 2, width)
+        x -= width + PITCH - TRACK
     for tracks, pins in channels:
         for net, track in tracks.items():
             xs = [p[1] for p in pins if p[0] == net]
-            end = trunks[net][0] + 0.25 if net in trunks else max(xs) + 0.3
-            box(top, M2, min(xs) - 0.3, track - TRACK / 2, end, track + TRACK / 2)
+            start = trunks[net][0] - 0.25 if net in trunks else min(xs) - 0.3
+            box(top, M2, start, track - TRACK / 2, max(xs) + 0.3, track + TRACK / 2)
             if net in trunks:
                 centre = trunks[net][0]
                 vias(top, VIA2, centre - 0.25, track - 0.25, centre + 0.25, track + 0.25, margin=0.05)
-    trunk_right = x
 
     # CP
-    # Four MIM units in a square. Their Metal5 bottom plates touch and make vss; TopMetal1 straps join the
-    # top plates across the gaps, crossing every MIM edge at right angles, and bring out to its trunk.
+    # Four MIM units in a square, right of the narrow rows 1 to 3, below the tracks of row 0 and above the
+    # devices of row 4. Their Metal5 bottom plates touch and make vss; TopMetal1 straps join the top plates
+    # across the gaps, crossing every MIM edge at right angles, and bring out to its trunk.
     cap = pcells["cap"]
     size, gap = 50.0, 1.2
-    cap_x, cap_y = trunk_right + 6.0, y
+    span = 2 * size + gap
+    cap_x = max(e[2] for extent in row_extents[1:4] for e in extent) + 4.0
+    cap_y = min(channels[1][0].values()) - 1.5 - span
+    assert cap_y > max(e[3] for e in row_extents[4]) + 2.0, "Cp reaches the sinks"
     for i in range(2):
         for j in range(2):
             top.add(gdstk.Reference(cap, (cap_x + i * (size + gap), cap_y + j * (size + gap))))
-    span = 2 * size + gap
     for i in range(2):
         middle = cap_x + i * (size + gap) + size / 2
         box(top, TM1, middle - 2.5, cap_y + 10, middle + 2.5, cap_y + span - 10)
