@@ -8,7 +8,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all venv gmid layout test signoff check powerup imon-samples trim-samples clean
+.PHONY: all venv gmid layout layout-plot test signoff check powerup imon-samples trim-samples clean
 
 all: venv gmid layout
 
@@ -27,10 +27,22 @@ build/gmid/nmos_tt.csv: cruxquiet/gmid.py | venv
 	$(PYTHON) -m cruxquiet.gmid build
 
 # LAYOUT
-layout: build/layout/pass_sense.gds
+# The GDS is built, never committed. The scripts run KLayout for the kit's PCells.
+layout: build/layout/ea.gds build/layout/pass_sense.gds
+
+build/layout/ea.gds: layout/ea.py layout/pcells.py | venv
+	$(PYTHON) layout/ea.py
 
 build/layout/pass_sense.gds: layout/pass_sense.py layout/pcell_unit.py | venv
 	$(PYTHON) layout/pass_sense.py
+
+layout-plot: doc/plots/layout_ea.png doc/plots/layout_pass_sense.png
+
+doc/plots/layout_ea.png: layout/plot.py build/layout/ea.gds
+	$(PYTHON) layout/plot.py build/layout/ea.gds $@
+
+doc/plots/layout_pass_sense.png: layout/plot_pass_sense.py build/layout/pass_sense.gds
+	$(PYTHON) layout/plot_pass_sense.py
 
 # TESTS AND SIGN-OFF
 test: venv
