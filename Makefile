@@ -8,7 +8,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all venv gmid layout layout-plot test signoff check powerup imon-samples trim-samples clean
+.PHONY: all venv gmid layout layout-plot test signoff schematic check powerup imon-samples trim-samples crossings clean
 
 all: venv gmid layout
 
@@ -50,8 +50,16 @@ test: venv
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/ea.toml
+	signoff run signoff/pass_sense.toml
 
-check: test signoff
+# Every bench once more on the schematics, for the results table beside the extracted run.
+BENCHES = $(shell python3 -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
+
+schematic: all
+	signoff sim $(CONFIG) $(BENCHES) --schematic --out build/signoff/schematic | tee build/signoff/schematic.log
+
+check: test signoff schematic
 
 # MAIN JOB
 powerup: all
@@ -66,6 +74,14 @@ imon-samples: all
 
 trim-samples: all
 	signoff sim $(CONFIG) trim --corner tt --samples 100 --schematic -j $(JOBS) --out build/signoff/trim_samples | tee build/trim_samples.txt
+
+# The shortest bench of each block and the main regulator benches at the crossings that the ranges allow.
+CROSSING_CORNERS = fast_low_hot,fast_high_cold,slow_low_hot,slow_passives_best,fast_passives_worst
+
+crossings: all
+	signoff sim crossings/cruxquiet.toml bgr bgrloop followerloop imonloop psrr loop loadstep release powerup imon --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/crossings | tee build/crossings.txt
+	signoff sim crossings/pass_sense.toml sense_ratio --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/signoff/crossings_pass_sense | tee -a build/crossings.txt
+	signoff sim crossings/ea.toml ea_open --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/signoff/crossings_ea | tee -a build/crossings.txt
 
 clean:
 	rm -rf build
