@@ -32,18 +32,8 @@ let band = integ(onoise_spectrum^2)
 let vn_uvrms = sqrt(band[length(band) - 1])*1e6
 
 * CONTRIBUTIONS
-* Each block's share is the root sum of squares of its devices' spectra over the band.
-let ea_power = 0
-foreach device xbias.nsg13_hv_nmos xbias_feed.nsg13_hv_nmos xcascode_n_diode.nsg13_hv_nmos xcascode_p_feed.nsg13_hv_nmos xsink_mirror.nsg13_hv_nmos xsink_out.nsg13_hv_nmos xcascode_mirror.nsg13_hv_nmos xcascode_out.nsg13_hv_nmos xboost_source.nsg13_hv_nmos xboost_sink.nsg13_hv_nmos xhold_release.nsg13_hv_nmos xhold.nsg13_hv_nmos
-  let density = onoise_n.xdut.xreg.xea.$device
-  let part = integ(density^2)
-  let ea_power = ea_power + part[length(part) - 1]
-end
-foreach device xbias_p.nsg13_hv_pmos xcascode_n_feed.nsg13_hv_pmos xcascode_p_diode.nsg13_hv_pmos xtail.nsg13_hv_pmos xinput_p.nsg13_hv_pmos xinput_n.nsg13_hv_pmos xtop_mirror.nsg13_hv_pmos xtop_out.nsg13_hv_pmos xload_mirror.nsg13_hv_pmos xload_out.nsg13_hv_pmos xhold_up.nsg13_hv_pmos
-  let density = onoise_n.xdut.xreg.xea.$device
-  let part = integ(density^2)
-  let ea_power = ea_power + part[length(part) - 1]
-end
+* Each block's share is the root sum of squares of its devices' spectra over the band. The extracted
+* EA renumbers its devices, so the EA is not split out: it stays in the rest with the bandgap.
 let divider_power = 0
 foreach device xunit1.nr1 xunit2.nr1 xunit3.nr1 xunit4.nr1 xunit5.nr1 xunit6.nr1 xunit7.nr1 xunit8.nr1 xunit9.nr1 xunit10.nr1 xunit11.nr1 xunit12.nr1 xunit13.nr1 xunit14.nr1 xunit15.nr1 xunit16.nr1 xunit17.nr1 xunit18.nr1 xunit19.nr1 xunit20.nr1
   let density = onoise_n.xdut.xreg.xdivider.$device
@@ -57,13 +47,12 @@ foreach device xrfilter.nr1
   let filter_power = filter_power + part[length(part) - 1]
 end
 let total_power = band[length(band) - 1]
-let rest_power = total_power - ea_power - divider_power - filter_power
-let noise_ea_uvrms = sqrt(ea_power)*1e6
+let rest_power = total_power - divider_power - filter_power
 let noise_divider_uvrms = sqrt(divider_power)*1e6
 let noise_filter_uvrms = sqrt(filter_power)*1e6
-let noise_bgr_uvrms = sqrt(rest_power*(rest_power gt 0))*1e6
+let noise_rest_uvrms = sqrt(rest_power*(rest_power gt 0))*1e6
 if $?regulating
-  print vn_uvrms noise_ea_uvrms noise_divider_uvrms noise_filter_uvrms noise_bgr_uvrms
+  print vn_uvrms noise_divider_uvrms noise_filter_uvrms noise_rest_uvrms
 end
 .endc
 .end
