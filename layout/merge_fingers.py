@@ -1,0 +1,144 @@
+import sys
+from decimal import Decimal, InvalidOperation
+
+MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+SUMMED = ["ad", "pd", "as", "ps", "w"]
+KEPT = ["l", "pre_layout"]
+SUFFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3}
+UNITS = {"ad": "p", "as": "p", "pd": "u", "ps": "u", "w": "u", "l": "u"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def parse_value(text):
+    exponent = SUFFIXES.get(text[-1:].lower())
+    try:
+        if exponent is None:
+            return Decimal(text)
+        return Decimal(text[:-1]).scaleb(exponent)
+    except InvalidOperation:
+        raise NetlistError(f"bad value {text!r}") from None
+
+
+def format_value(name, value):
+    unit = UNITS.get(name)
+    if unit is None:
+        return f"{value.normalize():f}"
+    scaled = value.scaleb(-SUFFIXES[unit]).normalize()
+    return f"{scaled:f}{unit}"
+
+
+def parse_device(line):
+    fields = line.split()
+    if len(fields) < 6 or fields[5].lower() not in MODELS:
+        raise NetlistError(f"not a known MOS device: {line}")
+    drain, gate, source, bulk, model = fields[1:6]
+    parameters = {}
+    for field in fields[6:]:
+        key, equals, text = field.partition("=")
+        key = key.lower()
+        if not equals or key in parameters or key not in SUMMED + KEPT + ["ng"]:
+            raise NetlistError(f"unexpected parameter {field!r}: {line}")
+        parameters[key] = parse_value(text)
+    missing = set(SUMMED + KEPT) - set(parameters)
+    if missing:
+        raise NetlistError(f"missing {', '.join(sorted(missing))}: {line}")
+    parameters.setdefault("ng", Decimal(1))
+    # Magic turns every other finger round. Name order picks one orientation for the set.
+    if drain > source:
+        drain, source = source, drain
+        parameters["ad"], parameters["as"] = parameters["as"], parameters["ad"]
+        parameters["pd"], parameters["ps"] = parameters["ps"], parameters["pd"]
+    kept = tuple((key, parameters[key]) for key in KEPT)
+    key = (model.lower(), drain, gate, source, bulk, kept)
+    return key, parameters
+
+
+def device_lines(sets, first_number):
+    lines = []
+    for number, key in enumerate(sorted(sets), first_number):
+        model, drain, gate, source, bulk, kept = key
+        parameters = dict(sets[key], **dict(kept))
+        fields = [f"X{number}", drain, gate, source, bulk, model]
+        for name in SUMMED + ["l", "ng", "pre_layout"]:
+            fields.append(f"{name}={format_value(name, parameters[name])}")
+        lines.append(" ".join(fields))
+    return lines
+
+
+def logical_lines(text):
+    # A '+' line continues the one before it.
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1][0].append(line[1:])
+            lines[-1][1].append(line)
+        else:
+            lines.append(([line], [line]))
+    return [(" ".join(parts), raw) for parts, raw in lines]
+
+
+# Fingers with the same drain, gate, source, bulk, model, L and pre_layout become one device
+# whose w, ng, junction areas and perimeters are the sums of the fingers'. A device with all
+# four terminals on one net is a shorted dummy and is dropped, since it carries no current and
+# no charge. Comments, dot lines and capacitors are copied unchanged, anything else stops.
+#
+# The kit draws delvto and factuo once per device with a sigma of A/sqrt(w*l), so a merged
+# device keeps the threshold and mobility spread of its fingers' mean, and with it that part
+# of the sense to pass ratio's statistics. It also draws dl and dw once per device with a fixed
+# sigma of 3 nm, which does not shrink with area. Magic's 48 sense and 960 pass fingers average
+# that many draws and the schematic's 4 and 80 units fewer, while a merged device has one, so
+# the merged netlist overstates the ratio's length mismatch. pass_sense's own sign-off keeps
+# Magic's netlist for that reason.
+def merge(text):
+    output = []
+    sets = None
+    count = 0
+    for line, raw in logical_lines(text):
+        head = line.lstrip()[:1].lower()
+        if head == "x":
+            key, parameters = parse_device(line)
+            drain, gate, source, bulk = key[1:5]
+            if drain == gate == source == bulk:
+                continue
+            if sets is None:
+                sets = {}
+                output.append(sets)
+            if key in sets:
+                for name in SUMMED + ["ng"]:
+                    sets[key][name] += parameters[name]
+            else:
+                sets[key] = parameters
+        elif head in ("", "*", ".", "c"):
+            if line.lstrip().lower().startswith(".ends"):
+                sets = None
+            output.extend(raw)
+        else:
+            raise NetlistError(f"unexpected line: {line}")
+    lines = []
+    for item in output:
+        if isinstance(item, dict):
+            lines += device_lines(item, count)
+            count += len(item)
+        else:
+            lines.append(item)
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice")
+    with open(sys.argv[1]) as source:
+        text = source.read()
+    try:
+        merged = merge(text)
+    except NetlistError as error:
+        sys.exit(f"merge_fingers: {sys.argv[1]}: {error}")
+    with open(sys.argv[2], "w") as target:
+        target.write(merged)
+
+
+if __name__ == "__main__":
+    main()

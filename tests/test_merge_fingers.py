@@ -1,0 +1,85 @@
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "layout" / "merge_fingers.py"
+CASE = ROOT / "tests" / "cases" / "fingers.spice"
+
+spec = importlib.util.spec_from_file_location("merge_fingers", SCRIPT)
+merge_fingers = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(merge_fingers)
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            parameters = dict(field.split("=") for field in fields[6:])
+            found[tuple(fields[1:6]) + (parameters["l"],)] = parameters
+    return found
+
+
+def other_lines(text):
+    return [line for line in text.splitlines() if not line.startswith("X")]
+
+
+def test_fingers_merge_with_summed_width_and_count():
+    merged = devices(merge_fingers.merge(CASE.read_text()))
+    assert merged == {
+        ("out", "in", "vss", "vss", "sg13_lv_nmos", "0.5u"): {
+            "ad": "1.14p", "pd": "7.14u", "as": "1.74p", "ps": "11.74u",
+            "w": "6u", "l": "0.5u", "ng": "3", "pre_layout": "0",
+        },
+        ("out", "in", "vss", "vss", "sg13_lv_nmos", "1u"): {
+            "ad": "0.38p", "pd": "2.38u", "as": "0.38p", "ps": "2.38u",
+            "w": "2u", "l": "1u", "ng": "1", "pre_layout": "0",
+        },
+        ("out", "in", "vdd", "vdd", "sg13_lv_pmos", "0.5u"): {
+            "ad": "1.52p", "pd": "8.76u", "as": "2.72p", "ps": "17.36u",
+            "w": "8u", "l": "0.5u", "ng": "2", "pre_layout": "0",
+        },
+    }
+
+
+def test_other_lines_kept_and_shorted_dummy_dropped():
+    text = CASE.read_text()
+    merged = merge_fingers.merge(text)
+    assert other_lines(merged) == other_lines(text)
+    assert "vss vss vss vss" not in merged
+
+
+def test_device_order_does_not_matter():
+    lines = CASE.read_text().splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("X"))
+    last = max(index for index, line in enumerate(lines) if line.startswith("X"))
+    reordered = lines[:first] + lines[first:last + 1][::-1] + lines[last + 1:]
+    assert merge_fingers.merge("\n".join(reordered)) == merge_fingers.merge(CASE.read_text())
+
+
+def test_merged_netlist_merges_to_itself():
+    once = merge_fingers.merge(CASE.read_text())
+    assert merge_fingers.merge(once) == once
+
+
+@pytest.mark.parametrize("line", [
+    "X7 out in vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.5u",
+    "X7 out in vss vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2x l=0.5u",
+    "X7 out in vss vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.5u m=2",
+    "X7 out in vss vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u l=0.5u",
+    "X7 out vss rppd w=0.5u l=10u",
+    "R7 out vss 100",
+])
+def test_unknown_or_garbled_device_fails(tmp_path, line):
+    text = CASE.read_text().replace(".ends", line + "\n.ends")
+    source = tmp_path / "bad.spice"
+    source.write_text(text)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(source), str(tmp_path / "out.spice")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "merge_fingers" in result.stderr
+    assert not (tmp_path / "out.spice").exists()
