@@ -27,10 +27,17 @@ build/gmid/nmos_tt.csv: cruxquiet/gmid.py | venv
 	$(PYTHON) -m cruxquiet.gmid build
 
 # LAYOUT
-layout: build/layout/pass_sense.gds
+layout: build/extracted/pass_sense.merged.spice
 
 build/layout/pass_sense.gds: layout/pass_sense.py layout/pcell_unit.py | venv
 	$(PYTHON) layout/pass_sense.py
+
+# Magic extracts every gate finger as a device. The regulator benches simulate the merged netlist.
+build/extracted/pass_sense.spice: build/layout/pass_sense.gds ip/pass_sense.sp signoff/pass_sense.toml
+	signoff extract signoff/pass_sense.toml pass_sense
+
+build/extracted/pass_sense.merged.spice: build/extracted/pass_sense.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 # TESTS AND SIGN-OFF
 test: venv
