@@ -2,10 +2,12 @@ import sys
 from decimal import Decimal, InvalidOperation
 
 MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
-SUMMED = ["ad", "pd", "as", "ps", "w"]
-KEPT = ["l", "pre_layout"]
+JUNCTIONS = ["ad", "pd", "as", "ps"]
+FINGER = ["w", "l", "ng", "pre_layout"]
 SUFFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3}
 UNITS = {"ad": "p", "as": "p", "pd": "u", "ps": "u", "w": "u", "l": "u"}
+WRITTEN = JUNCTIONS + ["w", "l", "ng", "m", "pre_layout"]
+DIGITS = Decimal("0.000001")
 
 
 class NetlistError(Exception):
@@ -26,7 +28,7 @@ def format_value(name, value):
     unit = UNITS.get(name)
     if unit is None:
         return f"{value.normalize():f}"
-    scaled = value.scaleb(-SUFFIXES[unit]).normalize()
+    scaled = value.scaleb(-SUFFIXES[unit]).quantize(DIGITS).normalize()
     return f"{scaled:f}{unit}"
 
 
@@ -39,31 +41,35 @@ def parse_device(line):
     for field in fields[6:]:
         key, equals, text = field.partition("=")
         key = key.lower()
-        if not equals or key in parameters or key not in SUMMED + KEPT + ["ng"]:
+        if not equals or key in parameters or key not in JUNCTIONS + FINGER + ["m"]:
             raise NetlistError(f"unexpected parameter {field!r}: {line}")
         parameters[key] = parse_value(text)
-    missing = set(SUMMED + KEPT) - set(parameters)
+    parameters.setdefault("ng", Decimal(1))
+    parameters.setdefault("m", Decimal(1))
+    missing = set(JUNCTIONS + FINGER) - set(parameters)
     if missing:
         raise NetlistError(f"missing {', '.join(sorted(missing))}: {line}")
-    parameters.setdefault("ng", Decimal(1))
     # Magic turns every other finger round. Name order picks one orientation for the set.
     if drain > source:
         drain, source = source, drain
         parameters["ad"], parameters["as"] = parameters["as"], parameters["ad"]
         parameters["pd"], parameters["ps"] = parameters["ps"], parameters["pd"]
-    kept = tuple((key, parameters[key]) for key in KEPT)
-    key = (model.lower(), drain, gate, source, bulk, kept)
-    return key, parameters
+    key = (model.lower(), drain, gate, source, bulk) + tuple(parameters[name] for name in FINGER)
+    totals = {name: parameters[name] * parameters["m"] for name in JUNCTIONS}
+    totals["m"] = parameters["m"]
+    return key, totals
 
 
 def device_lines(sets, first_number):
     lines = []
     for number, key in enumerate(sorted(sets), first_number):
-        model, drain, gate, source, bulk, kept = key
-        parameters = dict(sets[key], **dict(kept))
+        model, drain, gate, source, bulk = key[:5]
+        totals = sets[key]
+        values = {name: totals[name] / totals["m"] for name in JUNCTIONS}
+        values.update(zip(FINGER, key[5:]))
+        values["m"] = totals["m"]
         fields = [f"X{number}", drain, gate, source, bulk, model]
-        for name in SUMMED + ["l", "ng", "pre_layout"]:
-            fields.append(f"{name}={format_value(name, parameters[name])}")
+        fields += [f"{name}={format_value(name, values[name])}" for name in WRITTEN]
         lines.append(" ".join(fields))
     return lines
 
@@ -80,18 +86,24 @@ def logical_lines(text):
     return [(" ".join(parts), raw) for parts, raw in lines]
 
 
-# Fingers with the same drain, gate, source, bulk, model, L and pre_layout become one device
-# whose w, ng, junction areas and perimeters are the sums of the fingers'. A device with all
-# four terminals on one net is a shorted dummy and is dropped, since it carries no current and
-# no charge. Comments, dot lines and capacitors are copied unchanged, anything else stops.
+# Fingers with the same drain, gate, source, bulk, model, w, l, ng and pre_layout become one
+# instance with m copies of the finger, whose junction areas and perimeters are the fingers'
+# mean. A device with all four terminals on one net is a shorted dummy and is dropped, since it
+# carries no current and no charge. Comments, dot lines and capacitors are copied unchanged,
+# anything else stops the script.
 #
-# The kit draws delvto and factuo once per device with a sigma of A/sqrt(w*l), so a merged
-# device keeps the threshold and mobility spread of its fingers' mean, and with it that part
-# of the sense to pass ratio's statistics. It also draws dl and dw once per device with a fixed
-# sigma of 3 nm, which does not shrink with area. Magic's 48 sense and 960 pass fingers average
-# that many draws and the schematic's 4 and 80 units fewer, while a merged device has one, so
-# the merged netlist overstates the ratio's length mismatch. pass_sense's own sign-off keeps
-# Magic's netlist for that reason.
+# The set is not one device of summed w and ng: the kit's PSP card puts rgo = 35 Ohm into the
+# gate of every instance whatever its ng. One such device put 37 Ohm in series with the 62 pF
+# pass gate and read the loop's gain margin up to 2.8 dB above Magic's netlist. An instance
+# with m copies divides the gate resistance by m, as Magic's separate fingers do.
+#
+# The kit draws delvto and factuo once per instance with a sigma of A/sqrt(m*w*l), so the
+# merged instance keeps the threshold and mobility spread of its fingers' mean, and with it
+# that part of the sense to pass ratio's statistics. It also draws dl and dw once per instance
+# with a fixed sigma of 3 nm that does not shrink with area. Magic's 48 sense and 960 pass
+# fingers average that many draws and the schematic's 4 and 80 units fewer, while a merged
+# instance has one, so the merged netlist overstates the ratio's length mismatch. pass_sense's
+# own sign-off keeps Magic's netlist for that reason.
 def merge(text):
     output = []
     sets = None
@@ -99,7 +111,7 @@ def merge(text):
     for line, raw in logical_lines(text):
         head = line.lstrip()[:1].lower()
         if head == "x":
-            key, parameters = parse_device(line)
+            key, totals = parse_device(line)
             drain, gate, source, bulk = key[1:5]
             if drain == gate == source == bulk:
                 continue
@@ -107,10 +119,10 @@ def merge(text):
                 sets = {}
                 output.append(sets)
             if key in sets:
-                for name in SUMMED + ["ng"]:
-                    sets[key][name] += parameters[name]
+                for name in totals:
+                    sets[key][name] += totals[name]
             else:
-                sets[key] = parameters
+                sets[key] = totals
         elif head in ("", "*", ".", "c"):
             if line.lstrip().lower().startswith(".ends"):
                 sets = None

@@ -20,7 +20,7 @@ def devices(text):
         if line.startswith("X"):
             fields = line.split()
             parameters = dict(field.split("=") for field in fields[6:])
-            found[tuple(fields[1:6]) + (parameters["l"],)] = parameters
+            found[tuple(fields[1:6]) + (parameters["w"], parameters["l"])] = parameters
     return found
 
 
@@ -28,20 +28,24 @@ def other_lines(text):
     return [line for line in text.splitlines() if not line.startswith("X")]
 
 
-def test_fingers_merge_with_summed_width_and_count():
+def test_fingers_merge_into_one_instance_a_set():
     merged = devices(merge_fingers.merge(CASE.read_text()))
     assert merged == {
-        ("out", "in", "vss", "vss", "sg13_lv_nmos", "0.5u"): {
-            "ad": "1.14p", "pd": "7.14u", "as": "1.74p", "ps": "11.74u",
-            "w": "6u", "l": "0.5u", "ng": "3", "pre_layout": "0",
+        ("out", "in", "vss", "vss", "sg13_lv_nmos", "2u", "0.5u"): {
+            "ad": "0.38p", "pd": "2.38u", "as": "0.58p", "ps": "3.88u",
+            "w": "2u", "l": "0.5u", "ng": "1", "m": "3", "pre_layout": "0",
         },
-        ("out", "in", "vss", "vss", "sg13_lv_nmos", "1u"): {
+        ("out", "in", "vss", "vss", "sg13_lv_nmos", "1u", "0.5u"): {
+            "ad": "0.19p", "pd": "1.38u", "as": "0.19p", "ps": "1.38u",
+            "w": "1u", "l": "0.5u", "ng": "1", "m": "1", "pre_layout": "0",
+        },
+        ("out", "in", "vss", "vss", "sg13_lv_nmos", "2u", "1u"): {
             "ad": "0.38p", "pd": "2.38u", "as": "0.38p", "ps": "2.38u",
-            "w": "2u", "l": "1u", "ng": "1", "pre_layout": "0",
+            "w": "2u", "l": "1u", "ng": "1", "m": "1", "pre_layout": "0",
         },
-        ("out", "in", "vdd", "vdd", "sg13_lv_pmos", "0.5u"): {
-            "ad": "1.52p", "pd": "8.76u", "as": "2.72p", "ps": "17.36u",
-            "w": "8u", "l": "0.5u", "ng": "2", "pre_layout": "0",
+        ("out", "in", "vdd", "vdd", "sg13_lv_pmos", "4u", "0.5u"): {
+            "ad": "0.76p", "pd": "4.38u", "as": "1.36p", "ps": "8.68u",
+            "w": "4u", "l": "0.5u", "ng": "1", "m": "2", "pre_layout": "0",
         },
     }
 
@@ -50,7 +54,7 @@ def test_other_lines_kept_and_shorted_dummy_dropped():
     text = CASE.read_text()
     merged = merge_fingers.merge(text)
     assert other_lines(merged) == other_lines(text)
-    assert "vss vss vss vss" not in merged
+    assert " vss vss vss vss " not in merged
 
 
 def test_device_order_does_not_matter():
@@ -69,7 +73,7 @@ def test_merged_netlist_merges_to_itself():
 @pytest.mark.parametrize("line", [
     "X7 out in vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.5u",
     "X7 out in vss vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2x l=0.5u",
-    "X7 out in vss vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.5u m=2",
+    "X7 out in vss vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.5u pre_layout=0 nrd=1",
     "X7 out in vss vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u l=0.5u",
     "X7 out vss rppd w=0.5u l=10u",
     "R7 out vss 100",
