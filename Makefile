@@ -36,7 +36,7 @@ build/layout/pass_sense.gds: layout/pass_sense.py layout/pcell_unit.py | venv
 build/extracted/pass_sense.spice: build/layout/pass_sense.gds ip/pass_sense.sp signoff/pass_sense.toml
 	signoff extract signoff/pass_sense.toml pass_sense
 
-build/extracted/pass_sense.merged.spice: build/extracted/pass_sense.spice layout/merge_fingers.py
+build/extracted/pass_sense.merged.spice: build/extracted/pass_sense.spice layout/merge_fingers.py | venv
 	$(PYTHON) layout/merge_fingers.py $< $@
 
 # TESTS AND SIGN-OFF
