@@ -28,13 +28,20 @@ build/gmid/nmos_tt.csv: cruxquiet/gmid.py | venv
 
 # LAYOUT
 # The GDS is built, never committed. The scripts run KLayout for the kit's PCells.
-layout: build/layout/ea.gds build/layout/pass_sense.gds
+layout: build/layout/ea.gds build/extracted/pass_sense.merged.spice
 
 build/layout/ea.gds: layout/ea.py layout/pcells.py | venv
 	$(PYTHON) layout/ea.py
 
 build/layout/pass_sense.gds: layout/pass_sense.py layout/pcell_unit.py | venv
 	$(PYTHON) layout/pass_sense.py
+
+# Magic extracts every gate finger as a device. The regulator benches simulate the merged netlist.
+build/extracted/pass_sense.spice: build/layout/pass_sense.gds ip/pass_sense.sp signoff/pass_sense.toml
+	signoff extract signoff/pass_sense.toml pass_sense
+
+build/extracted/pass_sense.merged.spice: build/extracted/pass_sense.spice layout/merge_fingers.py | venv
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 layout-plot: doc/plots/layout_ea.png doc/plots/layout_pass_sense.png
 
