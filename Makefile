@@ -36,12 +36,13 @@ build/layout/ea.gds: layout/ea.py layout/pcells.py | venv
 build/layout/pass_sense.gds: layout/pass_sense.py layout/pcell_unit.py | venv
 	$(PYTHON) layout/pass_sense.py
 
-# Magic extracts every gate finger as a device. The regulator benches simulate the merged netlist.
+# Magic extracts every gate finger as a device. The regulator benches simulate the merged netlist,
+# with one instance for each drawn unit of 12 fingers.
 build/extracted/pass_sense.spice: build/layout/pass_sense.gds ip/pass_sense.sp signoff/pass_sense.toml
 	signoff extract signoff/pass_sense.toml pass_sense
 
 build/extracted/pass_sense.merged.spice: build/extracted/pass_sense.spice layout/merge_fingers.py | venv
-	$(PYTHON) layout/merge_fingers.py $< $@
+	$(PYTHON) layout/merge_fingers.py --unit-fingers 12 $< $@
 
 layout-plot: doc/plots/layout_ea.png doc/plots/layout_pass_sense.png
 

@@ -60,17 +60,27 @@ def parse_device(line):
     return key, totals
 
 
-def device_lines(sets, first_number):
+def device_lines(sets, first_number, unit_fingers=None):
+    """One instance a set, or with unit_fingers one instance of that many fingers for each unit."""
     lines = []
-    for number, key in enumerate(sorted(sets), first_number):
+    number = first_number
+    for key in sorted(sets):
         model, drain, gate, source, bulk = key[:5]
         totals = sets[key]
         values = {name: totals[name] / totals["m"] for name in JUNCTIONS}
         values.update(zip(FINGER, key[5:]))
-        values["m"] = totals["m"]
-        fields = [f"X{number}", drain, gate, source, bulk, model]
-        fields += [f"{name}={format_value(name, values[name])}" for name in WRITTEN]
-        lines.append(" ".join(fields))
+        copies = totals["m"]
+        if unit_fingers is None:
+            units, values["m"] = 1, copies
+        elif copies % unit_fingers:
+            raise NetlistError(f"{copies} fingers from {drain} to {source} are no whole number of {unit_fingers}-finger units")
+        else:
+            units, values["m"] = int(copies / unit_fingers), Decimal(unit_fingers)
+        for _ in range(units):
+            fields = [f"X{number}", drain, gate, source, bulk, model]
+            fields += [f"{name}={format_value(name, values[name])}" for name in WRITTEN]
+            lines.append(" ".join(fields))
+            number += 1
     return lines
 
 
@@ -103,8 +113,10 @@ def logical_lines(text):
 # with a fixed sigma of 3 nm that does not shrink with area. Magic's 48 sense and 960 pass
 # fingers average that many draws and the schematic's 4 and 80 units fewer, while a merged
 # instance has one, so the merged netlist overstates the ratio's length mismatch. pass_sense's
-# own sign-off keeps Magic's netlist for that reason.
-def merge(text):
+# own sign-off keeps Magic's netlist for that reason. With unit_fingers, each set is written as
+# one instance a drawn unit instead, so the merged array has the schematic's 80 and 4 instances
+# and the same number of length and width draws.
+def merge(text, unit_fingers=None):
     output = []
     sets = None
     count = 0
@@ -132,23 +144,28 @@ def merge(text):
     lines = []
     for item in output:
         if isinstance(item, dict):
-            lines += device_lines(item, count)
-            count += len(item)
+            written = device_lines(item, count, unit_fingers)
+            lines += written
+            count += len(written)
         else:
             lines.append(item)
     return "\n".join(lines) + "\n"
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice")
-    with open(sys.argv[1]) as source:
+    arguments = sys.argv[1:]
+    unit_fingers = None
+    if arguments[:1] == ["--unit-fingers"] and len(arguments) == 4 and arguments[1].isdigit():
+        unit_fingers, arguments = int(arguments[1]), arguments[2:]
+    if len(arguments) != 2:
+        sys.exit("usage: merge_fingers.py [--unit-fingers N] EXTRACTED.spice MERGED.spice")
+    with open(arguments[0]) as source:
         text = source.read()
     try:
-        merged = merge(text)
+        merged = merge(text, unit_fingers)
     except NetlistError as error:
-        sys.exit(f"merge_fingers: {sys.argv[1]}: {error}")
-    with open(sys.argv[2], "w") as target:
+        sys.exit(f"merge_fingers: {arguments[0]}: {error}")
+    with open(arguments[1], "w") as target:
         target.write(merged)
 
 

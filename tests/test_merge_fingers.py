@@ -87,3 +87,16 @@ def test_unknown_or_garbled_device_fails(tmp_path, line):
     assert result.returncode != 0
     assert "merge_fingers" in result.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_unit_fingers_split_a_set_into_units():
+    fingers = [f"X{i} drain gate source vss sg13_hv_nmos ad=1p pd=2u as=1p ps=2u w=18u l=1u pre_layout=0" for i in range(6)]
+    text = "\n".join([".subckt array drain gate source vss"] + fingers + [".ends array"]) + "\n"
+    lines = [line for line in merge_fingers.merge(text, unit_fingers=3).splitlines() if line.startswith("X")]
+    assert len(lines) == 2
+    assert all(" m=3 " in line for line in lines)
+
+
+def test_unit_fingers_refuse_a_broken_unit():
+    with pytest.raises(merge_fingers.NetlistError, match="no whole number"):
+        merge_fingers.merge(CASE.read_text(), unit_fingers=2)
