@@ -33,7 +33,7 @@ layout: build/layout/ea.gds build/extracted/pass_sense.merged.spice
 build/layout/ea.gds: layout/ea.py layout/pcells.py | venv
 	$(PYTHON) layout/ea.py
 
-build/layout/pass_sense.gds: layout/pass_sense.py layout/pcell_unit.py | venv
+build/layout/pass_sense.gds: layout/pass_sense.py layout/pcells.py | venv
 	$(PYTHON) layout/pass_sense.py
 
 # Magic extracts every gate finger as a device. The regulator benches simulate the merged netlist,
@@ -49,8 +49,8 @@ layout-plot: doc/plots/layout_ea.png doc/plots/layout_pass_sense.png
 doc/plots/layout_ea.png: layout/plot.py build/layout/ea.gds
 	$(PYTHON) layout/plot.py build/layout/ea.gds $@
 
-doc/plots/layout_pass_sense.png: layout/plot_pass_sense.py build/layout/pass_sense.gds
-	$(PYTHON) layout/plot_pass_sense.py
+doc/plots/layout_pass_sense.png: layout/plot.py build/layout/pass_sense.gds
+	$(PYTHON) layout/plot.py build/layout/pass_sense.gds $@
 
 # TESTS AND SIGN-OFF
 test: venv

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -92,13 +93,12 @@ def kit_resistances():
 
 # UNIT DEVICE
 def unit_cell():
-    path = BUILD / "pass_sense_unit.gds"
+    spec, path = BUILD / "pass_sense_unit.json", BUILD / "pass_sense_unit.gds"
+    spec.write_text(json.dumps({"pass_sense_unit": ["nmosHV", {"w": "216u", "l": "1u", "ng": "12"}]}))
     environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
-    subprocess.run(
-        ["klayout", "-zz", "-rd", f"output={path}", "-rd", "cell=pass_sense_unit",
-         "-rd", "w=216u", "-rd", "l=1u", "-rd", "ng=12", "-r", str(ROOT / "layout" / "pcell_unit.py")],
-        check=True, env=environment)
-    unit = gdstk.read_gds(str(path)).cells[0]
+    subprocess.run(["klayout", "-zz", "-rd", f"spec={spec}", "-rd", f"out={path}", "-r", str(ROOT / "layout" / "pcells.py")],
+                   check=True, env=environment)
+    unit = next(cell for cell in gdstk.read_gds(str(path)).cells if cell.name == "pass_sense_unit")
     unit.remove(*unit.labels)
     (left, bottom), (right, top) = gdstk.Cell("bounds").add(
         *[p for p in unit.polygons if (p.layer, p.datatype) == ACTIV]).bounding_box()
