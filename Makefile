@@ -79,9 +79,12 @@ JOBS ?= $(shell nproc)
 
 imon-samples: all
 	signoff sim $(CONFIG) imon --corner slow_cold --samples 200 --schematic -j $(JOBS) --out build/signoff/imon_samples | tee build/imon_samples.txt
+	$(PYTHON) -m cruxquiet.spread build/signoff/imon_samples/spec/imon ratio_err_pct | tee -a build/imon_samples.txt
 
 trim-samples: all
 	signoff sim $(CONFIG) trim --corner tt --samples 100 --schematic -j $(JOBS) --out build/signoff/trim_samples | tee build/trim_samples.txt
+	for figure in pretrim_err_pct ea_offset_mv vout_err_pct; do \
+	  $(PYTHON) -m cruxquiet.spread build/signoff/trim_samples/spec/trim $$figure --log command.log | tee -a build/trim_samples.txt; done
 
 # The shortest bench of each block and the main regulator benches at the crossings that the ranges allow.
 CROSSING_CORNERS = fast_low_hot,fast_high_cold,slow_low_hot,slow_passives_best,fast_passives_worst
