@@ -90,8 +90,8 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R-3
      - Every regulator bench stays on schematics, so source metal in the drawn pass device would move the monitor ratio and the load regulation unseen.
      - binding rows unchecked after extraction
-     - The extracted ea and pass_sense netlists go back into the regulator benches once drawn.
-     - not built yet, listed in ``signoff/pending``
+     - The extracted ea and pass_sense netlists go back into the regulator benches, and the regulator level carries the pass array's bus resistance as computed from the layout, with the divider and the monitor's OTA at a Kelvin tap.
+     - every regulator bench of ``signoff/cruxquiet.toml``, which simulates both cells' extractions; the rows load_regulation and monitor_ratio
    * - R-4
      - A fast load release takes VOUT above 1.32 V, and nothing measured it.
      - damages the load
