@@ -93,6 +93,9 @@ crossings: all
 	signoff sim crossings/cruxquiet.toml bgr bgrloop followerloop imonloop psrr loop loadstep release powerup imon --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/crossings | tee build/crossings.txt
 	signoff sim crossings/pass_sense.toml sense_ratio --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/signoff/crossings_pass_sense | tee -a build/crossings.txt
 	signoff sim crossings/ea.toml ea_open --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/signoff/crossings_ea | tee -a build/crossings.txt
+	$(PYTHON) -m cruxquiet.results crossings $(CROSSING_CORNERS) crossings/cruxquiet.toml crossings/pass_sense.toml crossings/ea.toml \
+	  --values build/signoff/crossings/spec/values.csv --values build/signoff/crossings_pass_sense/spec/values.csv \
+	  --values build/signoff/crossings_ea/spec/values.csv > doc/crossings_table.rst
 
 clean:
 	rm -rf build
