@@ -1,5 +1,45 @@
 * clamp
-.subckt clamp vin vss vout fb vref ibias
+.subckt clamp vin vss vout vref ibias sense
+
+* TAP STRING
+* sense is the top of the string, tied to vout at the level above, so the clamp loop can be opened
+* there. Twenty-eight equal units put the fast tap at 21/28 and the slow tap at 20/28 of VOUT
+* whatever sel is.
+xunit28 sense string27 vss rppd w=0.5u l=24.5u b=1 ; rppd unit of about 25 kOhm, 700 kOhm in all, 1.7 uA at 1.2 V
+xunit27 string27 string26 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit26 string26 string25 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit25 string25 string24 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit24 string24 string23 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit23 string23 string22 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit22 string22 tap_fast vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit21 tap_fast tap_slow vss rppd w=0.5u l=24.5u b=1 ; string unit, 21 of 28 below the fast tap
+xunit20 tap_slow string19 vss rppd w=0.5u l=24.5u b=1 ; string unit, 20 of 28 below the slow tap
+xunit19 string19 string18 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit18 string18 string17 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit17 string17 string16 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit16 string16 string15 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit15 string15 string14 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit14 string14 string13 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit13 string13 string12 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit12 string12 string11 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit11 string11 string10 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit10 string10 string9 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit9 string9 string8 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit8 string8 string7 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit7 string7 string6 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit6 string6 string5 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit5 string5 string4 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit4 string4 string3 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit3 string3 string2 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit2 string2 string1 vss rppd w=0.5u l=24.5u b=1 ; string unit
+xunit1 string1 vss vss rppd w=0.5u l=24.5u b=1 ; string unit
+
+* TAP CAPACITORS
+* Each tap gets a capacitive divider of the string's ratio, so it follows a 20 ns release.
+xfeed_fast sense tap_fast cap_cmim w=26u l=26u ; 1.0 pF, three times the load on tap_fast
+xfeed_fast_bottom tap_fast vss cap_cmim w=12.5u l=12.5u ; 0.24 pF, with the xsense gate a third of xfeed_fast
+xfeed_slow sense tap_slow cap_cmim w=26u l=26u ; 1.0 pF, 2.5 times the load on tap_slow
+xfeed_slow_bottom tap_slow vss cap_cmim w=15.5u l=15.5u ; 0.36 pF, with the input gate 1/2.5 of xfeed_slow
 
 * BIAS
 xbias_sink shift ibias vss vss sg13_hv_nmos w=1.6u l=4u ng=1 ; gm/ID 10 at L=4u (tt table), 1/10 of the EA bias device, 0.5 uA
@@ -8,9 +48,10 @@ xbias_lower shift shift pbias vin sg13_hv_pmos w=4u l=0.5u ng=1 ; copy of xbias_
 
 * REFERENCE FOLLOWER
 * A flipped follower holds source one VGS below vref and sinks whatever xsense draws, so the
-* detector current is not limited by a tail.
-* The cascode keeps the follower drains still. follow_gate swings with fb, and through the
-* followers' Cgd it would reach vref, which sits behind 3.6 MOhm, and raise the loop gain near 1 kHz.
+* detector current is not limited by a tail. The cascode keeps the follower drains still, so the
+* swing of follow_gate does not reach vref through the followers' Cgd.
+* xfollower_sink is narrow so that follow_gate sits high enough for xcascode. At fast_hot xcascode
+* has VDS 0.199 V against VDSAT 0.143 V (0.167 against 0.107 at slow_cold, 0.179 against 0.123 at tt).
 xcascode_feed cascode_gate pbias vin vin sg13_hv_pmos w=4u l=0.5u ng=1 ; copy of xbias_upper, 0.5 uA
 xcascode_upper cascode_gate cascode_gate cascode_middle vss sg13_hv_nmos w=4u l=1u ng=1 ; gm/ID 22 at L=1u (tt table), 0.5 uA
 xcascode_lower cascode_middle cascode_middle vss vss sg13_hv_nmos w=4u l=1u ng=1 ; copy of xcascode_upper, two VGS for the cascode gate
@@ -18,13 +59,12 @@ xcascode follow_gate cascode_gate follower_drain vss sg13_hv_nmos w=20u l=1u ng=
 xfollower1 follower_drain vref source vss sg13_hv_nmos w=20u l=1u ng=1 ; gm/ID 22 at L=1u (tt table), 2 uA
 xfollower2 follower_drain vref source vss sg13_hv_nmos w=20u l=1u ng=1 ; copy of xfollower1
 xfollower_load follow_gate pbias vin vin sg13_hv_pmos w=32u l=0.5u ng=8 ; eight units of xbias_upper, 4 uA
-xfollower_sink source follow_gate vss vss sg13_hv_nmos w=10u l=0.6u ng=1 ; gm/ID 16 at L=0.6u (tt table), 7.5 uA at rest, gate reaches VIN before vref is up
+xfollower_sink source follow_gate vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; gm/ID 10 at L=0.6u (tt table), 7.5 uA at rest, VGS high enough for xcascode
 
 * DETECTOR
-* xsense is one unit against two follower units, so it rests near 2 uA against a 4.5 uA load and
-* takes over detect once fb is about 18 mV above vref (2% of the target). Its drain sits 2 V above
-* the followers' drains, which raises its rest current to about 3 uA and sets that margin.
-xsense detect fb source vss sg13_hv_nmos w=20u l=1u ng=1 ; copy of xfollower1, 3 uA at rest
+* xsense is one unit against two follower units, so it rests near 3 uA against a 4.5 uA load and
+* takes over detect once tap_fast is about 18 mV above vref, at 1.224 V of VOUT.
+xsense detect tap_fast source vss sg13_hv_nmos w=20u l=1u ng=1 ; copy of xfollower1, 3 uA at rest
 xdetect_load detect pbias vin vin sg13_hv_pmos w=36u l=0.5u ng=9 ; nine units of xbias_upper, 4.5 uA
 
 * DETECT LIMIT
@@ -33,15 +73,36 @@ xdetect_load detect pbias vin vin sg13_hv_pmos w=36u l=0.5u ng=9 ; nine units of
 xlimit vss shift detect vin sg13_hv_pmos w=4u l=0.5u ng=1 ; copy of xbias_upper, 1.5 uA at rest
 
 * DRIVER
-xdrive drive detect vin vin sg13_hv_pmos w=12u l=0.5u ng=1 ; three units of xbias_upper, 0.9 uA at rest and about 600 uA with detect low
+xenable drive_supply disarm vin vin sg13_hv_pmos w=40u l=0.5u ng=1 ; ten units of xbias_upper, wider than xdrive so it adds little drop
+xdrive drive detect drive_supply vin sg13_hv_pmos w=24u l=0.5u ng=1 ; six units of xbias_upper, under the 5 uA of xdrive_sink at rest
 xdrive_sink drive ibias vss vss sg13_hv_nmos w=16u l=4u ng=1 ; copy of the EA bias device, 5 uA holds drive at ground at rest
 xdrive_diode drive drive vss vss sg13_hv_nmos w=5u l=0.45u ng=1 ; gm/ID 3 at L=0.45u (tt table), half a shunt finger, bounds drive below 2 V
+xshunt vout drive vss vss sg13_hv_nmos w=100u l=0.45u ng=10 ; 20 times xdrive_diode
 
-* SHUNT
-xshunt vout drive vss vss sg13_hv_nmos w=100u l=0.45u ng=10 ; 20 times xdrive_diode, about 12 mA at tt for 600 uA of drive
+* DISARM
+* The fast path is a one-shot. While detect is low, xdisarm_source charges disarm until xenable
+* cuts the driver's supply, so a steady overload is left to the slow amplifier. xdisarm_leak rearms
+* the path once VOUT is back under the fast trip.
+xdisarm_source disarm detect vin vin sg13_hv_pmos w=1u l=4u ng=1 ; long and narrow, so a 20 ns release leaves the driver on
+xdisarm_leak disarm ibias vss vss sg13_hv_nmos w=1.6u l=4u ng=1 ; copy of xbias_sink, 0.5 uA
+xdisarm_cap disarm vss cap_cmim w=26u l=26u ; 1.0 pF, sets the one-shot time with xdisarm_source
+
+* SLOW AMPLIFIER
+* A two-stage shunt regulator with Miller compensation. It holds tap_slow at vref, which is VOUT at
+* 1.26 V, above the fast trip, so the fast path stays disarmed while it sinks. The Miller capacitor
+* places the unity-gain frequency at gm of the input pair over 2 pi Cm, whatever the load capacitance.
+xtail_slow common_slow pbias vin vin sg13_hv_pmos w=32u l=0.5u ng=8 ; eight units of xbias_upper, 4 uA
+xinput_sense mirror_slow tap_slow common_slow vin sg13_hv_pmos w=20u l=1u ng=1 ; gm/ID 19 at L=1u (tt table), 2 uA
+xinput_ref slow_gate vref common_slow vin sg13_hv_pmos w=20u l=1u ng=1 ; copy of xinput_sense
+xmirror_diode mirror_slow mirror_slow vss vss sg13_hv_nmos w=4u l=2u ng=1 ; gm/ID 15 at L=2u (tt table), 2 uA
+xmirror_out slow_gate mirror_slow vss vss sg13_hv_nmos w=4u l=2u ng=1 ; copy of xmirror_diode
+xmiller vout slow_gate cap_cmim w=26u l=26u ; Cm 1.0 pF, four times the gate load of xslow_shunt
+xslow_shunt vout slow_gate vss vss sg13_hv_nmos w=200u l=0.45u ng=20 ; gm/ID 5 at L=0.45u (tt table) at 5 mA, gate under 1.3 V at slow_cold
 
 * WIRE LOADS
 cwire_detect detect vss 5f ; detector to driver gate
 cwire_drive drive vss 30f ; gate line along the shunt fingers
+cwire_slow_gate slow_gate vss 10f ; amplifier to shunt gate
+cwire_sense sense vss 20f ; string top to vout
 
 .ends clamp

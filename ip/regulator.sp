@@ -11,7 +11,7 @@ xpass vin gate vout sense vss pass_sense ; 80 pass and 4 sense units
 xdivider vin vss vout fb sel divider ; 1.2 V and 1.0 V taps
 
 * OVERSHOOT CLAMP
-* Off at rest. It sinks VOUT once fb passes vref by about 2%, for load releases faster than the loop.
-xclamp vin vss vout fb vref ibias_ea clamp ; shunt at VOUT for fast load releases
+* Off at rest. It trips on VOUT itself at 1.224 V in both selections. vout and the clamp's sense are the clamp loop's break.
+xclamp vin vss vout vref ibias_ea vout clamp ; one-shot fast shunt and a slow shunt regulator at 1.26 V
 
 .ends regulator
