@@ -25,24 +25,26 @@ cload vout 0 {cload}
 xdut vin 0 vout sel trim3 trim2 trim1 trim0 test_en test_sel1 test_sel0 atest cruxquiet_ldo
 
 .control
-save v(vout) v(xdut.xbgr.xcore.nb) v(xdut.xbgr.xcore.nr)
+save v(vout) v(xdut.vref) v(xdut.xbgr.xcore.nb) v(xdut.xbgr.xcore.nr)
 
 * SELECTIONS
-* The first run has sel high, the second sel low, and each prints its own vout_peak_v.
+* The first run has sel high, the second sel low, and each prints its own vout_peak_v and vref_kick_mv.
 foreach level 1 0
   if $level eq 0
     alter @vselect[pwl] = [ 0 0 10u 0 ]
   end
   tran 20n 630u 0 100n
   meas tran settled_v avg v(vout) from=590u to=599u
+  meas tran vref_v avg v(xdut.vref) from=590u to=599u
   meas tran ptat_v avg v(xdut.xbgr.xcore.nb) from=590u to=599u
   meas tran array_v avg v(xdut.xbgr.xcore.nr) from=590u to=599u
   let target = 1.0 + 0.2*$level
   let ptat = ptat_v - array_v
   let after = time ge 600u
   let vout_peak_v = vecmax(v(vout)*after)
+  let vref_kick_mv = vecmax(abs(v(xdut.vref) - vref_v)*after)*1e3
   if abs(settled_v/target - 1) lt 0.06 and ptat gt 0.03 and ptat lt 0.08
-    print vout_peak_v
+    print vout_peak_v vref_kick_mv
   end
 end
 .endc
