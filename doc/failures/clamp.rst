@@ -1,9 +1,13 @@
 Overshoot clamp: failures met during design
 ===========================================
 
-The clamp compares fb with vref and drives a shunt NMOS at VOUT through a PMOS driver and an NMOS
-mirror. The figures below come from scratch decks of the bandgap and regulator at tt with 5 pF,
-unless a corner is named.
+The clamp has its own 700 kOhm string from VOUT with a fast and a slow tap, so it trips on VOUT
+itself in both selections. A fast path compares the fast tap with vref and drives a shunt NMOS
+through a PMOS driver and an NMOS mirror. It is a one-shot, disarmed after a while so that a steady
+overload is left to a slow two-stage shunt amplifier with Miller compensation, which holds VOUT at
+1.26 V. The figures below come from scratch decks of the bandgap and regulator at tt with 5 pF,
+unless a corner is named. The sections before Selection change describe the first clamp, which
+compared fb with vref.
 
 Detector speed
 --------------
@@ -44,8 +48,50 @@ Release bench start
 - The bench now starts from VIN = 0, ramps the load to 20 mA and releases it at 600 us. A maximum
   step of 100 ns reads 1 mV under a 10 ns step and runs in under a minute.
 
+Selection change
+----------------
+
+- Comparing fb with vref made every fall of sel look like a 20% overshoot. The clamp switched fully
+  on and VOUT dipped to about 0.91 V at 100 uA.
+- The clamp now has its own tap at 21/28 of VOUT, so it trips at 1.224 V in both selections. In the
+  selection change bench at tt the lowest VOUT after a fall is 0.959 V, at 40 pF and 100 uA.
+
+Trip level against release peak
+-------------------------------
+
+- A fast trip near 1.25 V (tap at 11/15) gave a release peak of 1.35 V at tt. The detector needs about
+  8 ns after the crossing before drive conducts, and the pass gate is pulled up through Cgs during the
+  edge, so every 10 mV of trip cost more than 10 mV of peak.
+- We kept the fast trip at 1.224 V, the level that the first clamp had in the 1.2 V selection, and put
+  the slow amplifier's regulation level at 1.26 V. The release peak is 1.314 V at tt.
+- A wider shunt did not lower the peak, and a pre-biased drive node did so by a few mV only at an
+  idle shunt current of about 10 uA. A pull-down on the pass gate from a copy of the driver lowered
+  the peak to 1.30 V but then pulled VOUT down to 1.06 V after the release, so we dropped it.
+
+Cascode saturation
+------------------
+
+- xcascode had VDS 0.132 V against VDSAT 0.144 V at fast_hot. follow_gate sat one VGS of the wide
+  follower sink above ground, too low for the cascode.
+- A narrower follower sink (4 um instead of 10 um) raises follow_gate. xcascode now has at least 56 mV
+  over VDSAT at all three corners, and the followers and the sink stay saturated.
+
+Clamp loop while it sinks
+-------------------------
+
+- The fast path alone oscillated at about 90 MHz while it sank a steady current, because its gain
+  and bandwidth were set for a 20 ns release and not for a loop around the load capacitor.
+- A shunt amplifier whose unity-gain frequency is set by gm over its Miller capacitor is independent of
+  the load capacitor. With the pass gate held at ground in a scratch deck, its loop gain at 5 mA and
+  5 pF reads 54 dB at low frequency and crosses unity near 35 MHz with about 78 degrees of margin.
+- With the error amplifier in the deck, the amplifier sits at its lower rail while the clamp sinks, and
+  the loop gain opened at the clamp's break reads a right-half-plane pole near 10 Hz (phase rising from
+  0 to +180 degrees below 30 kHz). The first-crossing margin that the loop post computes is then
+  meaningless. This is open.
+
 Open
 ----
 
-- When sel falls at 100 uA, fb steps 20% above vref, the clamp switches fully on and VOUT dips to
-  about 0.91 V for a few ns before it recovers to 1.0 V. The loop settles normally afterwards.
+- The vref kick of a release is 4.2 mV in the 1.2 V selection but 10.5 mV in the 1.0 V selection at
+  tt, against 9 mV. In the 1.0 V selection the fast tap rests far below vref, and the follower's
+  source node swings further when the detector trips.
