@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 CONFIG := signoff/cruxquiet.toml
 VENV := build/venv
 
@@ -6,9 +8,9 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all venv gmid test signoff check powerup imon-samples clean
+.PHONY: all venv gmid layout test signoff check powerup imon-samples trim-samples clean
 
-all: venv gmid
+all: venv gmid layout
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.installed
@@ -24,6 +26,12 @@ gmid: build/gmid/nmos_tt.csv
 build/gmid/nmos_tt.csv: cruxquiet/gmid.py | venv
 	$(PYTHON) -m cruxquiet.gmid build
 
+# LAYOUT
+layout: build/layout/pass_sense.gds
+
+build/layout/pass_sense.gds: layout/pass_sense.py layout/pcell_unit.py | venv
+	$(PYTHON) layout/pass_sense.py
+
 # TESTS AND SIGN-OFF
 test: venv
 	$(PYTHON) -m pytest -q tests
@@ -38,8 +46,14 @@ powerup: all
 	signoff sim $(CONFIG) powerup --corner tt --at ramp=10u
 
 # LONG RUNS OUTSIDE CI
+# The sample runs use the schematics. Extraction adds capacitance alone, which no settled figure sees.
+JOBS ?= $(shell nproc)
+
 imon-samples: all
-	signoff sim $(CONFIG) imon --corner slow_cold --samples 200 | tee build/imon_samples.txt
+	signoff sim $(CONFIG) imon --corner slow_cold --samples 200 --schematic -j $(JOBS) --out build/signoff/imon_samples | tee build/imon_samples.txt
+
+trim-samples: all
+	signoff sim $(CONFIG) trim --corner tt --samples 100 --schematic -j $(JOBS) --out build/signoff/trim_samples | tee build/trim_samples.txt
 
 clean:
 	rm -rf build
