@@ -1,11 +1,13 @@
 * clamp
-.subckt clamp vin vss vout vref ibias sense
+.subckt clamp vin vss vout vref ibias shunt
+
+* shunt carries the drains of both shunt devices and the Miller capacitor. The level above ties it to
+* vout, and every loop through the clamp passes that pair, which is the clamp loop's break.
 
 * TAP STRING
-* sense is the top of the string, tied to vout at the level above, so the clamp loop can be opened
-* there. Twenty-eight equal units put the fast tap at 21/28 and the slow tap at 20/28 of VOUT
-* whatever sel is.
-xunit28 sense string27 vss rppd w=0.5u l=24.5u b=1 ; rppd unit of about 25 kOhm, 700 kOhm in all, 1.7 uA at 1.2 V
+* Twenty-eight equal units put the fast tap at 21/28 and the slow tap at 20/28 of VOUT whatever
+* sel is.
+xunit28 vout string27 vss rppd w=0.5u l=24.5u b=1 ; rppd unit of about 25 kOhm, 700 kOhm in all, 1.7 uA at 1.2 V
 xunit27 string27 string26 vss rppd w=0.5u l=24.5u b=1 ; string unit
 xunit26 string26 string25 vss rppd w=0.5u l=24.5u b=1 ; string unit
 xunit25 string25 string24 vss rppd w=0.5u l=24.5u b=1 ; string unit
@@ -36,9 +38,9 @@ xunit1 string1 vss vss rppd w=0.5u l=24.5u b=1 ; string unit
 
 * TAP CAPACITORS
 * Each tap gets a capacitive divider of the string's ratio, so it follows a 20 ns release.
-xfeed_fast sense tap_fast cap_cmim w=26u l=26u ; 1.0 pF, three times the load on tap_fast
+xfeed_fast vout tap_fast cap_cmim w=26u l=26u ; 1.0 pF, three times the load on tap_fast
 xfeed_fast_bottom tap_fast vss cap_cmim w=12.5u l=12.5u ; 0.24 pF, with the xsense gate a third of xfeed_fast
-xfeed_slow sense tap_slow cap_cmim w=26u l=26u ; 1.0 pF, 2.5 times the load on tap_slow
+xfeed_slow vout tap_slow cap_cmim w=26u l=26u ; 1.0 pF, 2.5 times the load on tap_slow
 xfeed_slow_bottom tap_slow vss cap_cmim w=15.5u l=15.5u ; 0.36 pF, with the input gate 1/2.5 of xfeed_slow
 
 * BIAS
@@ -77,15 +79,23 @@ xenable drive_supply disarm vin vin sg13_hv_pmos w=40u l=0.5u ng=1 ; ten units o
 xdrive drive detect drive_supply vin sg13_hv_pmos w=24u l=0.5u ng=1 ; six units of xbias_upper, under the 5 uA of xdrive_sink at rest
 xdrive_sink drive ibias vss vss sg13_hv_nmos w=16u l=4u ng=1 ; copy of the EA bias device, 5 uA holds drive at ground at rest
 xdrive_diode drive drive vss vss sg13_hv_nmos w=5u l=0.45u ng=1 ; gm/ID 3 at L=0.45u (tt table), half a shunt finger, bounds drive below 2 V
-xshunt vout drive vss vss sg13_hv_nmos w=100u l=0.45u ng=10 ; 20 times xdrive_diode
+xshunt shunt drive vss vss sg13_hv_nmos w=100u l=0.45u ng=10 ; 20 times xdrive_diode
 
 * DISARM
 * The fast path is a one-shot. While detect is low, xdisarm_source charges disarm until xenable
 * cuts the driver's supply, so a steady overload is left to the slow amplifier. xdisarm_leak rearms
 * the path once VOUT is back under the fast trip.
+* A small steady push holds detect only part way down, where xdisarm_source gives less than the leak
+* and the fast path would regulate VOUT on its own, a loop with no phase margin. xdisarm_sense copies
+* the shunt current, so any shunt current above about 50 uA disarms the path within a few us.
+* xdisarm_limit caps that charge at 2 uA, so a release still gets the whole one-shot.
 xdisarm_source disarm detect vin vin sg13_hv_pmos w=1u l=4u ng=1 ; long and narrow, so a 20 ns release leaves the driver on
 xdisarm_leak disarm ibias vss vss sg13_hv_nmos w=1.6u l=4u ng=1 ; copy of xbias_sink, 0.5 uA
 xdisarm_cap disarm vss cap_cmim w=26u l=26u ; 1.0 pF, sets the one-shot time with xdisarm_source
+xdisarm_sense disarm_mirror drive vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; a fifth of xdrive_diode, 1/100 of the shunt current
+xdisarm_mirror disarm_mirror disarm_mirror vin vin sg13_hv_pmos w=4u l=0.5u ng=1 ; copy of xbias_upper, off at rest with drive at ground
+xdisarm_limit charge_top pbias vin vin sg13_hv_pmos w=16u l=0.5u ng=4 ; four units of xbias_upper, caps the charge at 2 uA
+xdisarm_charge disarm disarm_mirror charge_top vin sg13_hv_pmos w=4u l=0.5u ng=1 ; copy of xdisarm_mirror
 
 * SLOW AMPLIFIER
 * A two-stage shunt regulator with Miller compensation. It holds tap_slow at vref, which is VOUT at
@@ -96,13 +106,12 @@ xinput_sense mirror_slow tap_slow common_slow vin sg13_hv_pmos w=20u l=1u ng=1 ;
 xinput_ref slow_gate vref common_slow vin sg13_hv_pmos w=20u l=1u ng=1 ; copy of xinput_sense
 xmirror_diode mirror_slow mirror_slow vss vss sg13_hv_nmos w=4u l=2u ng=1 ; gm/ID 15 at L=2u (tt table), 2 uA
 xmirror_out slow_gate mirror_slow vss vss sg13_hv_nmos w=4u l=2u ng=1 ; copy of xmirror_diode
-xmiller vout slow_gate cap_cmim w=26u l=26u ; Cm 1.0 pF, four times the gate load of xslow_shunt
-xslow_shunt vout slow_gate vss vss sg13_hv_nmos w=200u l=0.45u ng=20 ; gm/ID 5 at L=0.45u (tt table) at 5 mA, gate under 1.3 V at slow_cold
+xmiller shunt slow_gate cap_cmim w=26u l=26u ; Cm 1.0 pF, four times the gate load of xslow_shunt
+xslow_shunt shunt slow_gate vss vss sg13_hv_nmos w=200u l=0.45u ng=20 ; gm/ID 5 at L=0.45u (tt table) at 5 mA, gate under 1.3 V at slow_cold
 
 * WIRE LOADS
 cwire_detect detect vss 5f ; detector to driver gate
 cwire_drive drive vss 30f ; gate line along the shunt fingers
 cwire_slow_gate slow_gate vss 10f ; amplifier to shunt gate
-cwire_sense sense vss 20f ; string top to vout
 
 .ends clamp
