@@ -5,8 +5,9 @@ The clamp has its own 700 kOhm string from VOUT with a fast and a slow tap, so i
 itself in both selections. A fast path compares the fast tap with vref and drives a shunt NMOS
 through a PMOS driver and an NMOS mirror. It is a one-shot, disarmed after a while so that a steady
 overload is left to a slow two-stage shunt amplifier with Miller compensation, which holds VOUT at
-1.26 V. The figures below come from scratch decks of the bandgap and regulator at tt with 5 pF,
-unless a corner is named. The sections before Selection change describe the first clamp, which
+1.26 V. The drains of both shunts and the Miller capacitor form the port shunt, which the regulator
+ties to vout. The figures below come from scratch decks of the bandgap and regulator at tt with
+5 pF, unless a corner is named. The sections before Selection change describe the first clamp, which
 compared fb with vref.
 
 Detector speed
@@ -85,13 +86,51 @@ Clamp loop while it sinks
   the load capacitor. With the pass gate held at ground in a scratch deck, its loop gain at 5 mA and
   5 pF reads 54 dB at low frequency and crosses unity near 35 MHz with about 78 degrees of margin.
 - With the error amplifier in the deck, the amplifier sits at its lower rail while the clamp sinks, and
-  the loop gain opened at the clamp's break reads a right-half-plane pole near 10 Hz (phase rising from
-  0 to +180 degrees below 30 kHz). The first-crossing margin that the loop post computes is then
-  meaningless. This is open.
+  the loop gain opened at the string top read a right-half-plane pole pair near 10 Hz (phase rising
+  from 0 to +180 degrees below 30 kHz).
+- The pass device is off there (2e-33 A) and the EA's gain from fb to gate is a flat -27 dB, so
+  neither the pass device nor the slew boost makes the pole pair. It is a second loop through vref:
+  VOUT moves fb, the EA's input pair at its rail moves vref through its capacitances, and the slow
+  amplifier's reference input turns that into shunt current of the wrong sign. Fed from an ideal
+  copy of vref, the EA no longer moves vref, and the reading at the string top is a clean single pole
+  near 600 Hz. Feeding fb from an ideal copy changes nothing.
+- That loop does not pass the string top, so it stays closed in the open loop there. Every loop
+  through the clamp ends in the shunt drains, so the clamploop bench opens the loop between the port
+  shunt and vout. The open loop there is stable and the margins are the clamp loop's own.
+
+Fast path at a small push
+-------------------------
+
+- At a push of 0.5 mA the operating point had the fast path regulating VOUT at 1.229 V, with disarm
+  at 14 mV and a loop phase margin of -38 degrees at 78 MHz. detect sat only part way down, where
+  xdisarm_source gives 1/192 of the driver current, about 0.13 uA, against the 0.5 uA leak.
+- xdisarm_sense now copies 1/100 of the shunt current into disarm through a PMOS mirror, capped at
+  2 uA by xdisarm_limit. A steady push disarms the fast path within a few us and the slow
+  amplifier sinks it. The release peak is unchanged.
+
+Vref kick
+---------
+
+- The release kicks vref by up to 10.5 mV at tt in the 1.0 V selection. The kick comes from the EA,
+  not from the clamp. With the clamp's vref inputs fed from an ideal copy of vref the kick is still
+  10.4 mV, and with the EA's input fed from one it is 0.2 mV.
+- In the 1.0 V selection fb rises about 0.27 V above vref before the clamp has pulled VOUT back. The
+  EA's tail rises 0.23 V and fold_mirror 1.3 V, and both reach vref through the 320 um input
+  device's gate capacitance. In the 1.2 V selection only fold_mirror moves, and the kick is 4.2 mV.
+- A local RC on the clamp's reference therefore does not help. 10 pF more on vref cut the kick to
+  7.3 mV but lengthened the power-up at slow_cold from 348 to 463 us, so we dropped it. A cancelling
+  charge from the driver through 37 fF came too late, because the kick has grown to about 7 mV by
+  the time the fast path trips.
 
 Open
 ----
 
-- The vref kick of a release is 4.2 mV in the 1.2 V selection but 10.5 mV in the 1.0 V selection at
-  tt, against 9 mV. In the 1.0 V selection the fast tap rests far below vref, and the follower's
-  source node swings further when the detector trips.
+- The vref kick of the 1.0 V selection misses its 9 mV at all three corners. The fix belongs to the EA
+  (limit the swing of its tail and fold_mirror at the rail) or to the reference filter.
+- A push into VOUT peaks at 1.6 to 2.3 V against 1.32 V at every corner, and with a 10 us rise at tt
+  as well as with 100 ns. The fast path trips first, at 1.224 V, and oscillates in its linear range
+  until the shunt current disarms it. The slow amplifier sinks only above 1.26 V, so nothing sinks
+  the push at that moment, and 0.4 mA charges 5 pF at 80 V/us, far faster than the slow loop, which
+  crosses unity near 3 MHz, can follow. The fast path needs a stable linear range, or the slow
+  amplifier has to take a slow push below the fast trip, which leaves too little room above the
+  regulated output in the 1.2 V selection.
