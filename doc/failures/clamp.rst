@@ -129,8 +129,11 @@ Open
   (limit the swing of its tail and fold_mirror at the rail) or to the reference filter.
 - A push into VOUT peaks at 1.6 to 2.3 V against 1.32 V at every corner, and with a 10 us rise at tt
   as well as with 100 ns. The fast path trips first, at 1.224 V, and oscillates in its linear range
-  until the shunt current disarms it. The slow amplifier sinks only above 1.26 V, so nothing sinks
-  the push at that moment, and 0.4 mA charges 5 pF at 80 V/us, far faster than the slow loop, which
-  crosses unity near 3 MHz, can follow. The fast path needs a stable linear range, or the slow
-  amplifier has to take a slow push below the fast trip, which leaves too little room above the
-  regulated output in the 1.2 V selection.
+  until the shunt current disarms it. At 0.5 mA the peak comes as the path disarms: the slow
+  amplifier sinks only above 1.26 V, so nothing sinks the push for a moment, and 0.4 mA charges 5 pF
+  at 80 V/us, far faster than the slow loop, which crosses unity near 3 MHz, can follow. At 5 mA the
+  oscillation itself swings from 1.08 V to 1.9 V.
+- A tenfold disarm capacitor, which lets the fast path fade over microseconds, still peaked at
+  1.88 V at 5 mA. The fast path needs a stable linear range, or the slow amplifier has to take a slow
+  push below the fast trip, which leaves too little room above the regulated output in the 1.2 V
+  selection.
