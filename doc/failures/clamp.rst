@@ -131,9 +131,8 @@ Open
   as well as with 100 ns. The fast path trips first, at 1.224 V, and oscillates in its linear range
   until the shunt current disarms it. At 0.5 mA the peak comes as the path disarms: the slow
   amplifier sinks only above 1.26 V, so nothing sinks the push for a moment, and 0.4 mA charges 5 pF
-  at 80 V/us, far faster than the slow loop, which crosses unity near 3 MHz, can follow. At 5 mA the
-  oscillation itself swings from 1.08 V to 1.9 V.
-- A tenfold disarm capacitor, which lets the fast path fade over microseconds, still peaked at
-  1.88 V at 5 mA. The fast path needs a stable linear range, or the slow amplifier has to take a slow
+  at 80 V/us, far faster than the slow loop, which crosses unity near 3 MHz, can follow.
+- A tenfold disarm capacitor, which lets the fast path fade over microseconds, did not help. At 5 mA
+  the oscillation itself then swung from 1.08 V to 1.88 V while the path was still armed. The fast path needs a stable linear range, or the slow amplifier has to take a slow
   push below the fast trip, which leaves too little room above the regulated output in the 1.2 V
   selection.
