@@ -133,6 +133,6 @@ Open
   amplifier sinks only above 1.26 V, so nothing sinks the push for a moment, and 0.4 mA charges 5 pF
   at 80 V/us, far faster than the slow loop, which crosses unity near 3 MHz, can follow.
 - A tenfold disarm capacitor, which lets the fast path fade over microseconds, did not help. At 5 mA
-  the oscillation itself then swung from 1.08 V to 1.88 V while the path was still armed. The fast path needs a stable linear range, or the slow amplifier has to take a slow
-  push below the fast trip, which leaves too little room above the regulated output in the 1.2 V
-  selection.
+  the oscillation itself then swung from 1.08 V to 1.88 V while the path was still armed.
+- The fast path needs a stable linear range, or the slow amplifier has to take a slow push below the
+  fast trip, which leaves too little room above the regulated output in the 1.2 V selection.
