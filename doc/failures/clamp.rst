@@ -55,7 +55,7 @@ Selection change
 - Comparing fb with vref made every fall of sel look like a 20% overshoot. The clamp switched fully
   on and VOUT dipped to about 0.91 V at 100 uA.
 - The clamp now has its own tap at 21/28 of VOUT, so it trips at 1.224 V in both selections. In the
-  selection change bench at tt the lowest VOUT after a fall is 0.959 V, at 40 pF and 100 uA.
+  selection change bench at tt the lowest VOUT after a fall is 0.963 V, at 40 pF and 100 uA.
 
 Trip level against release peak
 -------------------------------
@@ -64,7 +64,7 @@ Trip level against release peak
   8 ns after the crossing before drive conducts, and the pass gate is pulled up through Cgs during the
   edge, so every 10 mV of trip cost more than 10 mV of peak.
 - We kept the fast trip at 1.224 V, the level that the first clamp had in the 1.2 V selection, and put
-  the slow amplifier's regulation level at 1.26 V. The release peak is 1.314 V at tt.
+  the slow amplifier's regulation level at 1.26 V. The release peak is 1.315 V at tt.
 - A wider shunt did not lower the peak, and a pre-biased drive node did so by a few mV only at an
   idle shunt current of about 10 uA. A pull-down on the pass gate from a copy of the driver lowered
   the peak to 1.30 V but then pulled VOUT down to 1.06 V after the release, so we dropped it.
