@@ -89,13 +89,19 @@ trim-samples: all
 # The shortest bench of each block and the main regulator benches at the crossings that the ranges allow.
 CROSSING_CORNERS = fast_low_hot,fast_high_cold,slow_low_hot,slow_passives_best,fast_passives_worst
 
+# A run that gives no value still lets the table be written, and then fails the target.
 crossings: all
-	signoff sim crossings/cruxquiet.toml bgr bgrloop followerloop imonloop psrr loop loadstep release powerup imon --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/crossings | tee build/crossings.txt
-	signoff sim crossings/pass_sense.toml sense_ratio --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/signoff/crossings_pass_sense | tee -a build/crossings.txt
-	signoff sim crossings/ea.toml ea_open --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/signoff/crossings_ea | tee -a build/crossings.txt
+	status=0; \
+	signoff sim crossings/cruxquiet.toml bgr bgrloop followerloop imonloop clamploop psrr loop loadstep release powerup imon \
+	  --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/crossings | tee build/crossings.txt || status=1; \
+	signoff sim crossings/pass_sense.toml sense_ratio --corner $(CROSSING_CORNERS) -j $(JOBS) \
+	  --out build/signoff/crossings_pass_sense | tee -a build/crossings.txt || status=1; \
+	signoff sim crossings/ea.toml ea_open --corner $(CROSSING_CORNERS) -j $(JOBS) \
+	  --out build/signoff/crossings_ea | tee -a build/crossings.txt || status=1; \
 	$(PYTHON) -m cruxquiet.results crossings $(CROSSING_CORNERS) crossings/cruxquiet.toml crossings/pass_sense.toml crossings/ea.toml \
 	  --values build/signoff/crossings/spec/values.csv --values build/signoff/crossings_pass_sense/spec/values.csv \
-	  --values build/signoff/crossings_ea/spec/values.csv > doc/crossings_table.rst
+	  --values build/signoff/crossings_ea/spec/values.csv > doc/crossings_table.rst || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
