@@ -125,7 +125,7 @@ The landed regulator was reviewed by reading its netlists and benches and by run
      - release bench, rows release_peak and release_vref_kick; the miss and its three attempts stand in ``signoff/pending``
    * - V-4
      - The voltage-injected loop gain climbed back to +3 to +6 dB between 0.5 and 3 GHz, and the reviewers read about 4 dB of gain margin by double injection.
-     - Not reproduced. With the current run at the same break, Tv·Ti is 1 within a few tenths of a dB above 300 MHz, which a passive divider between the divider's source impedance and the EA's input capacitance gives, and the combined loop gain is below -75 dB there. No series resistor went into the EA input. The formula was checked against a closed-form loop of one transconductor and two capacitors, where it agrees to 1e-13.
+     - Not reproduced. With the current run at the same break, Tv·Ti is 1 within a few tenths of a dB above 300 MHz, which a passive divider between the divider's source impedance and the EA's input capacitance gives, and the combined loop gain is below -75 dB there. No series resistor went into the EA input. ``tests/test_double_injection.py`` runs the bench's own formula on a transconductor loop with a capacitive and an RC load at the break, and it matches the closed form within 1e-6.
      - loop bench by double injection to 20 GHz, which prints pm_deg over every crossing, gm_db and return_min, with the row gain_margin of 10 dB (29 dB or more at the three corners)
    * - V-5
      - The clamp oscillated at about 90 MHz while it sank a steady current pushed into VOUT, and the mux's reference follower had no stability figure.
