@@ -9,10 +9,10 @@ Operation
 ---------
 
 - **Power-up.** The gate is held low until the bandgap bias flows. VOUT then follows the filtered reference up, so it arrives with little overshoot.
-- **Output selection.** sel high gives 1.2 V (β = 0.75), sel low gives 1.0 V (β = 0.9). sel may change at any time.
+- **Output selection.** sel high gives 1.2 V (β = 0.75), sel low gives 1.0 V (β = 0.9). sel may change at any load from 100 uA to 20 mA. The output then moves to its new level within 1 us, with the dip and the peak bounded by the selchange rows of the results table. The clamp trips on VOUT itself, so a falling sel does not fire it.
 - **Trim.** The output rises with the code. Code 1000 is the untrimmed setting, and the nominal output lies halfway between 0111 and 1000.
-- **Test mode.** test_en high with test_sel 00 buffers vref onto atest, 01 connects the feedback node through 6 MOhm, 10 enables the monitor, whose current flows out of atest while the tester holds it between 0 and 0.4 V, and 11 leaves atest open. Change test_sel only while test_en is low.
-- **Load edges.** Load releases from 20 mA to 100 uA as fast as 20 ns are covered by the release row.
+- **Test mode.** test_en high with test_sel 00 buffers vref onto atest, 01 connects the feedback node through 6 MOhm, 10 enables the monitor, whose current flows out of atest while the tester holds it between 0 and 0.4 V, and 11 leaves atest open. Change test_sel only while test_en is low. In mode 10 the atest switch closes over about 1 us, so the tester may hold atest hard at its level before test_en rises. Read the monitor after 20 us.
+- **Load edges.** Load releases from 20 mA to 100 uA as fast as 20 ns are covered by the release row. A shunt clamp at VOUT trips at 1.224 V for such releases, and a slow shunt amplifier holds VOUT at 1.26 V if a current is pushed into VOUT for longer.
 
 Trim procedure
 --------------
@@ -64,5 +64,5 @@ Conditions and limits of use
 
 - VIN 3.0 to 3.6 V, -20 to 85 C, load 100 uA to 20 mA, 5 to 40 pF on chip.
 - Every HV device whose gate can see more than 3.3 V has L of at least 0.6 um (NMOS) or 0.5 um (PMOS), because VIN reaches 3.6 V.
-- When sel falls at a 100 uA load, the clamp takes VOUT to about 0.91 V for a few ns before the loop brings it to 1.0 V. No row covers this yet.
+- A current pushed into VOUT peaks VOUT well above 1.32 V before the slow shunt takes it, even when it rises over 10 us. Nothing in the macro pushes current into VOUT, and the load domain must not either.
 - Supply rejection at 10 MHz and output noise miss their stretch targets, as the results table shows.
