@@ -42,6 +42,64 @@ The figures come from the same run as the README's results table, which holds ev
 
 The trim steps lie between 0.68% and 0.77%, and the trim range leaves 2.6% of margin at 3 sigma on the nearer side.
 
+Mismatch runs
+-------------
+
+Two long sample runs stay outside CI. Both use the schematics, and each names the commit it ran on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Plan
+     - Result
+     - Run
+   * - Feedback node before trim, code 1000, 27 C, 3.3 V, sigma
+     - 0.85%
+     - 1.09%, missed (range -2.28 to +2.52%)
+     - ``make trim-samples``, 100 samples at tt, commit b3b3434
+   * - EA offset, sigma
+     - 1 mV
+     - 1.23 mV, missed (range -3.34 to +2.91 mV)
+     - ``make trim-samples``, as above
+   * - Output error after trim at 27 C, 1.2 V, 1 mA, -20 to 85 C, 3.0 to 3.6 V
+     - within ±2%
+     - -0.71 to +0.83%, sigma 0.26%
+     - ``make trim-samples``, as above
+   * - Monitor ratio error, 3 sigma at 1 mA (the widest load)
+     - 3.5%
+     - 3.22% at 1.2 V and 3.19% at 1.0 V, worst sample -4.14%
+     - ``make imon-samples``, 200 samples at slow_cold, commit 324cc57
+
+The pre-trim spread and the EA offset are wider than the plan's budgets, and the trim range still leaves 2.58% of margin at 3 sigma on the nearer side in the same run. The EA offset is read as fb minus vref at the trim condition, since the loop's 84 dB of gain leaves under 0.1 mV of its own error.
+
+Layout
+------
+
+The error amplifier and the pass and sense array are drawn by one short gdstk script each (``layout/ea.py``, ``layout/pass_sense.py``), which place the kit's PCells made one at a time by KLayout (``layout/pcells.py``). ``make layout`` writes the GDS under ``build/``, and ``make layout-plot`` draws the pictures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Contents
+   * - ea
+     - 193.6 um × 159.0 um
+     - 30,776 um²
+     - input pair, folding sinks, cascodes and PMOS loads each in ABBA common centroid with dummies, Cp as four 50 um MIM units beside them
+   * - pass_sense
+     - 258.5 um × 164.9 um
+     - 42,620 um²
+     - 80 pass and 4 sense units in 7 rows of 12, the sense units symmetric about the centre, a slotted TopMetal2 source plate and a Kelvin tap from its centre
+
+signoff's DRC runs the kit's full KLayout deck on both cells, latch-up (LU.b) and the wide-line and slot rules included, and finds no error, so the project writes no second checker of those rules. LVS matches both cells to their schematics. Extraction is capacitance only, so ``layout/pass_sense.py`` computes the resistance of the array's buses from their drawn widths and lengths and the kit's sheet resistance, and ``ip/regulator.sp`` carries it: 0.0614 Ohm on the drain bus, 0.0057 Ohm from the units to the Kelvin tap, 0.0029 Ohm from the tap to the vout pin and 0.2164 Ohm on the sense route. The divider and the monitor's OTA sense the pass source at the tap. The regulator benches simulate Magic's extraction of the EA and, for the pass array, a netlist that ``layout/merge_fingers.py`` makes of Magic's 1,008 fingers with one instance a drawn unit, because the fingers alone made every regulator bench 5 to 10 times slower.
+
+.. image:: plots/layout_ea.png
+
+.. image:: plots/layout_pass_sense.png
+
 Curves
 ------
 
