@@ -1,6 +1,6 @@
 # CruxQuietLDO
 
-CruxQuietLDO is a capless 20 mA linear regulator hard macro on IHP SG13G2. It takes the 3.3 V rail that the chip's logic shares and makes 1.2 V or 1.0 V for an on-chip analog domain loaded with 5 to 40 pF. The pass device is an HV NMOS source follower, so the output pole sits at high frequency and the loop needs no external capacitor. A current-mode bandgap on npn13G2 makes a 0.9 V reference with a 4-bit trim, and a test mux brings the filtered reference, the feedback node or a 1/20 load-current monitor to one analog pin. The macro has no logic. Every block is a hand-written SPICE subcircuit in `ip/`, sized from gm/ID tables that `cruxquiet/gmid.py` builds from ngspice sweeps on the kit.
+CruxQuietLDO is a capless 20 mA linear regulator hard macro on IHP SG13G2. It takes the 3.3 V rail that the chip's logic shares and makes 1.2 V or 1.0 V for an on-chip analog domain loaded with 5 to 40 pF. The pass device is an HV NMOS source follower, so the output pole sits at high frequency and the loop needs no external capacitor. A current-mode bandgap on npn13G2 makes a 0.9 V reference with a 4-bit trim, and a test mux brings the filtered reference, the feedback node or a 1/20 load-current monitor to one analog pin. The macro has no logic. Every block is a hand-written SPICE subcircuit in `ip/`, sized from gm/ID tables that `cruxquiet/gmid.py` builds from ngspice sweeps on the kit. The error amplifier and the pass and sense array are drawn by short gdstk scripts in `layout/` from the kit's PCells, and every regulator bench simulates their extraction, with the pass array's bus resistance computed from the drawn layout.
 
 ```
 VIN ──┬──────────────────────┬─────────────────────────────┬──────────────┐
@@ -10,7 +10,7 @@ VIN ──┬──────────────────────�
   bgr_trim (trim3..0)        │                      │            │        │
       │ vbg                  ea ── gate, Cp         ├── clamp    imon ────┤
   ref_filter ── vref ──► ea (+)                     ├── load     │ mon_out│
-                         ea (−) ◄── fb ◄── divider ◄┘ (sel)      │        │
+                         ea (−) ◄── fb ◄── divider ◄┘ kelvin    │        │
   test_mux (test_en, test_sel1..0): vref follower | fb via R_iso | mon_out ──► atest
 ```
 
@@ -67,24 +67,26 @@ The table is `build/signoff/cruxquiet/spec/table.md` of the `signoff run signoff
 
 ## Getting started
 
-The project needs these tools on the machine: the `signoff` command (the project's sign-off), ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs these tools on the machine: the `signoff` command (the project's sign-off, which brings Magic and netgen for extraction and LVS), ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout for the kit's PCells, GNU make, and Python 3 with its venv module. The Makefile makes a venv under `build/` with the packages of `requirements.txt`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine.
 
 ```
 make powerup    # power-up of the macro at typical, prints VOUT at 1.2 V and 1.0 V
-make check      # the project's tests, then signoff run on signoff/cruxquiet.toml
+make check      # the project's tests, signoff run on each configuration in signoff/, and the schematic run
 ```
 
-`.ci/run` installs what CI needs and runs `make check`. While designing, one bench at one corner runs with `signoff sim signoff/cruxquiet.toml BENCH --corner tt`.
+`.ci/run` installs what CI needs and runs `make check`. While designing, one bench at one corner runs with `signoff sim signoff/cruxquiet.toml BENCH --corner tt` (add `--schematic` to skip the extraction). Longer runs stay outside CI: `make trim-samples`, `make imon-samples` and `make crossings`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `ip/` | one SPICE file a block, and the levels `bgr`, `regulator` and `cruxquiet_ldo` |
-| `benches/` | ngspice decks, one a bench |
-| `cruxquiet/` | gm/ID tables, the measurements behind the benches, the trim procedure and its bench |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `tests/` | tests of the measurements and the trim procedure, planted faults and cases |
-| `doc/` | datasheet, design review and the design failure notes |
+| `layout/` | the gdstk scripts of the two drawn cells, the PCell step, the finger merge and the layout plot |
+| `benches/` | ngspice decks, one a bench, and the common pin fixture |
+| `cruxquiet/` | gm/ID tables, the measurements behind the benches, the trim procedure and its bench, the results tables |
+| `signoff/` | the three configurations, the copy of the locked limits and the pending list |
+| `crossings/` | the crossing corners, run outside CI by `make crossings` |
+| `tests/` | tests of the measurements, the trim procedure and the scripts, planted faults and cases |
+| `doc/` | datasheet, design review, crossings and the design failure notes |
