@@ -112,7 +112,7 @@ def crossings_table(values, rows, corners):
                 lines.append("     - none")
                 continue
             low, high = min(found), max(found)
-            text = f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+            text = f"{low:.4g}" if f"{low:.4g}" == f"{high:.4g}" else f"{low:.4g} to {high:.4g}"
             missed = ("min" in row and low < row["min"]) or ("max" in row and high > row["max"])
             lines.append(f"     - {text}{' (missed)' if missed else ''}")
     return lines

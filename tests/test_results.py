@@ -87,3 +87,8 @@ def test_spec_rows_follow_includes(tmp_path):
     (tmp_path / "limits.toml").write_text('[[spec]]\nname = "locked"\nfigure = "a.b"\nmin = 1.0\n')
     (tmp_path / "project.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n[[spec]]\nname = "own"\nfigure = "c.d"\nmax = 2.0\n')
     assert set(results.spec_rows([tmp_path / "project.toml"])) == {"locked", "own"}
+
+
+def test_equal_figures_at_the_printed_precision_read_as_one(tmp_path):
+    path = values_file(tmp_path, ["psrr_100k,hot,42.4101,dB,schematic", "psrr_100k,hot,42.4099,dB,schematic"])
+    assert results.crossings_table(results.read_values(path), ROWS, ["hot"])[-1] == "     - 42.41"
