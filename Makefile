@@ -61,13 +61,14 @@ signoff: all
 	signoff run signoff/ea.toml
 	signoff run signoff/pass_sense.toml
 
-# Every bench once more on the schematics, for the results table beside the extracted run.
+check: test signoff
+
+# Every bench once more on the schematics, for the results table beside the extracted run. It stays
+# outside CI, which would take about twice as long with it.
 BENCHES = $(shell python3 -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('$(CONFIG)', 'rb'))['bench']))")
 
 schematic: all
 	signoff sim $(CONFIG) $(BENCHES) --schematic --out build/signoff/schematic | tee build/signoff/schematic.log
-
-check: test signoff schematic
 
 # MAIN JOB
 powerup: all

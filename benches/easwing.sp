@@ -25,16 +25,18 @@ iload vout 0 20m
 cload vout 0 40p
 
 .control
-save v(vin) v(vout) v(xreg.gate) v(xbgr.xcore.nb) v(xbgr.xcore.nr)
+save v(vin) v(vout) v(kelvin) v(xreg.gate) v(xbgr.xcore.nb) v(xbgr.xcore.nr)
 dc iload 20m 2 2m
 let ptat = v(xbgr.xcore.nb) - v(xbgr.xcore.nr)
 let start = v(vout)[0]
 let alive = abs(start/1.2 - 1) lt 0.06 and vecmin(ptat) gt 0.03 and vecmax(ptat) lt 0.08
 
 * HIGHEST LEVEL
-* A gate level counts while VOUT stays within 1 mV of its 20 mA value, a tenth of the load
-* regulation limit, so the EA still has the gain that the loop needs there.
-let holding = abs(v(vout) - start) le 1m
+* A gate level counts while the Kelvin tap, where the loop senses VOUT, stays within 1 mV of its
+* 20 mA value, a tenth of the load regulation limit, so the EA still has the gain that the loop needs
+* there. The pin itself falls by the source bus resistance, 1 mV at about 350 mA.
+let kelvin_start = v(kelvin)[0]
+let holding = abs(v(kelvin) - kelvin_start) le 1m
 let headroom_mv = vecmin((v(vin) - v(xreg.gate))*1e3 + 1e6*(1 - holding))
 if alive
   print headroom_mv

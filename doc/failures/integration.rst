@@ -15,3 +15,4 @@ Benches
 - The loop bench's sweep began at 1 kHz, where the clamp's low-frequency coupling had already turned the loop gain's phase past -90 degrees, and the phase margin measurement refused it. The sweep now begins at 1 Hz.
 - The forced start-ups of the bgr bench stopped with a time step too small, first at fast_hot and then, with a 1 us step limit, at slow_cold. A 0.5 us step limit runs at all three corners.
 - A ``.nodeset`` at the bandgap's zero state, with the start-up disabled, did not hold the psrr bench there: its operating point found the running bandgap. The DR-10 case pins the mirror off with a case patch instead.
+- With the pass array's bus resistance in the regulator level, easwing read 891 mV of headroom at fast_hot against 350 mV. The bench counted a gate level only while the vout pin stayed within 1 mV of its 20 mA value, and the pin now falls by the source bus resistance, 1 mV at about 350 mA, long before the EA runs out of gain. The bench now watches the Kelvin tap, where the loop senses VOUT, and reads 102 mV at fast_hot.
