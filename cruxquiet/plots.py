@@ -45,7 +45,7 @@ def loop(folder, output):
         label = condition.replace("iload_", "") + "A"
         magnitude.semilogx(frequency, [20 * math.log10(abs(g)) for g in gains], label=label)
         phase.semilogx(frequency, unwrapped, label=label)
-    magnitude.set(ylabel="|T| (dB)", title="Regulator loop gain at tt, 40 pF, 1.2 V")
+    magnitude.set(ylabel="|T| (dB)", title="Regulator loop gain by double injection at tt, 40 pF, 1.2 V")
     phase.set(xlabel="frequency (Hz)", ylabel="phase (deg)")
     for axes in (magnitude, phase):
         axes.grid(alpha=0.3)
