@@ -14,7 +14,7 @@ def table(tmp_path, name, rows):
 def test_rows_stand_side_by_side_in_the_extracted_order(tmp_path):
     extracted = table(tmp_path, "extracted.md", [
         "Load regulation | at most 10 | 0.071 | mV | tt | 0.02 | 0.071 | met",
-        "PSRR at 100 kHz | at least 30 | 43.3 | dB | fast_hot cload=40p | 43.3 | 44 | met",
+        "PSRR at 100 kHz | at least 30 | 43.3 | dB | fast_hot cload=40p | 43.3 | 44 | met on the schematic",
     ])
     schematic = table(tmp_path, "schematic.md", [
         "PSRR at 100 kHz | at least 30 | 43.9 | dB | tt cload=40p | 43.9 | 44.1 | met on the schematic",
