@@ -3,7 +3,7 @@ CruxQuietLDO datasheet
 
 CruxQuietLDO is a capless linear regulator for an on-chip analog domain on IHP SG13G2. An HV NMOS source follower passes up to 20 mA from the 3.0 to 3.6 V rail to a 1.2 V or 1.0 V output loaded with 5 to 40 pF. The error amplifier is a single-stage folded cascode whose gate capacitor sets a unity-gain frequency near 2 MHz, and the follower's low output resistance keeps the output pole well above it. A current-mode bandgap on npn13G2 makes the 0.9 V reference, trimmed by a 4-bit code in its output resistor and filtered at 2.2 kHz, which also gives the output its soft start. A shunt clamp at VOUT catches fast load releases that the follower cannot sink. A test mux brings the filtered reference, the feedback node or a 1/20 copy of the load current to the atest pin.
 
-Every figure below is on the schematic, simulated in ngspice by ``signoff run signoff/cruxquiet.toml``, the run that CI makes. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, worst-case passives and bipolars) and fast_hot (ff, 3.6 V, 85 C, best-case passives and bipolars). Rows marked with samples ran 12 fixed-seed mismatch samples at each corner. No block is drawn yet, so no figure is after extraction.
+Figures are from ngspice, and each names its run. The CI run is ``.ci/run`` on a clean clone of commit 7a69be6, whose ``signoff run signoff/cruxquiet.toml`` simulates the extracted error amplifier and pass and sense array (capacitance from the layout, bus resistance computed from it) with every other block as its schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, worst-case passives and bipolars) and fast_hot (ff, 3.6 V, 85 C, best-case passives and bipolars). Rows with samples ran 12 fixed-seed mismatch samples at each corner. The README's table holds every row, on the schematic and after extraction.
 
 Operation
 ---------
@@ -22,7 +22,7 @@ Trim procedure
 Results
 -------
 
-The figures come from the same run as the README's results table, which holds every row. The output error is given before and after trim.
+The output error is given before and after trim, from the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -32,15 +32,15 @@ The figures come from the same run as the README's results table, which holds ev
      - Range
    * - Before trim, no mismatch
      - code 1000, 1 mA, both selections, three corners (row function)
-     - -0.07 to +0.70%
+     - -0.10 to +0.67%
    * - Before trim, with mismatch
      - feedback node at code 1000, 27 C, 3.3 V, 12 samples at each corner (row pretrim_error)
-     - -1.43 to +2.20%
+     - -1.61 to +2.37%
    * - After trim at 27 C
      - 1.2 V, 1 mA, -20 to 85 C, 3.0 to 3.6 V, 12 samples at each corner (row output_error)
-     - -0.55 to +0.66%
+     - -0.61 to +0.78%
 
-The trim steps lie between 0.68% and 0.77%, and the trim range leaves 2.6% of margin at 3 sigma on the nearer side.
+The trim steps lie between 0.68% and 0.77%, and the trim range leaves 2.34% of margin at 3 sigma on the nearer side. The monitor's ratio error lies within ±2.12% over the 36 samples.
 
 Mismatch runs
 -------------
@@ -103,19 +103,19 @@ signoff's DRC runs the kit's full KLayout deck on both cells, latch-up (LU.b) an
 Curves
 ------
 
-The plots are drawn by ``python3 -m cruxquiet.plots`` from the run folders of the last ``signoff run``.
+The plots are drawn by ``python3 -m cruxquiet.plots`` from the run folders of the CI run, and the layout pictures by ``make layout-plot``.
 
 .. image:: plots/powerup.png
 
-Power-up with the 10 us ramp at each corner, 1.2 kOhm load, code 1000. sel falls 600 us after the ramp.
+Power-up with the 10 us ramp at each corner, 1.2 kOhm load, code 1000, from the CI run. sel falls 600 us after the ramp.
 
 .. image:: plots/loop_gain.png
 
-Regulator loop gain at tt, 40 pF, 1.2 V, at both load ends.
+Regulator loop gain by double injection at tt, 40 pF, 1.2 V, at both load ends, from the CI run.
 
 .. image:: plots/trim_codes.png
 
-Feedback node against trim code for the 12 mismatch samples at tt.
+Feedback node against trim code for the 12 mismatch samples at tt, from the CI run.
 
 Conditions and limits of use
 ----------------------------
@@ -123,4 +123,5 @@ Conditions and limits of use
 - VIN 3.0 to 3.6 V, -20 to 85 C, load 100 uA to 20 mA, 5 to 40 pF on chip.
 - Every HV device whose gate can see more than 3.3 V has L of at least 0.6 um (NMOS) or 0.5 um (PMOS), because VIN reaches 3.6 V.
 - A current pushed into VOUT peaks VOUT well above 1.32 V before the slow shunt takes it, even when it rises over 10 us. Nothing in the macro pushes current into VOUT, and the load domain must not either.
+- At the crossings of the ranges, hot with slow transistors or at 3.0 V, a 20 ns release from 20 mA peaks VOUT at up to 1.357 V, above the load's 1.32 V rating (doc/crossings.rst). Load releases that fast should be kept inside tt, slow_cold and fast_hot until the clamp's fast path is quicker.
 - Supply rejection at 10 MHz and output noise miss their stretch targets, as the results table shows.
