@@ -123,5 +123,5 @@ Conditions and limits of use
 - VIN 3.0 to 3.6 V, -20 to 85 C, load 100 uA to 20 mA, 5 to 40 pF on chip.
 - Every HV device whose gate can see more than 3.3 V has L of at least 0.6 um (NMOS) or 0.5 um (PMOS), because VIN reaches 3.6 V.
 - A current pushed into VOUT peaks VOUT well above 1.32 V before the slow shunt takes it, even when it rises over 10 us. Nothing in the macro pushes current into VOUT, and the load domain must not either.
-- At the crossings of the ranges, hot with slow transistors or at 3.0 V, a 20 ns release from 20 mA peaks VOUT at up to 1.357 V, above the load's 1.32 V rating (doc/crossings.rst). Load releases that fast should be kept inside tt, slow_cold and fast_hot until the clamp's fast path is quicker.
+- At the crossings of the ranges, hot with slow transistors or at 3.0 V, a 20 ns release from 20 mA peaks VOUT at up to 1.357 V, above the load's 1.32 V rating (doc/crossings.rst). The clamp's fast path is too slow there, and the case stands in the pending list.
 - Supply rejection at 10 MHz and output noise miss their stretch targets, as the results table shows.
