@@ -101,7 +101,7 @@ The plan was reviewed before design by reviewers who had only the specification 
 Review of the first landing
 ---------------------------
 
-The landed regulator was reviewed by reading its netlists and benches and by runs at one corner or more. Each case below names the bench or run that covers it. The figures are on the schematic from ``signoff sim`` runs at the three corners unless a row says otherwise, and the results table in the README gives every row's figure after extraction.
+The landed regulator was reviewed by reading its netlists and benches and by runs at one corner or more. Each case below names the bench or run that covers it. The figures are from the CI run of commit 7a69be6, after extraction, at tt, slow_cold and fast_hot, and the README's table gives every row on the schematic too.
 
 .. list-table::
    :header-rows: 1
@@ -114,23 +114,23 @@ The landed regulator was reviewed by reading its netlists and benches and by run
    * - V-1
      - sel falling at 100 uA fired the clamp, which compared fb with vref, so VOUT dipped to 0.915 V with 40 pF and then sat near 1.04 V for about 400 ns.
      - The clamp has its own rppd tap string from VOUT and trips on VOUT itself at 1.224 V in both selections. The datasheet no longer says that sel may change at any time without a bound on the dip.
-     - selchange bench, both edges, 100 uA and 20 mA, 5 and 40 pF, with the rows selchange_dip (lowest 0.9515 V at slow_cold), selchange_peak, selchange_settle_fall and selchange_settle_rise
+     - selchange bench, both edges, 100 uA and 20 mA, 5 and 40 pF, with the rows selchange_dip (lowest 0.954 V at slow_cold), selchange_peak, selchange_settle_fall and selchange_settle_rise
    * - V-2
      - Entering mode 10 with atest held at 0 V dipped VOUT by 34 mV at tt and 37 mV at fast_hot (100 uA, 5 pF), with 5.4 mA on atest.
      - The cause was the atest switch pulling mon_out to the tester's level in a nanosecond, which dragged the cascode's well (the sense node) down through its drain junction. The monitor's atest switches now take their gates through 1 MOhm and 1 pF. A delayed release of the cascode gate was tried first and did not move the dip.
      - testmode bench, monitor entry at 100 uA and 5 pF with atest held at 0 and 0.4 V, row test_entry_excursion (4.5 mV at tt, 6.3 mV at fast_hot on entry)
    * - V-3
      - The clamp's cascode ran in triode at fast_hot (VDS 0.132 V against VDSAT 0.144 V), and a release kicked vref.
-     - A narrower follower sink raises the cascode's drain, which now has at least 56 mV over VDSAT at every corner. The release bench prints the vref kick. Its row of 9 mV is still missed, up to 11.8 mV at fast_hot in the 1.0 V selection, because the kick comes from the EA's input pair at its rail and not from the clamp.
-     - release bench, rows release_peak and release_vref_kick; the miss and its three attempts stand in ``signoff/pending``
+     - A narrower follower sink raises the cascode's drain, which now has at least 56 mV over VDSAT at every corner. The release bench prints the vref kick, which meets its row of 9 mV after extraction (8.26 mV at fast_hot) and misses it on the schematic (up to 11.8 mV in the 1.0 V selection). The kick comes from the EA's input pair at its rail and not from the clamp: fed from an ideal copy of vref, the EA leaves 0.2 mV.
+     - release bench, rows release_peak and release_vref_kick
    * - V-4
      - The voltage-injected loop gain climbed back to +3 to +6 dB between 0.5 and 3 GHz, and the reviewers read about 4 dB of gain margin by double injection.
      - Not reproduced. With the current run at the same break, Tv·Ti is 1 within a few tenths of a dB above 300 MHz, which a passive divider between the divider's source impedance and the EA's input capacitance gives, and the combined loop gain is below -75 dB there. No series resistor went into the EA input. ``tests/test_double_injection.py`` runs the bench's own formula on a transconductor loop with a capacitive and an RC load at the break, and it matches the closed form within 1e-6.
-     - loop bench by double injection to 20 GHz, which prints pm_deg over every crossing, gm_db and return_min, with the row gain_margin of 10 dB (29 dB or more at the three corners)
+     - loop bench by double injection to 20 GHz, which prints pm_deg over every crossing, gm_db and return_min, with the row gain_margin of 10 dB (29.8 dB or more)
    * - V-5
      - The clamp oscillated at about 90 MHz while it sank a steady current pushed into VOUT, and the mux's reference follower had no stability figure.
      - The clamp's fast path is a one-shot that disarms once its shunt current lasts, and a two-stage shunt amplifier with a Miller capacitor holds VOUT at 1.26 V while it sinks. Its loop is opened at the shunt drains, the one point that every path through the clamp passes. A push that rises in 100 ns still peaks VOUT far above 1.32 V before the slow shunt takes it, which stands in ``signoff/pending``.
-     - clamploop bench, row clamp_phase_margin (78.3 degrees or more); clampsink bench, rows clampsink_ripple (1.1 mV or less) and clampsink_peak; followerloop bench, row follower_phase_margin with the tester's 100 pF and with atest open (86.6 degrees or more)
+     - clamploop bench, row clamp_phase_margin (77.9 degrees or more); clampsink bench, rows clampsink_ripple (0.55 mV or less) and clampsink_peak; followerloop bench, row follower_phase_margin with the tester's 100 pF and with atest open (86.9 degrees or more)
    * - V-6
      - ``make check`` ran pip on the system interpreter, which a Debian python3 refuses.
      - The Makefile makes a venv under ``build/`` and puts its ``bin`` first on PATH for the tests and every command bench. ``.ci/run`` installs python3-venv when it is missing.
