@@ -118,7 +118,7 @@ The landed regulator was reviewed by reading its netlists and benches and by run
    * - V-2
      - Entering mode 10 with atest held at 0 V dipped VOUT by 34 mV at tt and 37 mV at fast_hot (100 uA, 5 pF), with 5.4 mA on atest.
      - The cause was the atest switch pulling mon_out to the tester's level in a nanosecond, which dragged the cascode's well (the sense node) down through its drain junction. The monitor's atest switches now take their gates through 1 MOhm and 1 pF. A delayed release of the cascode gate was tried first and did not move the dip.
-     - testmode bench, monitor entry at 100 uA and 5 pF with atest held at 0 and 0.4 V, row test_entry_excursion (4.5 mV at tt, 6.3 mV at fast_hot on entry)
+     - testmode bench, monitor entry at 100 uA and 5 pF with atest held at 0 and 0.4 V, row test_entry_excursion (on entry 4.1 mV at tt and 4.9 mV at fast_hot, with 0.05 mA or less on atest)
    * - V-3
      - The clamp's cascode ran in triode at fast_hot (VDS 0.132 V against VDSAT 0.144 V), and a release kicked vref.
      - A narrower follower sink raises the cascode's drain, which now has at least 56 mV over VDSAT at every corner. The release bench prints the vref kick, which meets its row of 9 mV after extraction (8.26 mV at fast_hot) and misses it on the schematic (up to 11.8 mV in the 1.0 V selection). The kick comes from the EA's input pair at its rail and not from the clamp: fed from an ideal copy of vref, the EA leaves 0.2 mV.

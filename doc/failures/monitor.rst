@@ -10,4 +10,4 @@ Monitor and test mux failures
 - With R_iso of 2 MOhm, a tester left at VIN would move VOUT by (VIN - 0.9 V)·60 kOhm/R_iso, 81 mV at 3.6 V, so we chose 6 MOhm.
 - With the fb switch at the fb end of R_iso, the charge on R_iso and its switch node kicked VOUT down by 66 mV at 10 to 01 with the tester at VIN (testmode, tt). The switch now sits at the atest end.
 - Before rshunt was set in [spice], the whole macro's operating point at slow_cold ended with VOUT near 0.1 V in test-off mode and did not converge in mode 10, so imon, imonloop and testmode printed nothing there. With rshunt they run at slow_cold. At tt, 2 of 12 mismatch samples of imon still fall back to a transient operating point, and the windows before VOUT settles print nothing.
-- Entering mode 10 with the tester holding atest hard at 0 V dipped VOUT by 34 mV at tt and 37 mV at fast_hot (100 uA, 5 pF), with a 5.4 mA spike on atest. We first held the cascode gate at sense for 0.5 us after enable through an RC on its off switch, and the dip did not move. The waveforms showed the cause: the atest switch pulled mon_out from about 1.3 V to 0 V in a nanosecond, and the cascode's drain-to-well junction dragged its well, which is the sense node, down by 0.38 V with it. The sense units' Cgs carried that into the pass gate. The monitor's atest switches now take their gates through 1 MOhm and 1 pF, so mon_out moves over about a microsecond. The dip fell to 4.5 mV at tt and 6.3 mV at fast_hot, with 0.05 to 0.07 mA on atest (testmode, monitor entry with atest held at 0 and 0.4 V).
+- Entering mode 10 with the tester holding atest hard at 0 V dipped VOUT by 34 mV at tt and 37 mV at fast_hot (100 uA, 5 pF), with a 5.4 mA spike on atest. We first held the cascode gate at sense for 0.5 us after enable through an RC on its off switch, and the dip did not move. The waveforms showed the cause: the atest switch pulled mon_out from about 1.3 V to 0 V in a nanosecond, and the cascode's drain-to-well junction dragged its well, which is the sense node, down by 0.38 V with it. The sense units' Cgs carried that into the pass gate. The monitor's atest switches now take their gates through 1 MOhm and 1 pF, so mon_out moves over about a microsecond. On the schematic the dip fell to 4.5 mV at tt and 6.3 mV at fast_hot, with 0.05 to 0.07 mA on atest (testmode, monitor entry with atest held at 0 and 0.4 V).
