@@ -125,8 +125,10 @@ Vref kick
 Open
 ----
 
-- The vref kick of the 1.0 V selection misses its 9 mV at all three corners. The fix belongs to the EA
-  (limit the swing of its tail and fold_mirror at the rail) or to the reference filter.
+- On the schematic the vref kick of the 1.0 V selection misses its 9 mV at all three corners. With the
+  extracted EA and pass array it reads 8.26 mV at fast_hot and meets the row (CI run of 7a69be6), so
+  the margin is thin. A lasting fix belongs to the EA (limit the swing of its tail and fold_mirror at
+  the rail) or to the reference filter.
 - A push into VOUT peaks at 1.6 to 2.3 V against 1.32 V at every corner, and with a 10 us rise at tt
   as well as with 100 ns. The fast path trips first, at 1.224 V, and oscillates in its linear range
   until the shunt current disarms it. At 0.5 mA the peak comes as the path disarms: the slow
