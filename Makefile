@@ -88,20 +88,27 @@ trim-samples: all
 	  $(PYTHON) -m cruxquiet.spread build/signoff/trim_samples/spec/trim $$figure --log command.log | tee -a build/trim_samples.txt; done
 
 # The shortest bench of each block and the main regulator benches at the crossings that the ranges allow.
+comma := ,
 CROSSING_CORNERS = fast_low_hot,fast_high_cold,slow_low_hot,slow_passives_best,fast_passives_worst
 
-# A run that gives no value still lets the table be written, and then fails the target.
+# Each corner runs on its own, so that a run that gives no value leaves out its rows at that corner
+# alone. The table is written even then, and the target fails afterwards.
+CROSSING_BENCHES = bgr bgrloop followerloop imonloop clamploop psrr loop loadstep release powerup imon
+
 crossings: all
-	status=0; \
-	signoff sim crossings/cruxquiet.toml bgr bgrloop followerloop imonloop clamploop psrr loop loadstep release powerup imon \
-	  --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/signoff/crossings | tee build/crossings.txt || status=1; \
+	status=0; rm -f build/crossings.txt; \
+	for corner in $(subst $(comma), ,$(CROSSING_CORNERS)); do \
+	  signoff sim crossings/cruxquiet.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+	    --out build/signoff/crossings_$$corner | tee -a build/crossings.txt || status=1; \
+	done; \
 	signoff sim crossings/pass_sense.toml sense_ratio --corner $(CROSSING_CORNERS) -j $(JOBS) \
 	  --out build/signoff/crossings_pass_sense | tee -a build/crossings.txt || status=1; \
 	signoff sim crossings/ea.toml ea_open --corner $(CROSSING_CORNERS) -j $(JOBS) \
 	  --out build/signoff/crossings_ea | tee -a build/crossings.txt || status=1; \
 	$(PYTHON) -m cruxquiet.results crossings $(CROSSING_CORNERS) crossings/cruxquiet.toml crossings/pass_sense.toml crossings/ea.toml \
-	  --values build/signoff/crossings/spec/values.csv --values build/signoff/crossings_pass_sense/spec/values.csv \
-	  --values build/signoff/crossings_ea/spec/values.csv > doc/crossings_table.rst || status=1; \
+	  $(foreach corner,$(subst $(comma), ,$(CROSSING_CORNERS)),--values build/signoff/crossings_$(corner)/spec/values.csv) \
+	  --values build/signoff/crossings_pass_sense/spec/values.csv --values build/signoff/crossings_ea/spec/values.csv \
+	  > doc/crossings_table.rst || status=1; \
 	exit $$status
 
 clean:
