@@ -85,10 +85,10 @@ Two commands do all the set-up on a fresh machine.
 
 ```
 make powerup    # power-up of the macro at typical, prints VOUT at 1.2 V and 1.0 V
-make check      # the project's tests, signoff run on each configuration in signoff/, and the schematic run
+make check      # the project's tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs what CI needs and runs `make check`. While designing, one bench at one corner runs with `signoff sim signoff/cruxquiet.toml BENCH --corner tt` (add `--schematic` to skip the extraction). Longer runs stay outside CI: `make trim-samples`, `make imon-samples` and `make crossings`.
+`.ci/run` installs what CI needs and runs `make check`. While designing, one bench at one corner runs with `signoff sim signoff/cruxquiet.toml BENCH --corner tt` (add `--schematic` to skip the extraction). Longer runs stay outside CI: `make schematic` (every bench on the schematics, for the results table), `make trim-samples`, `make imon-samples` and `make crossings`.
 
 ## Layout of the repository
 
