@@ -40,7 +40,7 @@ CI judges every row at tt, slow_cold and fast_hot. The ranges of the specificati
 Results
 -------
 
-The table is written by ``make crossings`` (``python3 -m cruxquiet.results crossings``) from the values of the run named below. Each cell is the range of the row's figures at that corner over its loads, capacitances and selections. Each corner runs on its own, so a run that gives no value leaves its rows at none at that corner alone, and those cases are listed after the table.
+The table is written by ``make crossings`` (``python3 -m cruxquiet.results crossings``) from the values of its run, here on a clean clone of commit cbf71e7. Each cell is the range of the row's figures at that corner over its loads, capacitances and selections. Each corner runs on its own, so a run that gives no value leaves its rows at none at that corner alone, and those cases are listed after the table.
 
 .. include:: crossings_table.rst
 

@@ -92,6 +92,62 @@
      - 87.52 to 91.25
      - 86.82 to 91.14
      - 87.37 to 90.89
+   * - monitor_off_current
+     - at most 1 uA
+     - 0.001574
+     - none
+     - 0.00101
+     - 0.0007951
+     - 0.001746
+   * - crossing_monitor_ratio
+     - at least -5, at most 5 %
+     - -0.2357 to 0.8344
+     - none
+     - -0.3286 to 0.5193
+     - -0.5671 to 0.3773
+     - -0.221 to 0.7383
+   * - function_typical
+     - at least -3, at most 3 %
+     - none
+     - -0.02284 to -0.0134
+     - 0.7002 to 0.8795
+     - -0.003278 to 0.006531
+     - 0.6816 to 0.856
+   * - function
+     - at least -6, at most 6 %
+     - none
+     - -0.02284 to -0.0134
+     - 0.7002 to 0.8795
+     - -0.003278 to 0.006531
+     - 0.6816 to 0.856
+   * - startup
+     - at most 500 us
+     - none
+     - 0 to 236.6
+     - 0 to 356.3
+     - 0 to 239.1
+     - 0 to 354
+   * - startup_overshoot
+     - at most 10 %
+     - none
+     - 0.003485 to 0.7102
+     - 0.001656 to 0.0253
+     - 0.003303 to 0.7166
+     - 0.02618 to 0.02809
+   * - npn_vce
+     - at most 1.5 V
+     - none
+     - 0.706 to 0.7302
+     - 0.5554 to 0.6175
+     - 0.7125 to 0.7265
+     - 0.5549 to 0.5562
+   * - bgr_forced_startup
+     - at least 0.846 V
+     - none
+     - 0.8746
+     - 0.8836
+     - 0.8748
+     - 0.8834
    * - sense_ratio
      - at least -1, at most 1 %
      - -2e-05 to 0
