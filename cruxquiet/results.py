@@ -106,7 +106,8 @@ def crossings_table(values, rows, corners):
         if name not in rows:
             raise ResultsError(f"{name}: no such row in the configurations")
         cells.setdefault(name, {}).setdefault(corner, []).append(value)
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
+    lines = [".. Written by python3 -m cruxquiet.results crossings (make crossings).", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
     lines += [f"     - {corner}" for corner in corners]
     for name, by_corner in cells.items():
         row = rows[name]

@@ -1,3 +1,5 @@
+.. Written by python3 -m cruxquiet.results crossings (make crossings).
+
 .. list-table::
    :header-rows: 1
 
