@@ -1,5 +1,6 @@
 clamp loop gain while the clamp sinks a current pushed into VOUT, opened at the clamp's shunt and vout
 .include ../ip/bgr.sp
+.include ../ip/regulator.sp
 
 * SUPPLY
 vsupply supply 0 {vdd}
@@ -10,17 +11,10 @@ vforce tester_force 0 0
 .include fixture.inc
 
 * BLOCKS
-* The regulator is wired as in ip/regulator.sp, with the clamp's shunt apart from vout. The monitor
-* is off, so the sense source only gets a 1 GOhm path.
+* Wired as in cruxquiet_ldo, with the clamp's shunt apart from vout. The monitor is off, so the sense
+* source only gets a 1 GOhm path.
 xbgr vin 0 vref ibias_ea ibias_mon ibias_mux trim3 trim2 trim1 trim0 amp_out amp_out bgr
-xea vin 0 vref fb gate ibias_ea ea
-xpass drain gate source sense_units 0 pass_sense
-rdrain_bus vin drain 0.0614
-rsource_bus source kelvin 0.0057
-rkelvin_bus kelvin vout 0.0029
-rsense_bus sense_units sense 0.2164
-xdivider vin 0 kelvin fb sel divider
-xclamp vin 0 vout vref ibias_ea shunt clamp
+xreg vin 0 vout vref sel ibias_ea fb fb sense kelvin shunt regulator
 rsense sense vout 1g
 * The two resistors take the bias currents that the monitor and the mux would sink.
 rmonitor_bias ibias_mon 0 100k

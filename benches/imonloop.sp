@@ -18,7 +18,7 @@ vforce tester_force 0 0
 * BLOCKS
 * Wired as in cruxquiet_ldo, with the monitor loop open.
 xbgr vin 0 vref ibias_ea ibias_mon ibias_mux trim3 trim2 trim1 trim0 amp_out amp_out bgr
-xreg vin 0 vout vref sel ibias_ea fb fb sense kelvin regulator
+xreg vin 0 vout vref sel ibias_ea fb fb sense kelvin vout regulator
 ximon vin 0 kelvin sense mon_out mon_enable mon_enable_b ibias_mon ota_out cascode_gate imon
 xmux vin 0 vref fb mon_out test_en test_sel1 test_sel0 ibias_mux mon_enable mon_enable_b atest follower follower test_mux
 

@@ -13,7 +13,7 @@ vforce tester_force 0 0
 * BLOCKS
 * Wired as in cruxquiet_ldo. The monitor is off, so the sense source only gets a 1 GOhm path.
 xbgr vin 0 vref ibias_ea ibias_mon ibias_mux trim3 trim2 trim1 trim0 amp_out amp_out bgr
-xreg vin 0 vout vref sel ibias_ea fb ea_inn sense kelvin regulator
+xreg vin 0 vout vref sel ibias_ea fb ea_inn sense kelvin vout regulator
 rsense sense vout 1g
 * The two resistors take the bias currents that the monitor and the mux would sink.
 rmonitor_bias ibias_mon 0 100k

@@ -1,5 +1,5 @@
 * regulator
-.subckt regulator vin vss vout vref sel ibias_ea fb ea_inn sense kelvin
+.subckt regulator vin vss vout vref sel ibias_ea fb ea_inn sense kelvin shunt
 
 * ERROR AMPLIFIER
 xea vin vss vref ea_inn gate ibias_ea ea ; folded cascode driving the pass gate
@@ -21,7 +21,7 @@ rsense_bus sense_units sense 0.2164 ; sense route, sense units to the sense pin
 xdivider vin vss kelvin fb sel divider ; 1.2 V and 1.0 V taps
 
 * OVERSHOOT CLAMP
-* Off at rest. It trips on VOUT itself at 1.224 V in both selections. vout and the clamp's shunt are the clamp loop's break.
-xclamp vin vss vout vref ibias_ea vout clamp ; one-shot fast shunt and a slow shunt regulator at 1.26 V
+* Off at rest. It trips on VOUT itself at 1.224 V in both selections.
+xclamp vin vss vout vref ibias_ea shunt clamp ; one-shot fast shunt and a slow shunt regulator at 1.26 V
 
 .ends regulator
