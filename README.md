@@ -31,7 +31,7 @@ The top subcircuit is `cruxquiet_ldo vin vss vout sel trim3 trim2 trim1 trim0 te
 
 ## Results
 
-The table is written by `python3 -m cruxquiet.results readme` from two runs on one clean clone of commit 7a69be6. The column after extraction is the `signoff run signoff/cruxquiet.toml` that `.ci/run` made there, whose verdict was SIGNOFF OPEN, and in which the error amplifier and the pass and sense array are extracted (capacitance from the layout, the pass array's bus resistance computed from it) while the eight undrawn cells stay schematics. The schematic column is `make schematic` on the same clone. The two drawn cells' own configurations, `signoff/ea.toml` and `signoff/pass_sense.toml`, ended in SIGNOFF PASS in the same CI run, with no DRC error and an LVS match each. That `.ci/run`, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, took 1,480 s on 8 cores.
+The table is written by `python3 -m cruxquiet.results readme` from two runs on one clean clone of commit 7a69be6. The column after extraction is the `signoff run signoff/cruxquiet.toml` that `.ci/run` made there, whose verdict was SIGNOFF OPEN, and in which the error amplifier and the pass and sense array are extracted (capacitance from the layout, the pass array's bus resistance computed from it) while the eight undrawn cells stay schematics. The schematic column is `make schematic` on the same clone. The two drawn cells' own configurations, `signoff/ea.toml` and `signoff/pass_sense.toml`, ended in SIGNOFF PASS in the same CI run, with no DRC error and an LVS match each. That `.ci/run`, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, took 1,480 s on 8 cores. A later `.ci/run` on a clean clone of 57045c4, whose only circuit change moves the clamp's loop break into a port of the regulator level, wrote the same spec table to the digit in 1,289 s.
 
 Worst is the value nearest its limit over the corners tt, slow_cold and fast_hot, and Where says where the extracted run found it. Rows with samples ran 12 fixed-seed mismatch samples at each corner. Stretch rows gate nothing. The rows from the load release on are the project's own. Everything not met or not built stands in `signoff/pending`, which CI prints, and the crossings of the ranges are in `doc/crossings.rst`.
 
