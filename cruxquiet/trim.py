@@ -1,20 +1,13 @@
 """Production trim of CruxQuietLDO: read the feedback node on atest and pick the trim code."""
 
 import math
-import os
-import re
-import subprocess
 from dataclasses import dataclass
-from pathlib import Path
 
 TARGET_FEEDBACK_V = 0.900
 ISOLATION_OHM = 6.0e6
 TESTER_OHM = 1.0e9
 SETTLE_S = 5e-3
 CODES = range(16)
-# A singular-matrix warning during gmin or source stepping is no failure, but a transient
-# operating point is: it stands in for an operating point that did not converge.
-FAILED = re.compile(r"(?i)^\s*error|aborted|timestep too small|iteration limit|source stepping failed|transient op started")
 PINS = ("sel", "trim3", "trim2", "trim1", "trim0", "test_en", "test_sel1", "test_sel0")
 
 
@@ -76,86 +69,3 @@ def trim(tester):
             raise TrimError(f"the feedback node does not rise from code {code} to {code + 1} ({low:.5f} V then {high:.5f} V)")
     best = min(CODES, key=lambda code: abs(readings[code] - TARGET_FEEDBACK_V))
     return TrimResult(best, readings)
-
-
-# NGSPICE BACK END
-
-class NgspiceTester:
-    """A tester on ngspice in pipe mode: pins are sources behind 1 kOhm, readings are operating points.
-
-    The deck must hold a source vpin_NAME for each pin, the supply source vsupply and the macro as
-    xdut. Each reading checks that the bandgap carries current, because an operating point can land
-    in the bandgap's zero-current state.
-    """
-
-    def __init__(self, deck, folder, supply_v):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / "trim.sp").write_text(deck)
-        self.log = open(self.folder / "trim.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", "trim.sp"], cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.supply_v = supply_v
-        self.levels = {}
-        self.count = 0
-
-    def ask(self, commands):
-        self.count += 1
-        marker = f"@@answer{self.count}@@"
-        self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
-        self.process.stdin.flush()
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise TrimError(f"ngspice stopped; see {self.folder / 'trim.log'}")
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            lines.append(line)
-        for line in lines:
-            if FAILED.search(line):
-                raise TrimError(f"ngspice: {line.strip()}")
-        return lines
-
-    def value(self, lines, name):
-        for line in lines:
-            match = re.match(rf"\s*{re.escape(name)}\s*=\s*(\S+)", line)
-            if match:
-                return float(match[1])
-        raise TrimError(f"ngspice printed no value of {name}")
-
-    def set_pins(self, **levels):
-        unknown = set(levels) - set(PINS)
-        if unknown:
-            raise TrimError(f"no such pin: {sorted(unknown)}")
-        self.levels.update(levels)
-        self.ask([f"alter vpin_{name} dc={self.supply_v if high else 0.0}" for name, high in levels.items()])
-
-    def set_conditions(self, supply_v, temp_c):
-        self.supply_v = supply_v
-        self.ask([f"alter vsupply dc={supply_v}", f"option temp={temp_c}"]
-                 + [f"alter vpin_{name} dc={supply_v if high else 0.0}" for name, high in self.levels.items()])
-
-    def wait(self, seconds):
-        """An operating point is the settled state, so waiting costs nothing here."""
-
-    def solve(self, node):
-        lines = self.ask(["op", f"let probe = {node}", "let ptat = v(xdut.xbgr.xcore.nb)-v(xdut.xbgr.xcore.nr)", "print probe", "print ptat"])
-        ptat = self.value(lines, "ptat")
-        if not 0.03 <= ptat <= 0.08:
-            raise TrimError(f"the bandgap's PTAT voltage is {ptat * 1e3:.1f} mV, so it is not running")
-        return self.value(lines, "probe")
-
-    def read_atest(self):
-        return self.solve("v(atest)")
-
-    def read_vout(self):
-        return self.solve("v(vout)")
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-            self.process.wait(timeout=60)
-        self.log.close()

@@ -4,7 +4,8 @@ import os
 import sys
 from pathlib import Path
 
-from cruxquiet.trim import PINS, TARGET_FEEDBACK_V, NgspiceTester, TrimError, code_pins, trim
+from cruxquiet.testers import NgspiceTester
+from cruxquiet.trim import PINS, TARGET_FEEDBACK_V, TrimError, code_pins, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"

@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from cruxquiet import trim
+from cruxquiet import testers, trim
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
@@ -35,7 +35,7 @@ def resistor_die(ptat_ohm=54.0):
 
 
 def test_pins_and_readings_have_known_values(tmp_path):
-    tester = trim.NgspiceTester(resistor_die(), tmp_path, 3.3)
+    tester = testers.NgspiceTester(resistor_die(), tmp_path, 3.3)
     try:
         tester.set_pins(trim3=True)
         assert tester.read_atest() == pytest.approx(3.3 * 1000 / 4300, rel=1e-6)
@@ -48,7 +48,7 @@ def test_pins_and_readings_have_known_values(tmp_path):
 
 
 def test_a_dead_bandgap_gives_no_reading(tmp_path):
-    tester = trim.NgspiceTester(resistor_die(ptat_ohm=1.0), tmp_path, 3.3)
+    tester = testers.NgspiceTester(resistor_die(ptat_ohm=1.0), tmp_path, 3.3)
     try:
         with pytest.raises(trim.TrimError, match="not running"):
             tester.read_atest()
@@ -57,13 +57,13 @@ def test_a_dead_bandgap_gives_no_reading(tmp_path):
 
 
 def test_an_unknown_pin_and_a_broken_deck_fail(tmp_path):
-    tester = trim.NgspiceTester(resistor_die(), tmp_path / "good", 3.3)
+    tester = testers.NgspiceTester(resistor_die(), tmp_path / "good", 3.3)
     try:
         with pytest.raises(trim.TrimError, match="no such pin"):
             tester.set_pins(trim4=True)
     finally:
         tester.close()
-    broken = trim.NgspiceTester(resistor_die().replace("xdut vin 0", "xdut vin"), tmp_path / "broken", 3.3)
+    broken = testers.NgspiceTester(resistor_die().replace("xdut vin 0", "xdut vin"), tmp_path / "broken", 3.3)
     try:
         with pytest.raises(trim.TrimError):
             broken.read_atest()

@@ -1,0 +1,135 @@
+"""The tester's back ends for the trim procedure: ngspice on the transistors, and the regulator model."""
+
+import re
+import subprocess
+from pathlib import Path
+
+from cruxquiet.trim import PINS, TrimError
+
+# A singular-matrix warning during gmin or source stepping is no failure, but a transient
+# operating point is: it stands in for an operating point that did not converge.
+FAILED = re.compile(r"(?i)^\s*error|aborted|timestep too small|iteration limit|source stepping failed|transient op started")
+
+
+# NGSPICE BACK END
+
+class NgspiceTester:
+    """A tester on ngspice in pipe mode: pins are sources behind 1 kOhm, readings are operating points.
+
+    The deck must hold a source vpin_NAME for each pin, the supply source vsupply and the macro as
+    xdut. Each reading checks that the bandgap carries current, because an operating point can land
+    in the bandgap's zero-current state.
+    """
+
+    def __init__(self, deck, folder, supply_v):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "trim.sp").write_text(deck)
+        self.log = open(self.folder / "trim.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", "trim.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.supply_v = supply_v
+        self.levels = {}
+        self.count = 0
+
+    def ask(self, commands):
+        self.count += 1
+        marker = f"@@answer{self.count}@@"
+        self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise TrimError(f"ngspice stopped; see {self.folder / 'trim.log'}")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        for line in lines:
+            if FAILED.search(line):
+                raise TrimError(f"ngspice: {line.strip()}")
+        return lines
+
+    def value(self, lines, name):
+        for line in lines:
+            match = re.match(rf"\s*{re.escape(name)}\s*=\s*(\S+)", line)
+            if match:
+                return float(match[1])
+        raise TrimError(f"ngspice printed no value of {name}")
+
+    def set_pins(self, **levels):
+        unknown = set(levels) - set(PINS)
+        if unknown:
+            raise TrimError(f"no such pin: {sorted(unknown)}")
+        self.levels.update(levels)
+        self.ask([f"alter vpin_{name} dc={self.supply_v if high else 0.0}" for name, high in levels.items()])
+
+    def set_conditions(self, supply_v, temp_c):
+        self.supply_v = supply_v
+        self.ask([f"alter vsupply dc={supply_v}", f"option temp={temp_c}"]
+                 + [f"alter vpin_{name} dc={supply_v if high else 0.0}" for name, high in self.levels.items()])
+
+    def wait(self, seconds):
+        """An operating point is the settled state, so waiting costs nothing here."""
+
+    def solve(self, node):
+        lines = self.ask(["op", f"let probe = {node}", "let ptat = v(xdut.xbgr.xcore.nb)-v(xdut.xbgr.xcore.nr)", "print probe", "print ptat"])
+        ptat = self.value(lines, "ptat")
+        if not 0.03 <= ptat <= 0.08:
+            raise TrimError(f"the bandgap's PTAT voltage is {ptat * 1e3:.1f} mV, so it is not running")
+        return self.value(lines, "probe")
+
+    def read_atest(self):
+        return self.solve("v(atest)")
+
+    def read_vout(self):
+        return self.solve("v(vout)")
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        self.log.close()
+
+
+# MODEL BACK END
+
+class ModelTester:
+    """A tester on the regulator model: the same pins and readings, with the model's equations behind them.
+
+    atest carries the feedback node through R_iso into the tester's input resistance, as on the die.
+    Waiting costs nothing, since the model has no time.
+    """
+
+    def __init__(self, regulator, supply_v, temp_c, isolation_ohm, tester_ohm):
+        self.regulator = regulator
+        self.supply_v, self.temp_c = supply_v, temp_c
+        self.isolation_ohm, self.tester_ohm = isolation_ohm, tester_ohm
+        self.levels = {pin: False for pin in PINS}
+
+    def set_pins(self, **levels):
+        unknown = set(levels) - set(PINS)
+        if unknown:
+            raise TrimError(f"no such pin: {sorted(unknown)}")
+        self.levels.update({name: bool(high) for name, high in levels.items()})
+
+    def set_conditions(self, supply_v, temp_c):
+        self.supply_v, self.temp_c = supply_v, temp_c
+
+    def wait(self, seconds):
+        """The model is settled at once."""
+
+    def code(self):
+        return sum(self.levels[f"trim{bit}"] << bit for bit in range(4))
+
+    def read_atest(self):
+        mode = (self.levels["test_sel1"], self.levels["test_sel0"])
+        if not self.levels["test_en"] or mode != (False, True):
+            raise TrimError(f"the model reads atest only in mode 01 with test_en high, not test_en={self.levels['test_en']} mode={mode}")
+        feedback = self.regulator.feedback(self.code(), self.temp_c, self.supply_v, self.levels["sel"])
+        return feedback * self.tester_ohm / (self.isolation_ohm + self.tester_ohm)
+
+    def read_vout(self):
+        return self.regulator.vout(self.code(), self.temp_c, self.supply_v, self.levels["sel"])
