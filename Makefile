@@ -8,7 +8,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all venv gmid layout layout-plot test signoff schematic check powerup imon-samples trim-samples crossings clean
+.PHONY: all venv gmid layout layout-plot test signoff schematic check powerup imon-samples trim-samples model-dies crossings clean
 
 all: venv gmid layout
 
@@ -86,6 +86,13 @@ trim-samples: all
 	signoff sim $(CONFIG) trim --corner tt --samples 100 --schematic -j $(JOBS) --out build/signoff/trim_samples | tee build/trim_samples.txt
 	for figure in pretrim_err_pct ea_offset_mv vout_err_pct; do \
 	  $(PYTHON) -m cruxquiet.spread build/signoff/trim_samples/spec/trim $$figure --log command.log | tee -a build/trim_samples.txt; done
+
+# The model bench's block runs over 30 mismatch samples give each parameter's spread, and the
+# production trim runs on 10,000 model dies drawn from it.
+model-dies: all
+	signoff sim $(CONFIG) model --corner tt --samples 30 -j $(JOBS) --out build/signoff/model_samples | tee build/model_samples.txt
+	$(PYTHON) -m cruxquiet.dies build/signoff/model_samples/spec/model --dies 10000 --plot doc/plots/model_dies.png \
+	  --title "Model dies, make model-dies, tt, 30 samples of the model bench" | tee build/model_dies.txt
 
 # The shortest bench of each block and the main regulator benches at the crossings that the ranges allow.
 comma := ,
