@@ -8,7 +8,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all venv gmid layout layout-plot test signoff schematic check powerup imon-samples trim-samples crossings clean
+.PHONY: all venv gmid layout layout-plot layout-pins block-diagram datasheet-table test signoff schematic check powerup imon-samples trim-samples crossings clean
 
 all: venv gmid layout
 
@@ -51,6 +51,29 @@ doc/plots/layout_ea.png: layout/plot.py build/layout/ea.gds
 
 doc/plots/layout_pass_sense.png: layout/plot.py build/layout/pass_sense.gds
 	$(PYTHON) layout/plot.py build/layout/pass_sense.gds $@
+
+layout-pins: doc/layout_pins.rst
+
+doc/layout_pins.rst: layout/pins.py build/layout/ea.gds build/layout/pass_sense.gds
+	$(PYTHON) layout/pins.py build/layout/ea.gds build/layout/pass_sense.gds > $@.new
+	mv $@.new $@
+
+# DATASHEET
+block-diagram: doc/plots/block_diagram.png
+
+doc/plots/block_diagram.png: cruxquiet/blockdiagram.py | venv
+	$(PYTHON) -m cruxquiet.blockdiagram $@
+
+# The table takes the values of a signoff run and of a schematic run, and names both, for example
+# make datasheet-table EXTRACTED_RUN="signoff run of a clean clone of abc1234" SCHEMATIC_RUN="make schematic on the same clone".
+EXTRACTED_VALUES ?= build/signoff/cruxquiet/spec/values.csv
+SCHEMATIC_VALUES ?= build/signoff/schematic/spec/values.csv
+
+datasheet-table: venv
+	$(if $(and $(EXTRACTED_RUN),$(SCHEMATIC_RUN)),,$(error name both runs in EXTRACTED_RUN and SCHEMATIC_RUN))
+	$(PYTHON) -m cruxquiet.results datasheet $(CONFIG) $(EXTRACTED_VALUES) $(SCHEMATIC_VALUES) \
+	  --extracted-run "$(EXTRACTED_RUN)" --schematic-run "$(SCHEMATIC_RUN)" > doc/datasheet_table.rst.new
+	mv doc/datasheet_table.rst.new doc/datasheet_table.rst
 
 # TESTS AND SIGN-OFF
 test: venv
