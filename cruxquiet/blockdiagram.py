@@ -1,5 +1,3 @@
-"""Block diagram of the macro for the datasheet: the blocks of ip/cruxquiet_ldo.sp and its levels, pins at the edge."""
-
 import sys
 from pathlib import Path
 

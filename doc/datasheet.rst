@@ -1,49 +1,140 @@
 CruxQuietLDO datasheet
 ======================
 
-CruxQuietLDO is a capless linear regulator for an on-chip analog domain on IHP SG13G2. An HV NMOS source follower passes up to 20 mA from the 3.0 to 3.6 V rail to a 1.2 V or 1.0 V output loaded with 5 to 40 pF. The error amplifier is a single-stage folded cascode whose gate capacitor sets a unity-gain frequency near 2 MHz, and the follower's low output resistance keeps the output pole well above it. A current-mode bandgap on npn13G2 makes the 0.9 V reference, trimmed by a 4-bit code in its output resistor and filtered at 2.2 kHz, which also gives the output its soft start. A shunt clamp at VOUT catches fast load releases that the follower cannot sink. A test mux brings the filtered reference, the feedback node or a 1/20 copy of the load current to the atest pin.
+CruxQuietLDO is a capless linear regulator hard macro for an on-chip analog domain on IHP SG13G2. An HV NMOS source follower passes up to 20 mA from the 3.0 to 3.6 V rail that the chip's logic shares to a 1.2 V or 1.0 V output loaded with 5 to 40 pF on chip. The loop needs no external capacitor. The error amplifier is a single-stage folded cascode whose gate capacitor Cp sets a unity-gain frequency near 2 MHz, and the follower's low output resistance keeps the output pole well above it. A current-mode bandgap on npn13G2 makes the 0.9 V reference, trimmed by a 4-bit code in its output resistor and filtered at 2.2 kHz, which also gives the output its soft start. A shunt clamp at VOUT catches fast load releases that the follower cannot sink. A test mux brings the filtered reference, the feedback node or a 1/20 copy of the load current to the atest pin. The macro has no logic, and select, trim and test inputs are pins at VIN levels.
 
-Figures are from ngspice, and each names its run. The CI run is ``.ci/run`` on a clean clone of commit 7a69be6, whose ``signoff run signoff/cruxquiet.toml`` simulates the extracted error amplifier and pass and sense array (capacitance from the layout, bus resistance computed from it) with every other block as its schematic. Corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, worst-case passives and bipolars) and fast_hot (ff, 3.6 V, 85 C, best-case passives and bipolars). Rows with samples ran 12 fixed-seed mismatch samples at each corner. The README's table holds every row, on the schematic and after extraction.
+.. image:: plots/block_diagram.png
+
+The blocks of ``ip/cruxquiet_ldo.sp`` and its levels, drawn by ``make block-diagram``. vin and vss reach every block. The bandgap sends 5 uA of bias each to the error amplifier, the monitor and the mux, and the clamp takes vref and the error amplifier's bias.
+
+Pins
+----
+
+The top subcircuit is ``cruxquiet_ldo vin vss vout sel trim3 trim2 trim1 trim0 test_en test_sel1 test_sel0 atest``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vin
+     - supply
+     - 3.0 to 3.6 V
+     - input rail, shared with the 3.3 V logic, feeds the pass array's drains
+   * - vss
+     - ground
+     - 0 V
+     - substrate and return
+   * - vout
+     - output
+     - 1.2 or 1.0 V
+     - regulated output for the on-chip load
+   * - sel
+     - input
+     - 0 or VIN
+     - high selects 1.2 V, low selects 1.0 V, CMOS gate with no pull
+   * - trim3..trim0
+     - input
+     - 0 or VIN
+     - binary trim code, the output rises with the code, CMOS gates with no pull
+   * - test_en
+     - input
+     - 0 or VIN
+     - high enables test mode, 1 MOhm pull-down inside
+   * - test_sel1, test_sel0
+     - input
+     - 0 or VIN
+     - test mode select, CMOS gates with no pull
+   * - atest
+     - inout
+     - 0 to VIN
+     - analog test pin, high impedance while test_en is low
+
+sel, trim3..trim0 and the test selects must be driven or tied, because nothing inside holds them.
+
+Operating conditions
+--------------------
+
+The ranges are the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - VIN
+     - 3.0 to 3.6 V
+   * - Temperature
+     - -20 to 85 C
+   * - Load current
+     - 100 uA to 20 mA
+   * - Load capacitance
+     - 5 to 40 pF, on chip
+   * - Output selection
+     - 1.2 V (sel high) or 1.0 V (sel low)
+
+Every row is judged at three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - VIN
+     - Temperature
+     - Passives and bipolars
+   * - tt
+     - tt
+     - 3.3 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 3.0 V
+     - -20 C
+     - worst case
+   * - fast_hot
+     - ff
+     - 3.6 V
+     - 85 C
+     - best case
 
 Operation
 ---------
 
 - **Power-up.** The gate is held low until the bandgap bias flows. VOUT then follows the filtered reference up, so it arrives with little overshoot.
-- **Output selection.** sel high gives 1.2 V (β = 0.75), sel low gives 1.0 V (β = 0.9). sel may change at any load from 100 uA to 20 mA. The output then moves to its new level within 1 us, with the dip and the peak bounded by the selchange rows of the results table. The clamp trips on VOUT itself, so a falling sel does not fire it.
+- **Output selection.** sel high gives 1.2 V (β = 0.75), sel low gives 1.0 V (β = 0.9). sel may change at any load from 100 uA to 20 mA, and the dip, the peak and the settling are bounded by the selection rows of the table below. The clamp trips on VOUT itself, so a falling sel does not fire it.
 - **Trim.** The output rises with the code. Code 1000 is the untrimmed setting, and the nominal output lies halfway between 0111 and 1000.
-- **Test mode.** test_en high with test_sel 00 buffers vref onto atest, 01 connects the feedback node through 6 MOhm, 10 enables the monitor, whose current flows out of atest while the tester holds it between 0 and 0.4 V, and 11 leaves atest open. Change test_sel only while test_en is low. In mode 10 the atest switch closes over about 1 us, so the tester may hold atest hard at its level before test_en rises. Read the monitor after 20 us.
-- **Load edges.** Load releases from 20 mA to 100 uA as fast as 20 ns are covered by the release row. A shunt clamp at VOUT trips at 1.224 V for such releases, and a slow shunt amplifier holds VOUT at 1.26 V if a current is pushed into VOUT for longer.
+- **Load edges.** Releases from 20 mA to 100 uA as fast as 20 ns are covered by the release rows. The clamp's fast path trips at 1.224 V for such releases, and a slow shunt amplifier holds VOUT at 1.26 V if a current is pushed into VOUT for longer.
+- **Test mode.** See the trim procedure and test modes below.
 
-Trim procedure
---------------
+Electrical characteristics
+--------------------------
 
-``cruxquiet/trim.py`` is the production procedure. With test_en low it selects 1.2 V and mode 01, raises test_en, steps through all 16 codes and reads atest after each settles. It corrects each reading for R_iso against the tester's 1 GOhm, refuses a missing, garbled or non-monotonic set of readings, and programs the code whose feedback reading lies nearest 0.900 V. The trim corrects both the bandgap error and the EA offset. Only the divider ratio stays untrimmed.
+Each row of ``signoff/cruxquiet.toml`` is given as its minimum, typical and maximum over the three corners, on the schematic and after extraction.
 
-Results
--------
+- **After extraction.** The ``signoff run signoff/cruxquiet.toml`` that ``.ci/run`` made on a clean clone of commit 7a69be6, whose verdict was SIGNOFF OPEN. The error amplifier and the pass and sense array are extracted (capacitance from the layout, the pass array's bus resistance computed from it), and the other eight cells are schematics.
+- **Schematic.** ``make schematic`` on the same clone.
 
-The output error is given before and after trim, from the CI run.
+``make datasheet-table``, given both runs' names, writes the table from their ``spec/values.csv``.
 
-.. list-table::
-   :header-rows: 1
+Minimum and maximum take every value of a row, all its conditions and mismatch samples included. Typical is the tt value without mismatch, a range where the row has several conditions. The sampled rows (output error, monitor ratio, trim step, pre-trim error) draw mismatch in every run, so these runs give them no typical value. The trim range row gives the mean less and plus 3 sigma of its 12 samples at each corner. A settling time of 0 means that VOUT is already inside its band when the edge or the VIN ramp ends. Limits are the specification's, and the rows from the load release on are the project's own. Stretch rows (PSRR at 10 MHz, noise, pre-trim error) gate nothing.
 
-   * - Output error
-     - Conditions
-     - Range
-   * - Before trim, no mismatch
-     - code 1000, 1 mA, both selections, three corners (row function)
-     - -0.10 to +0.67%
-   * - Before trim, with mismatch
-     - feedback node at code 1000, 27 C, 3.3 V, 12 samples at each corner (row pretrim_error)
-     - -1.61 to +2.37%
-   * - After trim at 27 C
-     - 1.2 V, 1 mA, -20 to 85 C, 3.0 to 3.6 V, 12 samples at each corner (row output_error)
-     - -0.61 to +0.78%
+.. include:: datasheet_table.rst
 
-The trim steps lie between 0.68% and 0.77%, and the trim range leaves 2.34% of margin at 3 sigma on the nearer side. The monitor's ratio error lies within ±2.12% over the 36 samples.
+In these runs three rows miss. A current pushed into VOUT in 100 ns peaks VOUT above the load's 1.32 V rating, and PSRR at 10 MHz and output noise miss their stretch targets. On the schematic alone, the vref move after a load release exceeds its 9 mV, a row judged after extraction. The model's PSRR agreement has no figure, since the model is not built yet. ``signoff/pending`` lists every open row with its reason.
+
+Output error before and after trim
+----------------------------------
+
+.. The model's trim over all 16 codes at -20 and 85 C goes in this section.
+
+Before trim, the output error without mismatch is the function row, and with mismatch it is the pre-trim error row, both at code 1000. After trim at 27 C it is the output error row.
 
 Mismatch runs
--------------
+^^^^^^^^^^^^^
 
 Two long sample runs stay outside CI. Both use the schematics, and each names the commit it ran on.
 
@@ -71,12 +162,61 @@ Two long sample runs stay outside CI. Both use the schematics, and each names th
      - 3.22% at 1.2 V and 3.19% at 1.0 V, worst sample -4.14%
      - ``make imon-samples``, 200 samples at slow_cold, commit 324cc57
 
-The pre-trim spread and the EA offset are wider than the plan's budgets, and the trim range still leaves 2.58% of margin at 3 sigma on the nearer side in the same run. The EA offset is read as fb minus vref at the trim condition, since the loop's 84 dB of gain leaves under 0.1 mV of its own error.
+The pre-trim spread and the EA offset are wider than the plan's budgets, and the trim range row of the table still leaves margin at 3 sigma on the nearer side at every corner. The EA offset is read as fb minus vref at the trim condition, since the loop's gain leaves under 0.1 mV of its own error there.
+
+Trim procedure and test modes
+-----------------------------
+
+The tester reads atest through 1 GOhm in parallel with 100 pF. Test mode is entered and left only through test_en, and test_sel changes only while test_en is low, so the mux never passes through another mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - test_sel1, test_sel0
+     - atest carries
+     - The tester
+   * - 00
+     - vref through a unity-gain follower, which runs in this mode alone
+     - reads a voltage, with up to 100 pF on the pin or none
+   * - 01
+     - the feedback node through R_iso (6 MOhm)
+     - reads a voltage through 1 GOhm, 0.6% low, which the trim corrects
+   * - 10
+     - the monitor current, 1/20 of the load current, out of the pin
+     - holds atest between 0 and 0.4 V and reads the current
+   * - 11
+     - nothing, atest stays open
+     - needs nothing
+
+With test_en low, atest may sit anywhere from 0 V to VIN, and its leakage and the monitor's current are bounded by their rows in the table. The 1 MOhm pull-down keeps test_en low when the pin is left open.
+
+``cruxquiet/trim.py`` is the production trim. It runs as follows.
+
+#. With test_en low, set sel high (1.2 V), test_sel 01 and code 0000, then raise test_en.
+#. For each code from 0000 to 1111, set the code, wait 5 ms and read atest. The wait is about eight time constants of R_iso with the tester's 100 pF.
+#. Lower test_en.
+#. Correct each reading for R_iso against the tester's 1 GOhm. A missing or garbled reading, one outside 0 to 2 V, or a set that does not rise with the code stops the trim with an error.
+#. Program the code whose feedback reading lies nearest 0.900 V.
+
+The trim corrects both the bandgap error and the EA offset. Only the divider ratio stays untrimmed.
+
+The monitor is read as follows.
+
+- Select 10 with test_en low, hold atest at its level (0 to 0.4 V), then raise test_en. The atest switch closes over about 1 us, so the tester may hold atest hard before test_en rises.
+- Read the current 20 us after test_en rises or the load changes, as the monitor bench does.
+- The VOUT and vref moves while entering and leaving test modes are bounded by the test sequence rows of the table, with skews up to 1 us between the two select bits and atest forced at 0 V or VIN.
+
+Model
+-----
+
+.. cruxquiet/model.py, its parameters from the block benches and its agreement with the transistors go in this section.
+
+The regulator model is not built yet.
 
 Layout
 ------
 
-The error amplifier and the pass and sense array are drawn by one short gdstk script each (``layout/ea.py``, ``layout/pass_sense.py``), which place the kit's PCells made one at a time by KLayout (``layout/pcells.py``). ``make layout`` writes the GDS under ``build/``, and ``make layout-plot`` draws the pictures below.
+The error amplifier and the pass and sense array are drawn by one short gdstk script each (``layout/ea.py``, ``layout/pass_sense.py``), which place the kit's PCells made one at a time by KLayout (``layout/pcells.py``). ``make layout`` writes the GDS under ``build/``, and the other eight cells are not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +234,18 @@ The error amplifier and the pass and sense array are drawn by one short gdstk sc
      - 42,620 um²
      - 80 pass and 4 sense units in 7 rows of 12, the sense units symmetric about the centre, a slotted TopMetal2 source plate and a Kelvin tap from its centre
 
-signoff's DRC runs the kit's full KLayout deck on both cells, latch-up (LU.b) and the wide-line and slot rules included, and finds no error, so the project writes no second checker of those rules. LVS matches both cells to their schematics. Extraction is capacitance only, so ``layout/pass_sense.py`` computes the resistance of the array's buses from their drawn widths and lengths and the kit's sheet resistance, and ``ip/regulator.sp`` carries it: 0.0614 Ohm on the drain bus, 0.0057 Ohm from the units to the Kelvin tap, 0.0029 Ohm from the tap to the vout pin and 0.2164 Ohm on the sense route. The divider and the monitor's OTA sense the pass source at the tap. The regulator benches simulate Magic's extraction of the EA and, for the pass array, a netlist that ``layout/merge_fingers.py`` makes of Magic's 1,008 fingers with one instance a drawn unit, because the fingers alone made every regulator bench 5 to 10 times slower.
+The pins are the cells' net labels, placed from the lower-left corner of each cell's bounding box, from ``make layout`` on commit 92289c4, whose layout scripts are those of 7a69be6.
+
+.. include:: layout_pins.rst
+
+In the CI run of 7a69be6 ``signoff/ea.toml`` and ``signoff/pass_sense.toml`` both ended in SIGNOFF PASS. DRC ran the kit's KLayout deck on both cells, latch-up (LU.b) and the wide-line and slot rules included, and found no violation. The density rules were not run, since signoff runs them only on cells marked for density, and the antenna rules are not run. LVS matched both cells to their schematics. Each cell's own row read as follows in that run.
+
+- **ea.** Open-loop gain at 1 Hz into 5 pF, the lower of the outputs held at 1.85 V and 2.35 V, 87.3 dB at slow_cold, the lowest corner, against at least 60 dB.
+- **pass_sense.** Sense to pass current ratio against 1/20 at 1 and 20 mA, with the sense source forced to the pass source, within 0.00002% against ±1%.
+
+Extraction is capacitance only, so ``layout/pass_sense.py`` computes the resistance of the array's buses from their drawn widths and lengths and the kit's sheet resistance, and ``ip/regulator.sp`` carries it: 0.0614 Ohm on the drain bus, 0.0057 Ohm from the units to the Kelvin tap, 0.0029 Ohm from the tap to the vout pin and 0.2164 Ohm on the sense route. The divider and the monitor's OTA sense the pass source at the tap. The regulator benches simulate Magic's extraction of the EA and, for the pass array, a netlist that ``layout/merge_fingers.py`` makes of Magic's 1,008 fingers with one instance a drawn unit, because the fingers alone made every regulator bench 5 to 10 times slower.
+
+``make layout-plot`` draws the pictures below.
 
 .. image:: plots/layout_ea.png
 
@@ -103,25 +254,25 @@ signoff's DRC runs the kit's full KLayout deck on both cells, latch-up (LU.b) an
 Curves
 ------
 
-The plots are drawn by ``python3 -m cruxquiet.plots`` from the run folders of the CI run, and the layout pictures by ``make layout-plot``.
+.. The curves of cruxquiet/plots.py go in this section, each naming its run.
+
+The plots are drawn by ``python3 -m cruxquiet.plots`` from the run folders of the CI run of 7a69be6.
 
 .. image:: plots/powerup.png
 
-Power-up with the 10 us ramp at each corner, 1.2 kOhm load, code 1000, from the CI run. sel falls 600 us after the ramp.
+Power-up with the 10 us ramp at each corner, 1.2 kOhm load, code 1000. sel falls 600 us after the ramp.
 
 .. image:: plots/loop_gain.png
 
-Regulator loop gain by double injection at tt, 40 pF, 1.2 V, at both load ends, from the CI run.
+Regulator loop gain by double injection at tt, 40 pF, 1.2 V, at both load ends.
 
 .. image:: plots/trim_codes.png
 
-Feedback node against trim code for the 12 mismatch samples at tt, from the CI run.
+Feedback node against trim code for the 12 mismatch samples at tt.
 
 Conditions and limits of use
 ----------------------------
 
-- VIN 3.0 to 3.6 V, -20 to 85 C, load 100 uA to 20 mA, 5 to 40 pF on chip.
 - Every HV device whose gate can see more than 3.3 V has L of at least 0.6 um (NMOS) or 0.5 um (PMOS), because VIN reaches 3.6 V.
 - A current pushed into VOUT peaks VOUT well above 1.32 V before the slow shunt takes it, even when it rises over 10 us. Nothing in the macro pushes current into VOUT, and the load domain must not either.
-- At the crossings of the ranges, hot with slow transistors or at 3.0 V, a 20 ns release from 20 mA peaks VOUT at up to 1.357 V, above the load's 1.32 V rating (doc/crossings.rst). The clamp's fast path is too slow there, and the case stands in the pending list.
-- Supply rejection at 10 MHz and output noise miss their stretch targets, as the results table shows.
+- At the crossings of the ranges, hot with slow transistors or at 3.0 V, a 20 ns release from 20 mA peaks VOUT at up to 1.357 V, above the load's 1.32 V rating (``make crossings`` on a clean clone of cbf71e7, ``doc/crossings.rst``). The clamp's fast path is too slow there, and the case stands in the pending list.

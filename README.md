@@ -88,7 +88,7 @@ make powerup    # power-up of the macro at typical, prints VOUT at 1.2 V and 1.0
 make check      # the project's tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs what CI needs and runs `make check`. While designing, one bench at one corner runs with `signoff sim signoff/cruxquiet.toml BENCH --corner tt` (add `--schematic` to skip the extraction). Longer runs stay outside CI: `make schematic` (every bench on the schematics, for the results table), `make trim-samples`, `make imon-samples` and `make crossings`.
+`.ci/run` installs what CI needs and runs `make check`. While designing, one bench at one corner runs with `signoff sim signoff/cruxquiet.toml BENCH --corner tt` (add `--schematic` to skip the extraction). Longer runs stay outside CI: `make schematic` (every bench on the schematics, for the results table), `make trim-samples`, `make imon-samples` and `make crossings`. `make datasheet-table`, `make block-diagram`, `make layout-pins` and `make layout-plot` write the datasheet's generated parts.
 
 ## Layout of the repository
 
