@@ -120,7 +120,7 @@ Each row of ``signoff/cruxquiet.toml`` is given as its minimum, typical and maxi
 
 ``make datasheet-table``, given both runs' names, writes the table from their ``spec/values.csv``.
 
-Minimum and maximum take every value of a row, all its conditions and mismatch samples included. Typical is the tt value without mismatch, a range where the row has several conditions. The sampled rows (output error, monitor ratio, trim step, pre-trim error) draw mismatch in every run, so these runs give them no typical value. The trim range row gives the mean less and plus 3 sigma of its 12 samples at each corner. A settling time of 0 means that VOUT is already inside its band when the edge or the VIN ramp ends. Limits are the specification's, and the rows from the load release on are the project's own. Stretch rows (PSRR at 10 MHz, noise, pre-trim error) gate nothing.
+Minimum and maximum take every value of a row, all its conditions and mismatch samples included. Typical is the tt value without mismatch, a range where the row has several conditions. The sampled rows (output error, monitor ratio, trim step, pre-trim error) draw mismatch in every run, so these runs give them no typical value. The trim range row gives the mean less and plus 3 sigma of its 12 samples at each corner. A settling time of 0 means that VOUT is already inside its band when the edge or the VIN ramp ends. The rows up to output noise carry the specification's limits, and the rows from the load release on are the project's own. Stretch rows (PSRR at 10 MHz, noise, pre-trim error) gate nothing.
 
 .. include:: datasheet_table.rst
 
