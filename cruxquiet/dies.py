@@ -5,6 +5,10 @@ the samples, each parameter has a mean and a sigma at each temperature. A die dr
 normal number for each parameter, shared by its three temperatures, so a die keeps its mismatch as
 the temperature moves. Parameters are drawn independently of each other, which ignores correlations
 between them (for instance between the bandgap's VBE and its PTAT voltage).
+
+ngspice draws each instance's mismatch in the order of the netlist, so the block decks of one sample
+draw other values than the whole macro's deck of that sample. A sample's block runs are therefore
+another die of the same spread, which is all that the sigmas here need.
 """
 
 import argparse
