@@ -16,7 +16,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The first plan's PSRR paths add by magnitude to just under 30 dB at 100 kHz, and the sense units' Cgd was left out.
      - breaks psrr_100k
      - Loop path 42 dB with gm_ea·β over all 84 units' Cgd, reference path 48 dB, EA injection and drain path 50 dB each. VREF at 0.9 V, so β is 0.75.
-     - psrr bench at every corner and both loads
+     - psrr bench at every corner and both loads; model bench, which prints each path's rejection alone beside the total at 10 kHz, 100 kHz, 1 MHz and 10 MHz
    * - DR-2
      - Two short sense units give a monitor ratio sigma of 2.3 to 2.7%, so 3 sigma plus systematic error reaches 7 to 9% at 1 mA.
      - breaks monitor_ratio
