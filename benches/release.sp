@@ -45,6 +45,12 @@ foreach level 1 0
   let vref_kick_mv = vecmax(abs(v(xdut.vref) - vref_v)*after)*1e3
   if abs(settled_v/target - 1) lt 0.06 and ptat gt 0.03 and ptat lt 0.08
     print vout_peak_v vref_kick_mv
+    set wr_singlescale
+    if $level eq 1
+      wrdata release_1v2.txt v(vout) v(xdut.vref)
+    else
+      wrdata release_1v0.txt v(vout) v(xdut.vref)
+    end
   end
 end
 .endc
