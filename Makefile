@@ -8,7 +8,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all venv gmid layout layout-plot test signoff schematic check powerup imon-samples trim-samples crossings clean
+.PHONY: all venv gmid layout layout-plot test signoff schematic check powerup imon-samples trim-samples crossings curves clean
 
 all: venv gmid layout
 
@@ -110,6 +110,29 @@ crossings: all
 	  --values build/signoff/crossings_pass_sense/spec/values.csv --values build/signoff/crossings_ea/spec/values.csv \
 	  > doc/crossings_table.rst || status=1; \
 	exit $$status
+
+# DATASHEET CURVES
+# Outside CI. Each bench gets its own folder under CURVES_RUNS, because signoff sim empties its
+# output folder first. Every run simulates the extracted cells. PSRR_MODEL=FILE draws the model's
+# rejection, a file of frequency and dB, beside the transistors' in psrr.png.
+CURVES_CONFIG := curves/curves.toml
+CURVES_RUNS := build/signoff/curves
+CORNERS := tt,slow_cold,fast_hot
+PSRR_MODEL ?=
+
+curves_sim = signoff sim $(CURVES_CONFIG) $(1) -j 2 --out $(CURVES_RUNS)/$(1) $(2) | tee $(CURVES_RUNS)/$(1).log
+
+curves: all
+	mkdir -p $(CURVES_RUNS)
+	$(call curves_sim,psrr_sweep,--corner $(CORNERS) --at cload=5p$(comma)40p)
+	$(call curves_sim,loop,--corner tt --at cload=40p --at iload=100u$(comma)20m --at vsel=1)
+	$(call curves_sim,loadstep,--corner $(CORNERS))
+	$(call curves_sim,release,--corner $(CORNERS))
+	$(call curves_sim,linestep,--corner $(CORNERS) --at vdd=3.0 --at cload=40p --at iload=100u$(comma)20m)
+	$(call curves_sim,powerup,--corner $(CORNERS) --at ramp=10u)
+	$(call curves_sim,trim,--corner tt --samples 12)
+	$(call curves_sim,imon_sweep,--corner $(CORNERS) --at vsel=0$(comma)1 --at atest_level=0)
+	$(PYTHON) -m cruxquiet.plots --runs $(CURVES_RUNS) --output doc/plots $(if $(PSRR_MODEL),--psrr-model $(PSRR_MODEL))
 
 clean:
 	rm -rf build

@@ -88,7 +88,7 @@ make powerup    # power-up of the macro at typical, prints VOUT at 1.2 V and 1.0
 make check      # the project's tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs what CI needs and runs `make check`. While designing, one bench at one corner runs with `signoff sim signoff/cruxquiet.toml BENCH --corner tt` (add `--schematic` to skip the extraction). Longer runs stay outside CI: `make schematic` (every bench on the schematics, for the results table), `make trim-samples`, `make imon-samples` and `make crossings`.
+`.ci/run` installs what CI needs and runs `make check`. While designing, one bench at one corner runs with `signoff sim signoff/cruxquiet.toml BENCH --corner tt` (add `--schematic` to skip the extraction). Longer runs stay outside CI: `make schematic` (every bench on the schematics, for the results table), `make trim-samples`, `make imon-samples`, `make crossings` and `make curves` (the datasheet's curves in `doc/plots/`, from runs under `build/signoff/curves/`, with `PSRR_MODEL=FILE` to draw the model's rejection beside the transistors').
 
 ## Layout of the repository
 
@@ -100,5 +100,6 @@ make check      # the project's tests, then signoff run on each configuration in
 | `cruxquiet/` | gm/ID tables, the measurements behind the benches, the trim procedure and its bench, the results tables |
 | `signoff/` | the three configurations, the copy of the locked limits and the pending list |
 | `crossings/` | the crossing corners, run outside CI by `make crossings` |
+| `curves/` | the decks that only the datasheet's curves need, run outside CI by `make curves` |
 | `tests/` | tests of the measurements, the trim procedure and the scripts, planted faults and cases |
 | `doc/` | datasheet, design review, crossings and the design failure notes |
