@@ -99,7 +99,7 @@ def loop(runs, output):
 
 # LOAD AND LINE EDGES
 
-def edge_panels(panels, text, output, name, same_scale=True, corners="three corners", legend=0):
+def edge_panels(panels, text, output, name, same_scale=True, corners="three corners", legend="best"):
     """VOUT in panels side by side, each a time window of its own runs.
 
     A panel is (heading, start, end, series) with times in seconds, and a series entry is
@@ -116,7 +116,7 @@ def edge_panels(panels, text, output, name, same_scale=True, corners="three corn
         axes.ticklabel_format(axis="y", useOffset=False)
         axes.grid(alpha=0.3)
     axes_row[0].set_ylabel("VOUT (V)")
-    axes_row[legend].legend(fontsize=6)
+    axes_row[0].legend(fontsize=6, loc=legend, ncol=1 if legend == "best" else 2)
     figure.suptitle(f"{text}, {RUN_NAME}, {corners}, extracted", fontsize=9)
     finish(figure, output, name)
 
@@ -150,7 +150,7 @@ def linestep(runs, output):
             path = run_file(runs, "linestep", f"{corner}_cload_40p_iload_{iload}_vdd_3.0", "linestep.txt")
             series.append((path, 3, 2, f"{corner}, {quantity(iload, 'A')}", COLOURS[corner], style))
     panels = (("VIN 3.0 to 3.6 V from 10 us", 9e-6, 30e-6, series), ("VIN 3.6 to 3.0 V from 110 us", 109e-6, 130e-6, series))
-    edge_panels(panels, "Line step in 1 us, 40 pF, 1.2 V", output, "linestep.png", legend=1)
+    edge_panels(panels, "Line step in 1 us, 40 pF, 1.2 V", output, "linestep.png", legend="lower right")
 
 
 # POWER-UP AND TRIM
