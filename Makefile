@@ -143,12 +143,11 @@ crossings: all
 
 # DATASHEET CURVES
 # Outside CI. Each bench gets its own folder under CURVES_RUNS, because signoff sim empties its
-# output folder first. Every run simulates the extracted cells. PSRR_MODEL=FILE draws the model's
-# rejection, a file of frequency and dB, beside the transistors' in psrr.png.
+# output folder first. Every run simulates the extracted cells. The model bench's rejection goes
+# beside the transistors' in psrr.png.
 CURVES_CONFIG := curves/curves.toml
 CURVES_RUNS := build/signoff/curves
 CORNERS := tt,slow_cold,fast_hot
-PSRR_MODEL ?=
 
 curves_sim = signoff sim $(CURVES_CONFIG) $(1) -j 2 --out $(CURVES_RUNS)/$(1) $(2) | tee $(CURVES_RUNS)/$(1).log
 
@@ -162,7 +161,8 @@ curves: all
 	$(call curves_sim,powerup,--corner $(CORNERS) --at ramp=10u)
 	$(call curves_sim,trim,--corner tt --samples 12)
 	$(call curves_sim,imon_sweep,--corner $(CORNERS) --at vsel=0$(comma)1 --at atest_level=0)
-	$(PYTHON) -m cruxquiet.plots --runs $(CURVES_RUNS) --output doc/plots $(if $(PSRR_MODEL),--psrr-model $(PSRR_MODEL))
+	$(call curves_sim,model,--corner $(CORNERS))
+	$(PYTHON) -m cruxquiet.plots --runs $(CURVES_RUNS) --output doc/plots
 
 clean:
 	rm -rf build

@@ -568,9 +568,10 @@ def report(parameters, sources, transistors, corner_temp, folder):
 
     # SUPPLY REJECTION
     curve = transistors["psrr"]
-    with open(folder / "model_psrr.txt", "w") as output:
+    # The transistors' curve stays in regulator/regulator_ac.txt.
+    with open(folder / "psrr_model.txt", "w") as output:
         for row in curve:
-            output.write(f"{row[0]:.6e} {row[1]:.4f} {regulator.psrr_db(row[0], LOAD_F):.4f}\n")
+            output.write(f"{row[0]:.6e} {regulator.psrr_db(row[0], LOAD_F):.4f}\n")
     for frequency in FREQUENCIES_HZ:
         row = nearest(curve, frequency)
         if abs(math.log(row[0] / frequency)) > 1e-3:

@@ -62,19 +62,19 @@ def window(times, values, start, end):
 
 # SUPPLY REJECTION
 
-def psrr(runs, output, model=None):
+def psrr(runs, output):
+    """The transistors' sweep at both loads, and the model bench's curve at 40 pF of each corner."""
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         for cload, style in (("40p", "-"), ("5p", "--")):
             frequency, rejection = columns(run_file(runs, "psrr_sweep", f"{corner}_cload_{cload}", "psrr.txt"), 2)
             axes.semilogx(frequency, rejection, style, color=COLOURS[corner], lw=1, label=f"{corner}, {quantity(cload, 'F')}")
-    if model:
-        frequency, rejection = columns(model, 2)
-        axes.semilogx(frequency, rejection, "k:", lw=1.5, label=f"model, {Path(model).name}")
+        frequency, rejection = columns(run_file(runs, "model", corner, "psrr_model.txt"), 2)
+        axes.semilogx(frequency, rejection, ":", color=COLOURS[corner], lw=2, label=f"model, {corner}, 40 pF")
     axes.set(xlabel="frequency (Hz)", ylabel="PSRR (dB)")
-    title(axes, "Supply rejection, 20 mA, 1.2 V", "three corners")
+    title(axes, "Supply rejection, 20 mA, 1.2 V, transistors and model", "three corners")
     axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=6, ncol=3)
     finish(figure, output, "psrr.png")
 
 
@@ -223,17 +223,13 @@ def main():
     parser.add_argument("curves", nargs="*", help=f"some of {', '.join(CURVES)}, all by default")
     parser.add_argument("--runs", type=Path, default=RUNS, help="the folder that make curves names")
     parser.add_argument("--output", type=Path, default=Path("doc/plots"))
-    parser.add_argument("--psrr-model", type=Path, help="file of frequency and rejection in dB from the model, drawn beside the transistors")
     arguments = parser.parse_args()
     unknown = [name for name in arguments.curves if name not in CURVES]
     if unknown:
         parser.error(f"no curve named {', '.join(unknown)}")
     arguments.output.mkdir(parents=True, exist_ok=True)
     for name in arguments.curves or CURVES:
-        if name == "psrr":
-            psrr(arguments.runs, arguments.output, arguments.psrr_model)
-        else:
-            CURVES[name](arguments.runs, arguments.output)
+        CURVES[name](arguments.runs, arguments.output)
 
 
 if __name__ == "__main__":

@@ -88,7 +88,7 @@ make powerup    # power-up of the macro at typical, prints VOUT at 1.2 V and 1.0
 make check      # the project's tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs what CI needs and runs `make check`. While designing, one bench at one corner runs with `signoff sim signoff/cruxquiet.toml BENCH --corner tt` (add `--schematic` to skip the extraction). Longer runs stay outside CI: `make schematic` (every bench on the schematics, for the results table), `make trim-samples`, `make imon-samples`, `make model-dies` (the production trim on 10,000 model dies), `make crossings` and `make curves` (the datasheet's curves in `doc/plots/`, from runs under `build/signoff/curves/`, with `PSRR_MODEL=FILE` to draw the model's rejection beside the transistors'). `make datasheet-table`, `make block-diagram`, `make layout-pins` and `make layout-plot` write the datasheet's generated parts.
+`.ci/run` installs what CI needs and runs `make check`. While designing, one bench at one corner runs with `signoff sim signoff/cruxquiet.toml BENCH --corner tt` (add `--schematic` to skip the extraction). Longer runs stay outside CI: `make schematic` (every bench on the schematics, for the results table), `make trim-samples`, `make imon-samples`, `make model-dies` (the production trim on 10,000 model dies), `make crossings` and `make curves` (the datasheet's curves in `doc/plots/`, from runs under `build/signoff/curves/`, with the model bench's rejection beside the transistors'). `make datasheet-table`, `make block-diagram`, `make layout-pins` and `make layout-plot` write the datasheet's generated parts.
 
 ## Layout of the repository
 
