@@ -51,3 +51,114 @@ Loop gain at high frequency
 ---------------------------
 
 - The loop bench first opened the loop by a voltage source alone at fb and ea_inn, and its curve climbed back to +3 to +6 dB between 0.5 and 3 GHz. We added a current run at the same break and combined the two (Middlebrook). Above about 300 MHz the voltage and current ratios are reciprocal, Tv·Ti = 1 within a few tenths of a dB, which is what a passive divider between the divider's source impedance and the EA's input capacitance gives, and the combined loop gain falls below -75 dB there. We found no path with gain around the loop at those frequencies, so no series resistor went into the EA input. The gain margin reads 29 dB or more at every load, capacitance and selection at the three corners (loop bench, double injection to 20 GHz), against the project's row of 10 dB.
+
+Stretch rows: output noise and PSRR at 10 MHz
+---------------------------------------------
+
+Every run below started from commit 92289c4. An attempt's figures come from the bench runs named
+with it. The path splits come from scratch copies of the run decks under ``build/``, which the
+product does not use.
+
+Output noise split
+~~~~~~~~~~~~~~~~~~
+
+- We ran ``signoff sim signoff/cruxquiet.toml noise --corner fast_hot --schematic``, wrote every
+  device's spectrum from a copy of its deck and integrated each from 10 Hz to 100 kHz. The total
+  is 80.4 uVrms at fast_hot, and the flicker noise of the bandgap below the filter's pole makes
+  most of it. The output density is 10.8 uV/rtHz at 10 Hz, and 48 uVrms has built up by 100 Hz
+  and 66 uVrms by 1 kHz, so the reference filter cannot remove it.
+
+  ================================  ============  ===============================================
+  Block                             uVrms         Leading devices (uVrms)
+  ================================  ============  ===============================================
+  bandgap amplifier                 53.4          input pair 24.8 each, PMOS mirror 22.4 each,
+                                                  folding sinks 17.6 each
+  bandgap core                      53.1          branch nb 41.4, branch vbg 26.3, branch na 15.2,
+                                                  R1 11.8, npn 8.9 together
+  reference filter resistor         21.2          kT/C of 20 pF times 1/beta
+  divider                           12.1          upper string units 4.7 each
+  EA                                9.6           input pair 5.9 each, sinks 3.2 each, PMOS loads
+                                                  1.3 each
+  trim resistor                     4.4
+  ================================  ============  ===============================================
+
+- The flicker part is 39.1 of the 41.4 uVrms of branch nb, and 19.1 of the 24.8 uVrms of each
+  amplifier input device.
+
+PSRR path split at 10 MHz
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- We ran ``signoff sim signoff/cruxquiet.toml psrr --corner fast_hot`` (extracted, 18.17 dB with
+  40 pF). In a copy of its deck each group of blocks had its own AC source in its VIN branch, and a
+  current source into the gate gave the follower gain and the gate impedance.
+
+  ====================================================  ==============
+  Path, fast_hot, 40 pF, 10 MHz                         vout/vin (dB)
+  ====================================================  ==============
+  pass drain (Cgd into the gate, drain to source)       -18.3
+  EA supply                                             -54.0
+  control pins through their 1 kOhm                     -59.0
+  divider, clamp, monitor and mux supplies              -82.7
+  bandgap and reference filter                          -101.5
+  ====================================================  ==============
+
+- The drain path is all of it. The gate moves by -17.2 dB, the follower passes 0.83 of that to
+  VOUT, and what reaches VOUT from the drain without the gate is about -43 dB. The gate impedance is
+  490 Ohm, or 32.5 pF, of which Cp is 15 pF. The rest is Cgd (about 4.5 pF from the gate's move),
+  Cgs times 1 - Av, the EA output and what loop gain is left at 10 MHz. The plan's estimate
+  Cgd/(Cgd + Cp + Cgs·(1 - Av)) holds, and the only lever outside the drawn pass array is more
+  gate capacitance to vss.
+- Scratch copies of that deck with cap_cmim units of 50 um by 50 um (3.75 pF each, as in Cp) from
+  the gate to vss read 19.69 dB with two units, 20.35 dB with three and 20.95 dB with four. None of
+  these went into ``ip/regulator.sp``, so no binding row has been run with them.
+
+Noise attempt 1: bandgap mirror area
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Change: the nine devices on the bandgap mirror gate (three branches, three bias outputs, the
+  amplifier's tail and two bias copies) got twice the width and twice the length, so four times
+  the area at the same W/L and gm/ID. The split named branch nb, branch vbg and branch na first.
+- ``signoff sim signoff/cruxquiet.toml noise bgrloop bgr iq psrr powerup --corner
+  tt,slow_cold,fast_hot -j 2`` read 68.17 uVrms at fast_hot, 60.96 at tt and 55.34 at slow_cold.
+  The bandgap loop's margin rose from 82.7 to 84.9 degrees at slow_cold. The powerup bench at
+  fast_hot with the 10 us ramp stopped with 'timestep too small' in an npn 4.4 us after the ramp,
+  so the rows function, startup, startup_overshoot and npn_vce had no figure there.
+- A start-up device four times wider (W=160u, to pull the larger gate capacitance as fast as
+  before) let that run pass (243.3 us). The whole set of reference and gate benches then ran on the
+  same change, ``signoff sim signoff/cruxquiet.toml noise bgrloop bgr iq psrr powerup testmode
+  release loop loadstep selchange easwing clamploop clampsink loadreg --corner
+  tt,slow_cold,fast_hot -j 2``. Noise read 68.17 uVrms at fast_hot. Every row that these benches
+  hold stayed met with figures within a few tenths of a unit of the CI run, with startup at
+  347.8 us (slow_cold), except two. The iq bench at tt and the bgr bench at tt and fast_hot
+  stopped with 'timestep too small' in an npn about 13 us into the run, so the quiescent and
+  bgr_forced_startup rows had no figure.
+- Reverted, because two binding rows could not be measured.
+
+Noise attempt 2: bandgap amplifier area
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Change: with the mirror as it was, the amplifier's input pair got twice its area (W=240u), the
+  PMOS mirror and the folding sinks four times at the same W/L, and the sinks' bias devices the
+  same length as the sinks. The split named these six devices next after the mirror. In a scratch
+  deck, attempts 1 and 2 together read 55.3 uVrms at fast_hot.
+- ``signoff sim signoff/cruxquiet.toml noise bgrloop bgr iq psrr powerup --corner
+  tt,slow_cold,fast_hot -j 2`` read 69.40 uVrms at fast_hot, 65.46 at tt and 62.59 at slow_cold.
+  The bandgap loop's unity-gain frequency rose from about 0.14 to 0.36 MHz and its margin fell to
+  78.5 degrees at slow_cold. The iq bench at all three corners, the powerup bench at tt, at
+  fast_hot and at slow_cold with the 1 ms ramp, and the bgr bench at tt stopped with 'timestep too
+  small' in an npn of the core or the start-up's sense pair.
+- Reverted, because the quiescent, function, startup and bgr_forced_startup rows could not be
+  measured.
+
+What is left
+~~~~~~~~~~~~
+
+- Both noise attempts lower the figure as the split predicts, and both break the bandgap's
+  start-up transient in ngspice. The same 'timestep too small' at the start-up release is already
+  known at the crossing fast_low_hot. Before another size change in the bandgap, the start-up
+  release needs to pass these transients at every corner.
+- No third noise attempt and no PSRR attempt in the product has been run. The reference filter's
+  capacitor can take at most its own 21.2 uVrms share, so it cannot meet the row alone. For PSRR at
+  10 MHz, three gate capacitor units at the regulator level are the next attempt, and they must be
+  run against loop, loadstep, release, selchange, testmode, clamploop and clampsink, with the
+  release peak (1.3155 V against 1.32 V) the row most at risk.
