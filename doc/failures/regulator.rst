@@ -143,8 +143,8 @@ Noise attempt 2: bandgap amplifier area
   deck, attempts 1 and 2 together read 55.3 uVrms at fast_hot.
 - ``signoff sim signoff/cruxquiet.toml noise bgrloop bgr iq psrr powerup --corner
   tt,slow_cold,fast_hot -j 2`` read 69.40 uVrms at fast_hot, 65.46 at tt and 62.59 at slow_cold.
-  The bandgap loop's unity-gain frequency rose from about 0.14 to 0.36 MHz and its margin fell to
-  78.5 degrees at slow_cold. The iq bench at all three corners, the powerup bench at tt, at
+  The bandgap loop's unity-gain frequency read 0.36 MHz at tt, against 0.14 MHz in attempt 1, and
+  its margin fell to 78.5 degrees at slow_cold. The iq bench at all three corners, the powerup bench at tt, at
   fast_hot and at slow_cold with the 1 ms ramp, and the bgr bench at tt stopped with 'timestep too
   small' in an npn of the core or the start-up's sense pair.
 - Reverted, because the quiescent, function, startup and bgr_forced_startup rows could not be
