@@ -18,7 +18,7 @@ Output. The loop holds the feedback node at VREF plus the EA's offset, within it
 
 Supply rejection. The pass device is its admittances at 20 mA: gm, gms = gm + gmb + gds and gds into
 the source, with the capacitances C_xy of the current at terminal x when terminal y moves. With s = jω,
-the gate node's admittance Y_g = go_ea + s·(C_ea + Cgg), the output node's Y_o = gms + G_div + s·(CL + Css),
+the gate node's admittance Y_g = go_ea + s·(C_ea + C_gate + Cgg), the output node's Y_o = gms + G_div + s·(CL + Css),
 the gate-to-output transimpedance A_f = (gm + s·Csg)/(Y_g·Y_o) and the loop gain T = A_f·(gm_ea(s)·β − s·Cgs),
 VOUT/VIN is the sum of four paths, each over (1 + T):
 
@@ -53,7 +53,7 @@ AT_CORNER = ("bgr_supply_gain", "bgr_supply_pole_hz", "bgr_supply_zero_hz", "fil
              "beta_high", "beta_low", "divider_conductance",
              "ea_gm", "ea_gm_pole_hz", "ea_output_conductance", "ea_output_capacitance",
              "ea_supply_conductance", "ea_supply_capacitance", "ea_input_supply_conductance", "ea_input_supply_capacitance",
-             "clamp_input_supply_conductance", "clamp_input_supply_capacitance",
+             "clamp_input_supply_conductance", "clamp_input_supply_capacitance", "gate_capacitance",
              "pass_gm", "pass_gms", "pass_gds", "pass_cgd", "pass_cgg", "pass_cgs", "pass_csg", "pass_css", "pass_csd",
              "supply_v")
 
@@ -154,7 +154,7 @@ class Regulator:
         s = 2j * math.pi * frequency_hz
         beta = self.beta(high)
         gm_ea = c["ea_gm"] / (1 + s / (2 * math.pi * c["ea_gm_pole_hz"]))
-        gate = c["ea_output_conductance"] + s * (c["ea_output_capacitance"] + c["pass_cgg"])
+        gate = c["ea_output_conductance"] + s * (c["ea_output_capacitance"] + c["gate_capacitance"] + c["pass_cgg"])
         output = c["pass_gms"] + c["divider_conductance"] + s * (load_f + c["pass_css"])
         forward = (c["pass_gm"] + s * c["pass_csg"]) / (gate * output)
         loop = forward * (gm_ea * beta - s * c["pass_cgs"])

@@ -262,6 +262,23 @@ wrdata clamp_ac.txt real(i(vref)) imag(i(vref))
 """
 
 
+def gate_cap_deck(header, netlist):
+    return f"""model bench: gate capacitor
+.include {header}
+.include {netlist}
+
+vgate gate 0 dc 2.0 ac 1
+xgate_cap gate 0 gate_cap
+
+.control
+ac dec 10 1k 100meg
+set wr_singlescale
+wrdata gate_cap_ac.txt real(i(vgate)) imag(i(vgate))
+.endc
+.end
+"""
+
+
 def divider_deck(header, netlist, vdd):
     return f"""model bench: divider
 .include {header}
@@ -474,6 +491,11 @@ def run(header, netlist, folder, vdd, corner_temp):
     low, mid = nearest(rows, 1e3), nearest(rows, 1e6)
     take("clamp_input_supply_conductance", low[1], f"clamp .ac, supply moves, vref input current at {low[0]:g} Hz")
     take("clamp_input_supply_capacitance", mid[2] / (2 * math.pi * mid[0]), f"clamp .ac, supply moves, vref input current at {mid[0]:g} Hz")
+
+    # GATE CAPACITOR
+    simulate(folder / "gate_cap", "gate_cap", gate_cap_deck(header, netlist))
+    mid = nearest(table(folder / "gate_cap" / "gate_cap_ac.txt", 2), 1e6)
+    take("gate_capacitance", -mid[2] / (2 * math.pi * mid[0]), f"gate_cap .ac, gate moves, its current at {mid[0]:g} Hz")
 
     # DIVIDER
     values = simulate(folder / "divider", "divider", divider_deck(header, netlist, vdd))

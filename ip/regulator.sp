@@ -4,6 +4,8 @@
 * ERROR AMPLIFIER
 xea vin vss vref ea_inn gate ibias_ea ea ; folded cascode driving the pass gate
 
+xgate_cap gate vss gate_cap ; 11.25 pF beside Cp, for the rejection at 10 MHz
+
 * PASS AND SENSE
 xpass drain gate source sense_units vss pass_sense ; 80 pass and 4 sense units
 

@@ -26,7 +26,7 @@ def corner(**changes):
         "ea_gm": 0.0, "ea_gm_pole_hz": 1e9, "ea_output_conductance": 1e-9, "ea_output_capacitance": 0.0,
         "ea_supply_conductance": 0.0, "ea_supply_capacitance": 0.0,
         "ea_input_supply_conductance": 0.0, "ea_input_supply_capacitance": 0.0,
-        "clamp_input_supply_conductance": 0.0, "clamp_input_supply_capacitance": 0.0,
+        "clamp_input_supply_conductance": 0.0, "clamp_input_supply_capacitance": 0.0, "gate_capacitance": 0.0,
         "pass_gm": 0.2, "pass_gms": 0.25, "pass_gds": 2e-3, "pass_cgd": 0.0, "pass_cgg": 0.0, "pass_cgs": 0.0,
         "pass_csg": 0.0, "pass_css": 0.0, "pass_csd": 0.0, "supply_v": 3.3,
     }
@@ -220,3 +220,9 @@ def test_missing_printed_value_fails():
         model_bench.need({"pass_gate": 2.0}, "pass_gate_v", "pass")
     with pytest.raises(model_bench.BenchError):
         model_bench.need({"pass_gate_v": float("nan")}, "pass_gate_v", "pass")
+
+
+def test_gate_capacitance_divides_the_cgd_path():
+    # No loop and no load: at high frequency the gate is the divider Cgd/(C_gate + Cgg), times gm/gms.
+    die = regulator(pass_cgd=5e-12, pass_cgg=5e-12, gate_capacitance=15e-12, pass_gds=0.0)
+    assert abs(die.paths(1e9, 0.0)["cgd"]) == pytest.approx(5 / 20 * 0.2 / 0.25, rel=1e-3)

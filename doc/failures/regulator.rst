@@ -150,6 +150,24 @@ Noise attempt 2: bandgap amplifier area
 - Reverted, because the quiescent, function, startup and bgr_forced_startup rows could not be
   measured.
 
+PSRR at 10 MHz: a gate capacitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Change: a cell of its own, ``ip/gate_cap.sp``, puts three 3.75 pF MIM units from the gate to
+  vss beside Cp, 11.25 pF in all. The split above and the model's paths both name Cgd against the
+  gate's capacitance as the whole of the 10 MHz figure (the model reads 19.7 dB for that path alone
+  at tt without the units).
+- ``signoff sim signoff/cruxquiet.toml psrr loop loadstep release selchange --corner
+  tt,slow_cold,fast_hot -j 3`` and ``signoff sim signoff/cruxquiet.toml powerup testmode clamploop
+  clampsink easwing noise iq loadreg followerloop --corner tt,slow_cold,fast_hot -j 3``, extracted,
+  on commit c304275 with the units added: PSRR at 10 MHz reads 20.35 to 20.83 dB, so the stretch
+  row is met at every corner and load. Every binding and project row that these benches hold stays
+  met. PSRR at 100 kHz reads 43.00 dB at worst, the phase margin rises to 81.0 degrees and the gain
+  margin to 32.1 dB, the undershoot is 53.0 mV, the release peak falls to 1.3123 V and the selchange
+  dip rises to 0.980 V. The loop's unity-gain frequency falls to about 1.4 MHz at tt.
+- Kept. The model bench runs the cell alone for its capacitance, and its PSRR at 10 MHz agrees with
+  the transistors within 0.1 dB at the three corners.
+
 What is left
 ~~~~~~~~~~~~
 
@@ -157,8 +175,5 @@ What is left
   start-up transient in ngspice. The same 'timestep too small' at the start-up release is already
   known at the crossing fast_low_hot. Before another size change in the bandgap, the start-up
   release needs to pass these transients at every corner.
-- No third noise attempt and no PSRR attempt in the product has been run. The reference filter's
-  capacitor can take at most its own 21.2 uVrms share, so it cannot meet the row alone. For PSRR at
-  10 MHz, three gate capacitor units at the regulator level are the next attempt, and they must be
-  run against loop, loadstep, release, selchange, testmode, clamploop and clampsink, with the
-  release peak (1.3155 V against 1.32 V) the row most at risk.
+- The reference filter's capacitor can take at most its own 21.2 uVrms share of the noise, so it
+  cannot meet the row alone.
