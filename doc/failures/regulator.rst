@@ -150,6 +150,24 @@ Noise attempt 2: bandgap amplifier area
 - Reverted, because the quiescent, function, startup and bgr_forced_startup rows could not be
   measured.
 
+Noise attempt 3: degenerated bandgap mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Change: with every size as it was, each of the nine devices on the bandgap's mirror gate got a
+  source resistor in rppd with the same 0.4 V drop, 69 kOhm on a core branch and scaled with 1/W
+  on the bias outputs, the amplifier's tail and its two bias copies. With gm·R near 2, the
+  mirror's own flicker current falls by about 3, and the gate capacitance, which the first two
+  attempts grew, stays as it was.
+- ``signoff sim signoff/cruxquiet.toml noise bgr iq --corner tt,slow_cold,fast_hot -j 4``,
+  extracted, on commit 251aebc with the resistors added: noise read 55.76 uVrms at tt and 49.41 at
+  slow_cold, under the stretch target. At fast_hot the noise bench's operating point failed and
+  ngspice fell back to a transient operating point, which stopped with 'timestep too small'. The
+  iq bench at tt stopped with 'timestep too small' in an npn of the core 14 us into the run. The
+  bgr bench's forced start-ups settled as low as 0.806 V against 0.846 V, because its forced
+  mirror error is an undegenerated device, which now carries far more than the 0.9% it stands for.
+- Reverted, because the quiescent and noise rows had no figure at every corner. The bench's forced
+  error would need resizing against a degenerated branch as well.
+
 PSRR at 10 MHz: a gate capacitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
