@@ -8,7 +8,7 @@ VIN ──┬──────────────────────�
   bgr_core ◄──► bgr_amp      │          pass_sense: pass ×80, sense ×4    │
       │ ibias outputs        │          gate ──┘    │ VOUT       │ sense  │
   bgr_trim (trim3..0)        │                      │            │        │
-      │ vbg                  ea ── gate, Cp         ├── clamp    imon ────┤
+      │ vbg                  ea ── gate, Cp+gate_cap├── clamp    imon ────┤
   ref_filter ── vref ──► ea (+)                     ├── load     │ mon_out│
                          ea (−) ◄── fb ◄── divider ◄┘ kelvin    │        │
   test_mux (test_en, test_sel1..0): vref follower | fb via R_iso | mon_out ──► atest
