@@ -121,34 +121,35 @@ def edge_panels(panels, text, output, name, same_scale=True, corners="three corn
     finish(figure, output, name)
 
 
-def loadstep(runs, output):
+def corner_series(runs, bench, conditions, name, columns):
+    """A series for each corner and condition, where a condition is (folder suffix, label, line style)."""
     series = []
     for corner in CORNERS:
-        for cload, style in (("40p", "-"), ("5p", "--")):
-            path = run_file(runs, "loadstep", f"{corner}_cload_{cload}", "loadstep.txt")
-            series.append((path, 2, 1, f"{corner}, {quantity(cload, 'F')}", COLOURS[corner], style))
+        for suffix, label, style in conditions:
+            path = run_file(runs, bench, f"{corner}_{suffix}", name)
+            series.append((path, *columns, f"{corner}, {label}", COLOURS[corner], style))
+    return series
+
+
+LOADS = (("cload_40p", quantity("40p", "F"), "-"), ("cload_5p", quantity("5p", "F"), "--"))
+
+
+def loadstep(runs, output):
+    series = corner_series(runs, "loadstep", LOADS, "loadstep.txt", (2, 1))
     panels = (("100 uA to 10 mA from 10 us", 9e-6, 16e-6, series), ("10 mA to 100 uA from 40 us", 39e-6, 46e-6, series))
     edge_panels(panels, "Load step in 1 us, 1.2 V", output, "loadstep.png")
 
 
 def release(runs, output):
-    panels = []
-    for level, heading in (("1v2", "sel high, 1.2 V"), ("1v0", "sel low, 1.0 V")):
-        series = []
-        for corner in CORNERS:
-            for cload, style in (("40p", "-"), ("5p", "--")):
-                path = run_file(runs, "release", f"{corner}_cload_{cload}", f"release_{level}.txt")
-                series.append((path, 3, 1, f"{corner}, {quantity(cload, 'F')}", COLOURS[corner], style))
-        panels.append((heading, 599.5e-6, 603e-6, series))
+    panels = [(heading, 599.5e-6, 603e-6, corner_series(runs, "release", LOADS, f"release_{level}.txt", (3, 1)))
+              for level, heading in (("1v2", "sel high, 1.2 V"), ("1v0", "sel low, 1.0 V"))]
     edge_panels(panels, "Load release, 20 mA to 100 uA in 20 ns from 600 us", output, "release.png", same_scale=False)
 
 
 def linestep(runs, output):
-    series = []
-    for corner in CORNERS:
-        for iload, style in (("20m", "-"), ("100u", "--")):
-            path = run_file(runs, "linestep", f"{corner}_cload_40p_iload_{iload}_vdd_3.0", "linestep.txt")
-            series.append((path, 3, 2, f"{corner}, {quantity(iload, 'A')}", COLOURS[corner], style))
+    conditions = (("cload_40p_iload_20m_vdd_3.0", quantity("20m", "A"), "-"),
+                  ("cload_40p_iload_100u_vdd_3.0", quantity("100u", "A"), "--"))
+    series = corner_series(runs, "linestep", conditions, "linestep.txt", (3, 2))
     panels = (("VIN 3.0 to 3.6 V from 10 us", 9e-6, 30e-6, series), ("VIN 3.6 to 3.0 V from 110 us", 109e-6, 130e-6, series))
     edge_panels(panels, "Line step in 1 us, 40 pF, 1.2 V", output, "linestep.png", legend="lower right")
 

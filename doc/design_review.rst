@@ -143,3 +143,25 @@ The landed regulator was reviewed by reading its netlists and benches and by run
      - The 200-sample monitor run and the EA offset under mismatch were planned and not run.
      - Both run as make targets on the schematics, and the datasheet records the pre-trim spread, the EA offset, the monitor ratio's spread and the error after trim against the plan. The pre-trim sigma and the EA offset sigma miss the plan's budgets, and the trim range still covers the spread.
      - ``make trim-samples`` (100 samples at tt) and ``make imon-samples`` (200 samples at slow_cold)
+
+Later changes
+-------------
+
+The gate capacitor changes the loop that DR-6 placed, so its cases were worked against the plan's budgets before it was kept. The figures are from the runs named in ``doc/failures/regulator.rst`` and from CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covering bench or run
+   * - L-1
+     - 11.25 pF more at the gate lowers the loop's unity-gain frequency, which could leave the load step's undershoot, the release peak or the sel change settling past their rows, and could bring the output pole nearer.
+     - None needed. The unity-gain frequency falls from about 1.8 to 1.4 MHz at tt, inside the plan's 1.0 to 2.9 MHz, and the output pole stays where it was, so the phase margin rises. The undershoot, release peak and selchange figures stay met at every corner.
+     - loop, loadstep, release and selchange benches at every corner; psrr for the 10 MHz stretch row
+   * - L-2
+     - The model's gate node would leave out the new cell and read the 10 MHz rejection 2 dB low.
+     - The gate capacitor is a cell of its own, which the model bench runs alone for its capacitance.
+     - model bench at every corner, which prints the model's and the transistors' PSRR at 10 MHz
