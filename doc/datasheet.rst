@@ -115,8 +115,8 @@ Electrical characteristics
 
 Each row of ``signoff/cruxquiet.toml`` is given as its minimum, typical and maximum over the three corners, on the schematic and after extraction.
 
-- **After extraction.** The ``signoff run signoff/cruxquiet.toml`` that ``.ci/run`` made on a clean clone of commit 7a69be6, whose verdict was SIGNOFF OPEN. The error amplifier and the pass and sense array are extracted (capacitance from the layout, the pass array's bus resistance computed from it), and the other eight cells are schematics.
-- **Schematic.** ``make schematic`` on the same clone.
+- **After extraction.** The ``signoff run signoff/cruxquiet.toml`` that ``.ci/run`` made on a clean clone of commit 030a82e, whose verdict was SIGNOFF OPEN. The error amplifier and the pass and sense array are extracted (capacitance from the layout, the pass array's bus resistance computed from it), and the other nine cells are schematics.
+- **Schematic.** ``make schematic`` on a second clean clone of 030a82e, run beside CI. One monitor sample at fast_hot (sample 3) lost its operating point there, so the monitor ratio has no schematic figure. The same sample passed after extraction.
 
 ``make datasheet-table``, given both runs' names, writes the table from their ``spec/values.csv``.
 
@@ -124,14 +124,37 @@ Minimum and maximum take every value of a row, all its conditions and mismatch s
 
 .. include:: datasheet_table.rst
 
-In these runs three rows miss. A current pushed into VOUT in 100 ns peaks VOUT above the load's 1.32 V rating, and PSRR at 10 MHz and output noise miss their stretch targets. On the schematic alone, the vref move after a load release exceeds its 9 mV, a row judged after extraction. The model's PSRR agreement has no figure, since the model is not built yet. ``signoff/pending`` lists every open row with its reason.
+In these runs two rows miss. A current pushed into VOUT in 100 ns peaks VOUT above the load's 1.32 V rating, and output noise misses its stretch target. On the schematic alone, the vref move after a load release exceeds its 9 mV, a row judged after extraction. ``signoff/pending`` lists every open row with its reason.
 
 Output error before and after trim
 ----------------------------------
 
-.. The model's trim over all 16 codes at -20 and 85 C goes in this section.
-
 Before trim, the output error without mismatch is the function row, and with mismatch it is the pre-trim error row, both at code 1000. After trim at 27 C it is the output error row.
+
+Model dies
+^^^^^^^^^^
+
+``make model-dies`` runs the model bench over 30 mismatch samples at tt, takes each parameter's mean and sigma over them, and draws 10,000 model dies with one normal number a parameter, shared by its three temperatures and drawn independently of the other parameters. The production procedure trims each die at 27 C and 3.3 V, and the error after trim is the worst of -20 and 85 C at 3.0 and 3.6 V. The run was on a clean clone of 030a82e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output error at 1.2 V
+     - Mean
+     - Sigma
+     - Range
+   * - Before trim, code 1000, 27 C, 3.3 V
+     - +0.28%
+     - 0.99%
+     - -3.20 to +4.06%
+   * - After trim, worst of the four ends
+     - 
+     - 0.35%
+     - -1.05 to +0.91%
+
+Every one of the 10,000 dies lies within ±2% after trim, none takes code 0000 or 1111, and the yield against the specification's ±2% is 100%. The model's spread before trim (0.99%) is narrower than the transistors' 1.09% of ``make trim-samples``, which the independent draws of correlated parameters may explain.
+
+.. image:: plots/model_dies.png
 
 Mismatch runs
 ^^^^^^^^^^^^^
@@ -209,9 +232,58 @@ The monitor is read as follows.
 Model
 -----
 
-.. cruxquiet/model.py, its parameters from the block benches and its agreement with the transistors go in this section.
+``cruxquiet/model.py`` writes the regulator as its equations, and the model bench (``cruxquiet/model_bench.py``, bench ``model`` of ``signoff/cruxquiet.toml``) gives it every parameter from block simulations at the same corner, in the same run as a transistor simulation of the whole macro.
 
-The regulator model is not built yet.
+- **Reference.** VREF(T, code) = R3(code)·(1 + ε)·[(VBE(T) − Vos)/R2 + (VT·ln(n) − Vos)/R1], with R3(code) = R_fixed + Σ R_k, each segment shunted by its switch while its bit is low. The bandgap level runs alone at -20, 27 and 85 C and all 16 codes. VBE, the PTAT voltage (hence ln(n)), R1, R2, the trim segments (the resistors' own r_dc), the switch on-resistances (segment voltages at code 0), the amplifier offset Vos and the mirror error ε come from those operating points, and the model interpolates each over temperature through its three points.
+- **Output.** VOUT = (VREF + Vos_ea)/β(sel)·L/(1 + L), with β from the divider alone and the DC loop gain L from the EA's and the pass array's admittances.
+- **Supply rejection.** VOUT/VIN is the sum of four paths over 1 + T: the reference (the bandgap's supply gain, the filter, and the current that VIN pushes out of the inputs on vref), Cgd into the gate against the gate's capacitance and gm_ea·β, the EA's own supply injection, and the drain path. The parameters come from .ac runs of the EA (output held at the pass gate's voltage), the pass and sense array (extracted, each terminal moved in turn at 20 mA), the gate capacitor, the clamp and the bandgap level.
+
+The bench prints each parameter with the simulation that gave it, the rejection of each path alone, and these figures. The agreement is from the CI run of 030a82e, extracted, without mismatch, at 20 mA and 40 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - PSRR at 10 kHz, model / transistors (dB)
+     - 52.8 / 52.7
+     - 53.7 / 53.5
+     - 51.6 / 51.6
+   * - PSRR at 100 kHz, model / transistors (dB)
+     - 42.5 / 43.0
+     - 42.6 / 43.2
+     - 42.5 / 43.0
+   * - PSRR at 1 MHz, model / transistors (dB)
+     - 24.8 / 25.8
+     - 24.9 / 26.1
+     - 24.8 / 25.7
+   * - PSRR at 10 MHz, model / transistors (dB)
+     - 20.7 / 20.6
+     - 20.9 / 20.8
+     - 20.4 / 20.4
+   * - Gap at 100 kHz, row model_psrr (dB, at most 3)
+     - 0.52
+     - 0.62
+     - 0.46
+   * - VOUT at code 1000, 20 mA, model / transistors (V)
+     - 1.2045 / 1.2039
+     - 1.2088 / 1.2081
+     - 1.1995 / 1.1989
+   * - Largest VREF gap to the bandgap run over 16 codes and 3 temperatures (mV)
+     - 0.18
+     - 0.20
+     - 0.17
+   * - Code from the trim on the model
+     - 7
+     - 7
+     - 8
+
+- The Cgd path is the whole of the rejection from 100 kHz up. At 10 kHz the reference path through the clamp's input on vref sets it.
+- The trim on the model (the production procedure at 27 C and 3.3 V, then the output at -20 and 85 C and 3.0 and 3.6 V) is the project row model_trim_error, within ±2%.
+- The model compares with the transistors only without mismatch. ngspice draws each instance's mismatch in the order of its deck, so a mismatch sample's block runs are another die of the same spread (``doc/failures/model.rst``).
+- The planted fault ``tests/faults/array_units_on_na.patch`` (two array npn on na) moves the model's VOUT at code 1000 from 1.2045 to 1.1357 V at tt, beside the transistors' 1.1351 V, in a run of the model bench on a patched copy of 030a82e.
 
 Layout
 ------
@@ -238,7 +310,7 @@ The pins are the cells' net labels, placed from the lower-left corner of each ce
 
 .. include:: layout_pins.rst
 
-In the CI run of 7a69be6 ``signoff/ea.toml`` and ``signoff/pass_sense.toml`` both ended in SIGNOFF PASS. DRC ran the kit's KLayout deck on both cells, latch-up (LU.b) and the wide-line and slot rules included, and found no violation. The density rules were not run, since signoff runs them only on cells marked for density, and the antenna rules are not run. LVS matched both cells to their schematics. Each cell's own row read as follows in that run.
+In the CI run of 030a82e ``signoff/ea.toml`` and ``signoff/pass_sense.toml`` both ended in SIGNOFF PASS. DRC ran the kit's KLayout deck on both cells, latch-up (LU.b) and the wide-line and slot rules included, and found no violation. The density rules were not run, since signoff runs them only on cells marked for density, and the antenna rules are not run. LVS matched both cells to their schematics. Each cell's own row read as follows in that run.
 
 - **ea.** Open-loop gain at 1 Hz into 5 pF, the lower of the outputs held at 1.85 V and 2.35 V, 87.3 dB at slow_cold, the lowest corner, against at least 60 dB.
 - **pass_sense.** Sense to pass current ratio against 1/20 at 1 and 20 mA, with the sense source forced to the pass source, within 0.00002% against ±1%.
@@ -254,21 +326,39 @@ Extraction is capacitance only, so ``layout/pass_sense.py`` computes the resista
 Curves
 ------
 
-.. The curves of cruxquiet/plots.py go in this section, each naming its run.
+``make curves`` on a clean clone of 030a82e ran each curve's bench at tt, slow_cold and fast_hot with the extracted cells, and ``python3 -m cruxquiet.plots`` drew them from those runs. Each title names the run.
 
-The plots are drawn by ``python3 -m cruxquiet.plots`` from the run folders of the CI run of 7a69be6.
+.. image:: plots/psrr.png
 
-.. image:: plots/powerup.png
-
-Power-up with the 10 us ramp at each corner, 1.2 kOhm load, code 1000. sel falls 600 us after the ramp.
+PSRR at 20 mA with 5 and 40 pF, and the model bench's curve at 40 pF beside each corner. The rejection at 1 kHz is 58.8 to 60.1 dB over the corners.
 
 .. image:: plots/loop_gain.png
 
 Regulator loop gain by double injection at tt, 40 pF, 1.2 V, at both load ends.
 
+.. image:: plots/loadstep.png
+
+Load step from 100 uA to 10 mA in 1 us and back, 5 and 40 pF.
+
+.. image:: plots/release.png
+
+Load release from 20 mA to 100 uA in 20 ns, both selections.
+
+.. image:: plots/linestep.png
+
+Line step, VIN from 3.0 to 3.6 V in 1 us and back, 40 pF, 100 uA and 20 mA. VOUT moves by 6.5 to 8.2 mV over the corners, the most when VIN falls at 20 mA at fast_hot, and a tail of about 1 mV follows the reference filter.
+
+.. image:: plots/powerup.png
+
+Power-up with the 10 us ramp, 1.2 kOhm load, code 1000. sel falls 600 us after the ramp.
+
 .. image:: plots/trim_codes.png
 
-Feedback node against trim code for the 12 mismatch samples at tt.
+Feedback node against trim code for 12 mismatch samples at tt.
+
+.. image:: plots/monitor_ratio.png
+
+Monitor ratio against load current, 1 to 20 mA, both selections, atest at 0 V, without mismatch. The error against 1/20 lies between -0.48 and +0.83%.
 
 Conditions and limits of use
 ----------------------------

@@ -31,51 +31,52 @@ The top subcircuit is `cruxquiet_ldo vin vss vout sel trim3 trim2 trim1 trim0 te
 
 ## Results
 
-The table is written by `python3 -m cruxquiet.results readme` from two runs on one clean clone of commit 7a69be6. The column after extraction is the `signoff run signoff/cruxquiet.toml` that `.ci/run` made there, whose verdict was SIGNOFF OPEN, and in which the error amplifier and the pass and sense array are extracted (capacitance from the layout, the pass array's bus resistance computed from it) while the eight undrawn cells stay schematics. The schematic column is `make schematic` on the same clone. The two drawn cells' own configurations, `signoff/ea.toml` and `signoff/pass_sense.toml`, ended in SIGNOFF PASS in the same CI run, with no DRC error and an LVS match each. That `.ci/run`, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, took 1,480 s on 8 cores. A later `.ci/run` on a clean clone of 57045c4, whose only circuit change moves the clamp's loop break into a port of the regulator level, wrote the same spec table to the digit in 1,289 s.
+The table is written by `python3 -m cruxquiet.results readme` from two runs on one clean clone of commit 030a82e. The column after extraction is the `signoff run signoff/cruxquiet.toml` that `.ci/run` made there, whose verdict was SIGNOFF OPEN, and in which the error amplifier and the pass and sense array are extracted (capacitance from the layout, the pass array's bus resistance computed from it) while the nine undrawn cells stay schematics. The schematic column is `make schematic` on a second clean clone of the same commit, which ran beside it. The two drawn cells' own configurations, `signoff/ea.toml` and `signoff/pass_sense.toml`, ended in SIGNOFF PASS in the same CI run, with no DRC error and an LVS match each. That `.ci/run`, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, exited 0 after 2,227 s on 8 cores, which it shared with the schematic run. In the schematic run one monitor sample at fast_hot (sample 3) lost its operating point, so the monitor ratio row has no schematic figure.
 
-Worst is the value nearest its limit over the corners tt, slow_cold and fast_hot, and Where says where the extracted run found it. Rows with samples ran 12 fixed-seed mismatch samples at each corner. Stretch rows gate nothing. The rows from the load release on are the project's own. Everything not met or not built stands in `signoff/pending`, which CI prints, and the crossings of the ranges are in `doc/crossings.rst`.
+Worst is the value nearest its limit over the corners tt, slow_cold and fast_hot, and Where says where the extracted run found it. Rows with samples ran 12 fixed-seed mismatch samples at each corner. Stretch rows gate nothing. The rows from the load release on are the project's own. Three planted faults stand: the bandgap's start-up disabled and two array npn wired to the wrong side (circuits, `signoff/cruxquiet.toml`), and a sense unit strapped to the pass plate (layout, `signoff/pass_sense.toml`). The model's rows compare `cruxquiet/model.py`, whose parameters come from block runs of the same corner, with the transistors. Everything not met or not built stands in `signoff/pending`, which CI prints, and the crossings of the ranges, run before the gate capacitor went in, are in `doc/crossings.rst`.
 
 | Row | Limit | Schematic | After extraction | Where | Status |
 |---|---|---|---|---|---|
-| Output error at 1.2 V, 1 mA, after trim at 27 C, over -20..85 C and 3.0..3.6 V | at least -2, at most 2 | 0.73978 % | 0.7834 % | slow_cold sample 9 | met |
-| PSRR at 100 kHz, 20 mA | at least 30 | 43.173 dB | 43.148 dB | fast_hot cload=40p | met |
-| Undershoot for a 100 uA to 10 mA load step in 1 us | at most 100 | 53.738 mV | 52.225 mV | fast_hot cload=40p | met |
-| Settling to 1% after the end of the 100 uA to 10 mA edge | at most 2 | 0 us | 0 us | tt cload=5p | met |
-| Load regulation, 100 uA to 20 mA | at most 10 | 0.070728 mV | 0.070727 mV | tt | met |
-| Regulator loop phase margin, 100 uA and 20 mA, 5 and 40 pF, both output selections | at least 45 | 76.92 deg | 77.557 deg | fast_hot cload=40p iload=100u vsel=0 | met |
+| Output error at 1.2 V, 1 mA, after trim at 27 C, over -20..85 C and 3.0..3.6 V | at least -2, at most 2 | 0.72667 % | 0.78976 % | slow_cold sample 3 | met |
+| PSRR at 100 kHz, 20 mA | at least 30 | 43.026 dB | 43.003 dB | fast_hot cload=40p | met |
+| Undershoot for a 100 uA to 10 mA load step in 1 us | at most 100 | 54.571 mV | 53.039 mV | fast_hot cload=40p | met |
+| Settling to 1% after the end of the 100 uA to 10 mA edge | at most 2 | 0.006 us | 0.014 us | fast_hot cload=5p | met |
+| Load regulation, 100 uA to 20 mA | at most 10 | 0.070745 mV | 0.070745 mV | tt | met |
+| Regulator loop phase margin, 100 uA and 20 mA, 5 and 40 pF, both output selections | at least 45 | 80.464 deg | 80.989 deg | fast_hot cload=40p iload=100u vsel=0 | met |
 | Quiescent current, 100 uA load, test mode off | at most 160 | 133.42 uA | 133.42 uA | tt | met |
-| Load-current monitor ratio error against 1/20, 1 to 20 mA | at least -5, at most 5 | 2.336 % | -2.1237 % | slow_cold sample 4 | met |
+| Load-current monitor ratio error against 1/20, 1 to 20 mA | at least -5, at most 5 | none | 2.5859 % | fast_hot sample 2 | met |
 | Output step between adjacent trim codes, rising with the code | at least 0, at most 0.8 | 0.77076 % | 0.76995 % | fast_hot sample 6 | met |
 | Margin from the 1.2 V target to the nearer end of the trim range, at 3 sigma | at least 0 | 2.5808 % | 2.3411 % | fast_hot, 3sigma of 12 samples | met |
-| Whole regulator after power-up, 1 mA, mid trim code, both selections: output error | at least -3, at most 3 | 0.34728 % | 0.32143 % | tt | met |
-| Whole regulator after power-up at every corner, mid trim code: output inside the trim range | at least -6, at most 6 | 0.69422 % | 0.6659 % | slow_cold | met |
-| Time after VIN settles until VOUT is within 2% of its final value, 10 us and 1 ms ramps | at most 500 | 348.31 us | 348.53 us | slow_cold ramp=10u | met |
-| Highest VOUT during power-up, above its final value | at most 10 | 1.0797 % | 1.0503 % | slow_cold ramp=1m | met |
+| Whole regulator after power-up, 1 mA, mid trim code, both selections: output error | at least -3, at most 3 | 0.34727 % | 0.3214 % | tt | met |
+| Whole regulator after power-up at every corner, mid trim code: output inside the trim range | at least -6, at most 6 | 0.6942 % | 0.66592 % | slow_cold | met |
+| Time after VIN settles until VOUT is within 2% of its final value, 10 us and 1 ms ramps | at most 500 | 348.4 us | 348.44 us | slow_cold ramp=10u | met |
+| Highest VOUT during power-up, above its final value | at most 10 | 1.0796 % | 1.0504 % | slow_cold ramp=1m | met |
 | Highest collector-emitter voltage of any npn13G2 during power-up | at most 1.5 | 0.7416 V | 0.7416 V | slow_cold ramp=1m | met |
 | Error amplifier output high level below VIN, driving the pass device at 20 mA into 1.2 V | at most 350 | 101.85 mV | 102.18 mV | fast_hot | met |
 | Bandgap amplifier loop phase margin | at least 45 | 82.667 deg | 82.667 deg | slow_cold | met |
-| Monitor loop phase margin, 1 mA and 20 mA | at least 45 | 65.315 deg | 65.313 deg | slow_cold iload=20m | met |
-| Model against transistors: PSRR at 100 kHz, 20 mA | at most 3 | none | none |  | not measured |
-| PSRR at 10 MHz, 20 mA | at least 20 | 17.824 dB | 18.17 dB | fast_hot cload=40p | missed (stretch) |
-| Output noise 10 Hz to 100 kHz, estimated from .noise | at most 60 | 80.393 uV | 80.394 uV | fast_hot | missed (stretch) |
-| Highest VOUT after a 20 mA to 100 uA load release in 20 ns, both selections | at most 1.32 | 1.3169 V | 1.3153 V | fast_hot cload=40p | met |
-| Regulator loop gain margin by double injection to 20 GHz, 100 uA and 20 mA, 5 and 40 pF, both output selections | at least 10 | 30.544 dB | 29.846 dB | fast_hot cload=40p iload=100u vsel=0 | met |
-| Largest vref move after the 20 mA to 100 uA load release, both selections, 1% of VREF | at most 9 | 11.97 mV | 8.2588 mV | fast_hot cload=5p | met |
-| Clamp loop phase margin by double injection at the clamp's shunt, while it sinks 0.5 and 5 mA pushed into VOUT at a 100 uA load, 5 and 40 pF | at least 45 | 78.334 deg | 77.908 deg | slow_cold cload=40p ipush=500u | met |
-| Peak-to-peak VOUT ripple while the clamp sinks a steady 0.5 and 5 mA pushed into VOUT at a 100 uA load, from 20 us after the push. The 10 mV limit, 1% of the lower selection, flags any sustained oscillation | at most 10 | 1.0701 mV | 0.54612 mV | fast_hot cload=40p ipush=5m | met |
-| Highest VOUT when 0.5 or 5 mA pushed into VOUT rises in 100 ns at a 100 uA load, against the load's LV rating with margin | at most 1.32 | 2.2591 V | 2.2602 V | slow_cold cload=40p ipush=5m | missed |
-| Lowest VOUT after sel falls, 100 uA and 20 mA, 5 and 40 pF | at least 0.95 | 0.95333 V | 0.95351 V | slow_cold cload=40p iload=100u | met |
-| Highest VOUT after sel rises, 100 uA and 20 mA, 5 and 40 pF | at most 1.32 | 1.2086 V | 1.2073 V | slow_cold cload=5p iload=100u | met |
-| Time from sel falling until VOUT stays within 1% of its new level | at most 20 | 0.35718 us | 0.33078 us | slow_cold cload=40p iload=100u | met |
-| Time from sel rising until VOUT stays within 1% of its new level | at most 20 | 0.19935 us | 0.30076 us | slow_cold cload=5p iload=20m | met |
-| Feedback node before trim at code 1000, 27 C, 3.3 V, against 0.900 V, within the plan's pre-trim budget | at least -4.5, at most 4.5 | 2.1984 % | 2.3653 % | slow_cold sample 11 | met (stretch) |
+| Monitor loop phase margin, 1 mA and 20 mA | at least 45 | 65.319 deg | 65.317 deg | slow_cold iload=20m | met |
+| Model against transistors: PSRR at 100 kHz, 20 mA | at most 3 | 0.559 dB | 0.62 dB | slow_cold | met |
+| PSRR at 10 MHz, 20 mA | at least 20 | 20.126 dB | 20.35 dB | fast_hot cload=40p | met (stretch) |
+| Output noise 10 Hz to 100 kHz, estimated from .noise | at most 60 | 80.392 uV | 80.393 uV | fast_hot | missed (stretch) |
+| Highest VOUT after a 20 mA to 100 uA load release in 20 ns, both selections | at most 1.32 | 1.3136 V | 1.3123 V | fast_hot cload=40p | met |
+| Regulator loop gain margin by double injection to 20 GHz, 100 uA and 20 mA, 5 and 40 pF, both output selections | at least 10 | 32.938 dB | 32.089 dB | fast_hot cload=40p iload=100u vsel=0 | met |
+| Largest vref move after the 20 mA to 100 uA load release, both selections, 1% of VREF | at most 9 | 11.614 mV | 7.9522 mV | fast_hot cload=5p | met |
+| Clamp loop phase margin by double injection at the clamp's shunt, while it sinks 0.5 and 5 mA pushed into VOUT at a 100 uA load, 5 and 40 pF | at least 45 | 78.328 deg | 77.9 deg | slow_cold cload=40p ipush=500u | met |
+| Peak-to-peak VOUT ripple while the clamp sinks a steady 0.5 and 5 mA pushed into VOUT at a 100 uA load, from 20 us after the push. The 10 mV limit, 1% of the lower selection, flags any sustained oscillation | at most 10 | 1.0683 mV | 0.54574 mV | fast_hot cload=40p ipush=5m | met |
+| Highest VOUT when 0.5 or 5 mA pushed into VOUT rises in 100 ns at a 100 uA load, against the load's LV rating with margin | at most 1.32 | 2.2626 V | 2.2587 V | slow_cold cload=40p ipush=5m | missed |
+| Lowest VOUT after sel falls, 100 uA and 20 mA, 5 and 40 pF | at least 0.95 | 0.98174 V | 0.98005 V | slow_cold cload=40p iload=100u | met |
+| Highest VOUT after sel rises, 100 uA and 20 mA, 5 and 40 pF | at most 1.32 | 1.2076 V | 1.2073 V | slow_cold cload=5p iload=100u | met |
+| Time from sel falling until VOUT stays within 1% of its new level | at most 20 | 0.34439 us | 0.39266 us | slow_cold cload=40p iload=100u | met |
+| Time from sel rising until VOUT stays within 1% of its new level | at most 20 | 0.26379 us | 0.26907 us | slow_cold cload=40p iload=100u | met |
+| Feedback node before trim at code 1000, 27 C, 3.3 V, against 0.900 V, within the plan's pre-trim budget | at least -4.5, at most 4.5 | 2.1984 % | 2.3652 % | slow_cold sample 11 | met (stretch) |
 | Lowest settled VREF over four start-ups with 3-sigma amplifier offset and mirror error forced in both signs | at least 0.846 | 0.8751 V | 0.8751 V | fast_hot | met |
 | Largest VOUT move in the test sequences 10 to 01 and 10 to 00, skews up to 1 us, atest forced at 0 V and VIN, and on monitor entry at 100 uA and 5 pF with atest held at 0 and 0.4 V | at most 40 | 16.158 mV | 16.151 mV | tt | met |
-| Highest VOUT in the test sequences, against the load's LV rating with margin | at most 1.32 | 1.2122 V | 1.2116 V | slow_cold | met |
-| Largest vref move in the test sequences, 1% of VREF | at most 9 | 3.2776 mV | 3.2888 mV | tt | met |
+| Highest VOUT in the test sequences, against the load's LV rating with margin | at most 1.32 | 1.2118 V | 1.2113 V | slow_cold | met |
+| Largest vref move in the test sequences, 1% of VREF | at most 9 | 3.2723 mV | 3.2855 mV | tt | met |
 | atest leakage with test mode off, atest at 0 V and VIN | at most 10 | 0.56121 nA | 0.5612 nA | fast_hot | met |
+| Model: output error at 1.2 V after the production trim on the model at 27 C and 3.3 V, at -20 and 85 C and 3.0 and 3.6 V | at least -2, at most 2 | -0.4231 % | -0.4231 % | tt | met |
 | Reference follower loop phase margin in mode 00, with the tester's 100 pF on atest and with atest open | at least 45 | 86.871 deg | 86.871 deg | fast_hot | met |
-| Monitor current with test mode off | at most 1 | 0.0016538 uA | 0.001654 uA | fast_hot | met |
+| Monitor current with test mode off | at most 1 | 0.0016539 uA | 0.0016539 uA | fast_hot | met |
 
 ## Getting started
 
@@ -97,9 +98,9 @@ make check      # the project's tests, then signoff run on each configuration in
 | `ip/` | one SPICE file a block, and the levels `bgr`, `regulator` and `cruxquiet_ldo` |
 | `layout/` | the gdstk scripts of the two drawn cells, the PCell step, the finger merge and the layout plot |
 | `benches/` | ngspice decks, one a bench, and the common pin fixture |
-| `cruxquiet/` | gm/ID tables, the measurements behind the benches, the trim procedure and its bench, the results tables |
+| `cruxquiet/` | gm/ID tables, the measurements behind the benches, the regulator model and its bench, the trim procedure with its tester back ends and bench, the model dies, the results tables and plots |
 | `signoff/` | the three configurations, the copy of the locked limits and the pending list |
 | `crossings/` | the crossing corners, run outside CI by `make crossings` |
 | `curves/` | the decks that only the datasheet's curves need, run outside CI by `make curves` |
-| `tests/` | tests of the measurements, the trim procedure and the scripts, planted faults and cases |
+| `tests/` | tests of the measurements, the model, the trim procedure and the scripts, the two circuit faults and cases |
 | `doc/` | datasheet, design review, crossings and the design failure notes |
