@@ -16,3 +16,16 @@ Benches
 - The forced start-ups of the bgr bench stopped with a time step too small, first at fast_hot and then, with a 1 us step limit, at slow_cold. A 0.5 us step limit runs at all three corners.
 - A ``.nodeset`` at the bandgap's zero state, with the start-up disabled, did not hold the psrr bench there: its operating point found the running bandgap. The DR-10 case pins the mirror off with a case patch instead.
 - With the pass array's bus resistance in the regulator level, easwing read 891 mV of headroom at fast_hot against 350 mV. The bench counted a gate level only while the vout pin stayed within 1 mV of its 20 mA value, and the pin now falls by the source bus resistance, 1 mV at about 350 mA, long before the EA runs out of gain. The bench now watches the Kelvin tap, where the loop senses VOUT, and reads 102 mV at fast_hot.
+
+Schematic run
+-------------
+
+- ``make schematic`` on a clean clone of 030a82e lost the operating point of the imon bench's fast_hot sample 3, and ngspice's transient operating point stopped with 'timestep too small'. The same sample after extraction, in the CI run of the same commit, ran. Adding the gate capacitor cell changed the order of the mismatch draws, so this sample is not the one of earlier runs. It stands in ``signoff/pending`` as schematic_monitor_fast_hot_sample.
+
+Datasheet curves
+----------------
+
+- The first line step deck stepped VIN between fixed levels, and signoff refused it because the deck never used {vdd}. The deck now steps up 0.6 V from {vdd}, and ``make curves`` runs it at vdd=3.0 at every corner.
+- ``wrdata release_$level.txt`` made ngspice read ``$level.txt`` as one variable name, which voided the run. The release bench now writes ``release_1v2.txt`` or ``release_1v0.txt`` by name.
+- The monitor sweep used {vsel} inside its control block, where ngspice does not substitute it. It now takes the target from v(sel_drive) against v(vin), as the loop bench does.
+

@@ -6,7 +6,7 @@ Model
 
 - **Supply rejection at 10 kHz.** The first model read 60.7 dB at 10 kHz against 52.7 dB on the transistors at tt, while 100 kHz and 10 MHz agreed within 0.2 dB. An AC probe of the whole macro showed vref moving at -56 dB from 10 kHz to 1 MHz, 27 dB more than the bandgap and filter give alone. The cause is the clamp's slow amplifier, whose PMOS input on vref sits in a well at VIN and couples about 23 fF into the filter's 20 pF. The model bench now runs the clamp alone with vref held and VIN moving, and the model adds the current out of each input on vref (the clamp's and the EA's) through the filter's output impedance. The gap at 10 kHz fell to 0.15 dB.
 - **VREF over temperature.** With ln(n) taken from the PTAT voltage at 27 C alone, the model's VREF was 2.2 mV high at -20 C and 3.8 mV low at 85 C against the bandgap run. The PTAT voltage departs from VT·ln 8 by the drop of the PTAT current in the npn's series resistance, which grows with temperature. The model now takes ln(n) from the PTAT voltage at each temperature of the run, like VBE, and the largest gap over the 16 codes and three temperatures fell to 0.2 mV.
-- **Mismatch samples.** Over 30 samples of the model bench at tt (``make model-dies``) the model's VOUT at code 1000 differed from the transistors' of the same sample by -29.6 to +50.3 mV, against 0.67 mV without mismatch. ngspice draws each instance's mismatch in the order of its deck, so the block decks of a sample draw other values than the whole macro's deck. We keep the block runs, whose spreads are what the model dies need, and the model is compared with the transistors without mismatch alone.
+- **Mismatch samples.** Over 30 samples of the model bench at tt (``make model-dies`` on a clean clone of 030a82e) the model's VOUT at code 1000 differed from the transistors' of the same sample by -30.4 to +50.5 mV, against 0.67 mV without mismatch. ngspice draws each instance's mismatch in the order of its deck, so the block decks of a sample draw other values than the whole macro's deck. We keep the block runs, whose spreads are what the model dies need, and the model is compared with the transistors without mismatch alone.
 - **Printed values.** ngspice prints several vectors on one print line as a table, and its notes on stderr broke stdout lines in the shared log. The bench prints one vector a line and keeps stderr in a file of its own, which it still searches for errors.
 
 Second circuit fault
