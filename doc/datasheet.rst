@@ -148,11 +148,11 @@ Model dies
      - 0.99%
      - -3.20 to +4.06%
    * - After trim, worst of the four ends
-     - 
+     - not computed
      - 0.35%
      - -1.05 to +0.91%
 
-Every one of the 10,000 dies lies within ±2% after trim, none takes code 0000 or 1111, and the yield against the specification's ±2% is 100%. The model's spread before trim (0.99%) is narrower than the transistors' 1.09% of ``make trim-samples``, which the independent draws of correlated parameters may explain.
+Every one of the 10,000 dies lies within ±2% after trim, none takes code 0000 or 1111, and the yield against the specification's ±2% is 100%. The model's spread before trim is narrower than the transistors' 1.09% of ``make trim-samples``. The draws leave out the correlations between parameters, and we have not run the case that would tell whether that is the cause.
 
 .. image:: plots/model_dies.png
 
