@@ -18,9 +18,7 @@ import statistics
 from pathlib import Path
 
 from cruxquiet import model
-from cruxquiet.model_bench import TARGET_V, TEMPERATURES_C, TRIM_CONDITION, SUPPLIES_V, UNTRIMMED_CODE, temperature_tag
-from cruxquiet.testers import ModelTester
-from cruxquiet.trim import ISOLATION_OHM, TESTER_OHM, code_pins, trim
+from cruxquiet.model_bench import TARGET_V, TEMPERATURES_C, TRIM_CONDITION, UNTRIMMED_CODE, temperature_tag, trim_on_model
 
 MINIMUM_SAMPLES = 30
 LIMIT_PCT = 2.0
@@ -85,12 +83,9 @@ def draw(statistics_by_name, normal):
 
 def trim_die(regulator):
     """Before-trim error at code 1000, the trimmed code, and the trimmed errors at the four ends."""
-    tester = ModelTester(regulator, *TRIM_CONDITION, ISOLATION_OHM, TESTER_OHM)
     before = 100.0 * (regulator.vout(UNTRIMMED_CODE, TRIM_CONDITION[1], TRIM_CONDITION[0]) / TARGET_V - 1.0)
-    result = trim(tester)
-    after = [100.0 * (regulator.vout(result.code, temp, supply) / TARGET_V - 1.0)
-             for temp in (TEMPERATURES_C[0], TEMPERATURES_C[-1]) for supply in SUPPLIES_V]
-    return before, result.code, after
+    result, errors = trim_on_model(regulator)
+    return before, result.code, list(errors.values())
 
 
 def run(samples, count, seed):

@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 from cruxquiet import model as equations
-from cruxquiet.testers import ModelTester
+from cruxquiet.testers import FAILED, ModelTester
 from cruxquiet.trim import ISOLATION_OHM, TARGET_FEEDBACK_V, TESTER_OHM, TrimError, code_pins, trim
 from cruxquiet.trim_bench import spiceinit
 
@@ -28,8 +28,6 @@ PASS_SOURCE_V = 1.2
 TARGET_V = 1.2
 UNTRIMMED_CODE = 8
 FREQUENCIES_HZ = (1e4, 1e5, 1e6, 1e7)
-# ngspice stops on these; a transient operating point stands in for one that did not converge.
-FAILED = re.compile(r"(?i)^\s*error|aborted|timestep too small|iteration limit|source stepping failed|transient op started")
 VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.I)
 
 

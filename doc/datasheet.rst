@@ -280,7 +280,7 @@ The bench prints each parameter with the simulation that gave it, the rejection 
      - 7
      - 8
 
-- The Cgd path is the whole of the rejection from 100 kHz up. At 10 kHz the reference path through the clamp's input on vref sets it.
+- The Cgd path sets the rejection from 100 kHz up. Every other path alone rejects at least 8.7 dB more at 100 kHz and 14.6 dB more at 10 MHz. At 10 kHz the reference path through the clamp's input on vref sets it.
 - The trim on the model (the production procedure at 27 C and 3.3 V, then the output at -20 and 85 C and 3.0 and 3.6 V) is the project row model_trim_error, within ±2%.
 - The model compares with the transistors only without mismatch. ngspice draws each instance's mismatch in the order of its deck, so a mismatch sample's block runs are another die of the same spread (``doc/failures/model.rst``).
 - The planted fault ``tests/faults/array_units_on_na.patch`` (two array npn on na) moves the model's VOUT at code 1000 from 1.2045 to 1.1357 V at tt, beside the transistors' 1.1351 V, in a run of the model bench on a patched copy of 030a82e.
@@ -346,7 +346,7 @@ Load release from 20 mA to 100 uA in 20 ns, both selections.
 
 .. image:: plots/linestep.png
 
-Line step, VIN from 3.0 to 3.6 V in 1 us and back, 40 pF, 100 uA and 20 mA. VOUT moves by 6.5 to 8.2 mV over the corners, the most when VIN falls at 20 mA at fast_hot, and a tail of about 1 mV follows the reference filter.
+Line step, VIN from 3.0 to 3.6 V in 1 us and back, 40 pF, 100 uA and 20 mA. VOUT moves by 6.5 to 8.2 mV over the corners, the most when VIN falls at 20 mA at fast_hot.
 
 .. image:: plots/powerup.png
 
