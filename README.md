@@ -31,7 +31,7 @@ The top subcircuit is `cruxquiet_ldo vin vss vout sel trim3 trim2 trim1 trim0 te
 
 ## Results
 
-The table is written by `python3 -m cruxquiet.results readme` from two runs on one clean clone of commit 030a82e. The column after extraction is the `signoff run signoff/cruxquiet.toml` that `.ci/run` made there, whose verdict was SIGNOFF OPEN, and in which the error amplifier and the pass and sense array are extracted (capacitance from the layout, the pass array's bus resistance computed from it) while the nine undrawn cells stay schematics. The schematic column is `make schematic` on a second clean clone of the same commit, which ran beside it. The two drawn cells' own configurations, `signoff/ea.toml` and `signoff/pass_sense.toml`, ended in SIGNOFF PASS in the same CI run, with no DRC error and an LVS match each. That `.ci/run`, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, exited 0 after 2,227 s on 8 cores, which it shared with the schematic run. In the schematic run one monitor sample at fast_hot (sample 3) lost its operating point, so the monitor ratio row has no schematic figure. A later `.ci/run` on a clean clone of 568b867, whose changes after 030a82e are documents and the plots' series builder, exited 0 in 1,235 s on an otherwise idle machine and wrote the same spec table.
+The table is written by `python3 -m cruxquiet.results readme` from two runs on one clean clone of commit 030a82e. The column after extraction is the `signoff run signoff/cruxquiet.toml` that `.ci/run` made there, whose verdict was SIGNOFF OPEN, and in which the error amplifier and the pass and sense array are extracted (capacitance from the layout, the pass array's bus resistance computed from it) while the nine undrawn cells stay schematics. The schematic column is `make schematic` on a second clean clone of the same commit, which ran beside it. The two drawn cells' own configurations, `signoff/ea.toml` and `signoff/pass_sense.toml`, ended in SIGNOFF PASS in the same CI run, with no DRC error and an LVS match each. That `.ci/run`, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, exited 0 after 2,227 s on 8 cores, which it shared with the schematic run. In the schematic run one monitor sample at fast_hot (sample 3) lost its operating point, so the monitor ratio row has no schematic figure. Later `.ci/run`s on clean clones of 568b867 and 59a1b9e, whose changes after 030a82e are documents, the plots' series builder and the model bench's and the dies' shared code, exited 0 in 1,235 s and 1,430 s and wrote the same spec table.
 
 Worst is the value nearest its limit over the corners tt, slow_cold and fast_hot, and Where says where the extracted run found it. Rows with samples ran 12 fixed-seed mismatch samples at each corner. Stretch rows gate nothing. The rows from the load release on are the project's own. Three planted faults stand: the bandgap's start-up disabled and two array npn wired to the wrong side (circuits, `signoff/cruxquiet.toml`), and a sense unit strapped to the pass plate (layout, `signoff/pass_sense.toml`). The model's rows compare `cruxquiet/model.py`, whose parameters come from block runs of the same corner, with the transistors. Everything not met or not built stands in `signoff/pending`, which CI prints, and the crossings of the ranges, run before the gate capacitor went in, are in `doc/crossings.rst`.
 
