@@ -18,6 +18,7 @@ import statistics
 from pathlib import Path
 
 from cruxquiet import model
+from cruxquiet.trim import TrimError
 from cruxquiet.model_bench import TARGET_V, TEMPERATURES_C, TRIM_CONDITION, UNTRIMMED_CODE, temperature_tag, trim_on_model
 
 MINIMUM_SAMPLES = 30
@@ -82,9 +83,15 @@ def draw(statistics_by_name, normal):
 
 
 def trim_die(regulator):
-    """Before-trim error at code 1000, the trimmed code, and the trimmed errors at the four ends."""
+    """Before-trim error at code 1000, the trimmed code, and the trimmed errors at the four ends.
+
+    A die that the procedure refuses has no code and no trimmed errors, and counts as a loss.
+    """
     before = 100.0 * (regulator.vout(UNTRIMMED_CODE, TRIM_CONDITION[1], TRIM_CONDITION[0]) / TARGET_V - 1.0)
-    result, errors = trim_on_model(regulator)
+    try:
+        result, errors = trim_on_model(regulator)
+    except TrimError:
+        return before, None, []
     return before, result.code, list(errors.values())
 
 
@@ -102,8 +109,11 @@ def run(samples, count, seed):
 
 def summary(results, limit_pct=LIMIT_PCT):
     before = [row[0] for row in results]
-    worst = [max(row[2], key=abs) for row in results]
-    passing = sum(1 for row in results if all(abs(error) <= limit_pct for error in row[2]))
+    trimmed = [row for row in results if row[1] is not None]
+    if len(trimmed) < 2:
+        raise DiesError(f"the procedure trimmed {len(trimmed)} of {len(results)} dies, too few for a spread")
+    worst = [max(row[2], key=abs) for row in trimmed]
+    passing = sum(1 for row in trimmed if all(abs(error) <= limit_pct for error in row[2]))
     return {
         "dies": len(results),
         "before_mean_pct": statistics.fmean(before),
@@ -112,7 +122,8 @@ def summary(results, limit_pct=LIMIT_PCT):
         "after_worst_range_pct": (min(worst), max(worst)),
         "after_sigma_pct": statistics.stdev(worst),
         "yield_pct": 100.0 * passing / len(results),
-        "codes_at_the_ends": sum(1 for row in results if row[1] in (0, 15)),
+        "codes_at_the_ends": sum(1 for row in trimmed if row[1] in (0, 15)),
+        "refused": len(results) - len(trimmed),
     }
 
 
@@ -124,7 +135,7 @@ def plot(results, path, title):
 
     figure, axes = plt.subplots(figsize=(6, 3.2))
     axes.hist([row[0] for row in results], bins=80, alpha=0.6, label="before trim, code 1000, 27 C, 3.3 V")
-    axes.hist([max(row[2], key=abs) for row in results], bins=80, alpha=0.6, label="after trim, worst of -20/85 C, 3.0/3.6 V")
+    axes.hist([max(row[2], key=abs) for row in results if row[1] is not None], bins=80, alpha=0.6, label="after trim, worst of -20/85 C, 3.0/3.6 V")
     for limit in (-LIMIT_PCT, LIMIT_PCT):
         axes.axvline(limit, color="k", lw=0.8)
     axes.set(xlabel="output error at 1.2 V (%)", ylabel="dies", title=title)

@@ -14,8 +14,8 @@ import sys
 from pathlib import Path
 
 from cruxquiet import model as equations
-from cruxquiet.testers import FAILED, ModelTester
-from cruxquiet.trim import ISOLATION_OHM, TARGET_FEEDBACK_V, TESTER_OHM, TrimError, code_pins, trim
+from cruxquiet.testers import FAILED, TESTER_OHM, ModelTester
+from cruxquiet.trim import ISOLATION_OHM, TARGET_FEEDBACK_V, TrimError, code_pins, trim
 from cruxquiet.trim_bench import spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -553,7 +553,7 @@ def regulator_model(parameters, corner_temp):
 def trim_on_model(regulator):
     """The production procedure on the model at 27 C and 3.3 V, then the output error at the ends."""
     tester = ModelTester(regulator, *TRIM_CONDITION, ISOLATION_OHM, TESTER_OHM)
-    result = trim(tester)
+    result = trim(tester, TESTER_OHM)
     tester.set_pins(sel=True, **code_pins(result.code))
     errors = {}
     for temp in (TEMPERATURES_C[0], TEMPERATURES_C[-1]):

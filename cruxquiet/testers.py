@@ -10,6 +10,9 @@ from cruxquiet.trim import PINS, TrimError
 # operating point is: it stands in for an operating point that did not converge.
 FAILED = re.compile(r"(?i)^\s*error|aborted|timestep too small|iteration limit|source stepping failed|transient op started")
 
+# The benches' tester reads atest through 1 GOhm, as in benches/fixture.inc.
+TESTER_OHM = 1.0e9
+
 
 # NGSPICE BACK END
 

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from cruxquiet.testers import NgspiceTester
+from cruxquiet.testers import TESTER_OHM, NgspiceTester
 from cruxquiet.trim import PINS, TARGET_FEEDBACK_V, TrimError, code_pins, trim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,7 +33,7 @@ def deck(header, netlist):
         "cload vout 0 40p",
         "",
         "* TESTER ON ATEST",
-        "rtester atest 0 1g",
+        f"rtester atest 0 {TESTER_OHM:g}",
         "ctester atest 0 100p",
         "",
         "* PINS BEHIND 1 KOHM",
@@ -55,7 +55,7 @@ def run(header, netlist, folder):
     tester = NgspiceTester(deck(header, netlist), folder, TRIM_CONDITION[0])
     try:
         tester.set_conditions(*TRIM_CONDITION)
-        result = trim(tester)
+        result = trim(tester, TESTER_OHM)
         tester.set_pins(sel=True, test_en=False, test_sel1=False, test_sel0=False, **code_pins(result.code))
         # The loop holds fb on vref to within its offset, since 80 dB of gain leaves under 0.1 mV.
         offset_v = tester.solve("v(xdut.fb) - v(xdut.vref)")
@@ -81,6 +81,7 @@ def main():
         print(f"trim bench: {error}", file=sys.stderr)
         return 1
     print(f"trim_code = {result.code}")
+    print(f"feedback_trimmed_v = {result.verified:.6f}")
     print(f"pretrim_err_pct = {100.0 * (result.readings[UNTRIMMED_CODE] / TARGET_FEEDBACK_V - 1.0):.5f}")
     for reading in result.readings:
         print(f"feedback_v = {reading:.6f}")

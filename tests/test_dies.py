@@ -4,11 +4,11 @@ from cruxquiet import dies, model_bench
 from tests.test_model import corner, temperature_point
 
 
-def write_samples(folder, count, changes=lambda index: {}):
+def write_samples(folder, count, changes=lambda index: {}, r3_fixed=142e3):
     for index in range(count):
         values = {}
         for temp, vbe in ((-20.0, 0.70), (27.0, 0.65), (85.0, 0.55)):
-            point = temperature_point(temp, vbe, r3_fixed=134.5e3)
+            point = temperature_point(temp, vbe, r3_fixed=r3_fixed)
             values.update({f"{name}_{model_bench.temperature_tag(temp)}": value for name, value in point.items()})
         values.update(corner(ea_gm=1e-3, ea_output_conductance=1e-8))
         values.update(changes(index))
@@ -33,7 +33,24 @@ def test_identical_dies_trim_alike(tmp_path):
     assert len({tuple(row[2]) for row in results}) == 1
     figures = dies.summary(results)
     assert figures["yield_pct"] in (0.0, 100.0)
+    assert figures["refused"] == 0
     assert figures["before_sigma_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dies_out_of_range_are_refused(tmp_path):
+    write_samples(tmp_path, 30, r3_fixed=134.5e3)
+    _, results = dies.run(dies.read_samples(tmp_path), 5, seed=1)
+    assert all(row[1] is None and row[2] == [] for row in results)
+    with pytest.raises(dies.DiesError, match="trimmed 0 of 5"):
+        dies.summary(results)
+
+
+def test_refused_dies_count_as_losses():
+    inside, refused = (0.0, 7, [1.9, -1.9, 0.0, 0.0]), (6.5, None, [])
+    figures = dies.summary([inside, refused, inside, inside])
+    assert figures["yield_pct"] == 75.0
+    assert figures["refused"] == 1
+    assert figures["after_worst_range_pct"] == (1.9, 1.9)
 
 
 def test_yield_counts_the_worst_end():
