@@ -60,7 +60,10 @@ xload4 bias4 bias4 0 0 sg13_hv_nmos w=6u l=1u ng=1 ; one diode for the three bia
 
 .control
 save v(vref) v(xbgr.xcore.nb) v(xbgr.xcore.nr) v(vref1) v(vref2) v(vref3) v(vref4)
-tran 0.5u 2200u 0 0.5u
+* The step limit is numerical. At fast_low_hot a 0.5 us limit let Newton fail in an array npn while the
+* start-up let go, though no node moved faster than 2 V/us there, and 0.2 us ran through with the
+* waveform of a 2 ns limit.
+tran 0.5u 2200u 0 0.2u
 
 * SETTLED VALUES
 meas tran vref_v find v(vref) at=780u

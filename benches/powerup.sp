@@ -22,7 +22,9 @@ cload vout 0 40p
 
 xdut vin 0 vout sel trim3 trim2 trim1 trim0 test_en test_sel1 test_sel0 atest cruxquiet_ldo
 
-.tran 0.5u {ramp+900u} 0 1u
+* The 0.2 us step limit is numerical, as in the bgr bench: with more, Newton failed in an array npn at
+* the start-up release at fast_low_hot.
+.tran 0.5u {ramp+900u} 0 0.2u
 .control
 save v(supply) v(vout) v(sel_drive) v(xdut.xbgr.xcore.na) v(xdut.xbgr.xcore.nr) v(xdut.xbgr.xcore.sense)
 run

@@ -3,7 +3,12 @@
 
 * BIAS
 * The series switch opens the 5 uA branch, so the monitor draws nothing from ibias while it is off.
-xbias_switch ibias enable bias_n vss sg13_hv_nmos w=4u l=0.6u ng=1 ; switch, gm/ID under 2 at L=0.6u (tt table), 5 uA at a few mV, gate at VIN
+* ibias then rests at VIN, and a hard edge on the switch pulled it down to the diode's level in under
+* a nanosecond, which kicked the bandgap's mirror gates through the source device's Cgd. The switch's
+* gate therefore ramps over about a microsecond.
+xbias_gate_r enable bias_gate vss rhigh w=0.5u l=340u b=0 ; about 1 MOhm, with the 1 pF a 1.2 us ramp
+xbias_gate_c bias_gate vss cap_cmim w=26u l=26u ; 1 pF
+xbias_switch ibias bias_gate bias_n vss sg13_hv_nmos w=4u l=0.6u ng=1 ; switch, gm/ID under 2 at L=0.6u (tt table), 5 uA at a few mV, gate at VIN
 xbias_diode bias_n bias_n vss vss sg13_hv_nmos w=10u l=4u ng=1 ; gm/ID 8.5 at L=4u (tt table), 5 uA
 xbias_feed bias_p bias_n vss vss sg13_hv_nmos w=10u l=4u ng=1 ; copy of xbias_diode, 5 uA into the PMOS diode
 xbias_pdiode bias_p bias_p vin vin sg13_hv_pmos w=10u l=4u ng=1 ; gm/ID 5 at L=4u (tt table), 5 uA

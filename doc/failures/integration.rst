@@ -22,6 +22,12 @@ Schematic run
 
 - ``make schematic`` on a clean clone of 030a82e lost the operating point of the imon bench's fast_hot sample 3, and ngspice's transient operating point stopped with 'timestep too small'. The same sample after extraction, in the CI run of the same commit, ran. Adding the gate capacitor cell changed the order of the mismatch draws, so this sample is not the one of earlier runs. It stands in ``signoff/pending`` as schematic_monitor_fast_hot_sample.
 
+Crossings that stopped the simulator
+------------------------------------
+
+- At fast_high_cold the imon bench stopped with 'timestep too small' in an array npn the moment test_en rose. Saved at a 2 ns step, the waveforms showed a real nanosecond event: with the monitor off, its bias input ibias_mon rests at VIN, and the bias switch's hard edge pulled it to the bias diode's level, 2.8 V down, in under a nanosecond. The source device's Cgd carried that into the bandgap's mirror gates, which fell 8 mV, and the npn node na fell 10 mV within 0.5 ns. The switch's gate now ramps through 1 MOhm and 1 pF, as the monitor's atest switches already did. The bench then runs at fast_high_cold with a ratio error of -0.35 to 0.61%, and at tt unchanged (imon, ``signoff sim`` of the crossing and of tt).
+- At fast_low_hot the bgr and powerup benches stopped with 'timestep too small' in an array npn about 15 us into the run, while the start-up let go. Saved at a 2 ns step the same start-up is smooth: after VIN settles no node moves faster than 2 V/us (the start-up's sense node) and the core nodes 0.5 V/us. A 0.5 us step limit let the solver take a 0.11 us step that Newton could not close, and 0.2 us or 0.1 us runs through with the 2 ns waveform. The cause is numerical, so both benches now limit the step to 0.2 us, with the reason beside it. bgr_forced_startup reads 0.875 V and startup 245 us at fast_low_hot. The bgr bench at tt takes about a minute instead of 10 s.
+
 Datasheet curves
 ----------------
 
