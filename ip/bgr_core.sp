@@ -13,79 +13,80 @@ xmibias_mon ibias_mon mirror_gate vin vin sg13_hv_pmos w=20u l=8u ng=2 ; 5 uA, 5
 xmibias_mux ibias_mux mirror_gate vin vin sg13_hv_pmos w=20u l=8u ng=2 ; 5 uA, 5/6 of a branch device, holds within 0.5% from 0.6 to 2.2 V
 
 * NPN, 8 AGAINST 64
-* Each unit is its own instance because the kit draws one area error per instance.
-xqa0 na na vss vss npn13G2 Nx=1 ; unit 1 of 8
-xqa1 na na vss vss npn13G2 Nx=1 ; unit 2 of 8
-xqa2 na na vss vss npn13G2 Nx=1 ; unit 3 of 8
-xqa3 na na vss vss npn13G2 Nx=1 ; unit 4 of 8
-xqa4 na na vss vss npn13G2 Nx=1 ; unit 5 of 8
-xqa5 na na vss vss npn13G2 Nx=1 ; unit 6 of 8
-xqa6 na na vss vss npn13G2 Nx=1 ; unit 7 of 8
-xqa7 na na vss vss npn13G2 Nx=1 ; unit 8 of 8
-xqb0 nr nr vss vss npn13G2 Nx=1 ; unit 1 of 64
-xqb1 nr nr vss vss npn13G2 Nx=1 ; unit 2 of 64
-xqb2 nr nr vss vss npn13G2 Nx=1 ; unit 3 of 64
-xqb3 nr nr vss vss npn13G2 Nx=1 ; unit 4 of 64
-xqb4 nr nr vss vss npn13G2 Nx=1 ; unit 5 of 64
-xqb5 nr nr vss vss npn13G2 Nx=1 ; unit 6 of 64
-xqb6 nr nr vss vss npn13G2 Nx=1 ; unit 7 of 64
-xqb7 nr nr vss vss npn13G2 Nx=1 ; unit 8 of 64
-xqb8 nr nr vss vss npn13G2 Nx=1 ; unit 9 of 64
-xqb9 nr nr vss vss npn13G2 Nx=1 ; unit 10 of 64
-xqb10 nr nr vss vss npn13G2 Nx=1 ; unit 11 of 64
-xqb11 nr nr vss vss npn13G2 Nx=1 ; unit 12 of 64
-xqb12 nr nr vss vss npn13G2 Nx=1 ; unit 13 of 64
-xqb13 nr nr vss vss npn13G2 Nx=1 ; unit 14 of 64
-xqb14 nr nr vss vss npn13G2 Nx=1 ; unit 15 of 64
-xqb15 nr nr vss vss npn13G2 Nx=1 ; unit 16 of 64
-xqb16 nr nr vss vss npn13G2 Nx=1 ; unit 17 of 64
-xqb17 nr nr vss vss npn13G2 Nx=1 ; unit 18 of 64
-xqb18 nr nr vss vss npn13G2 Nx=1 ; unit 19 of 64
-xqb19 nr nr vss vss npn13G2 Nx=1 ; unit 20 of 64
-xqb20 nr nr vss vss npn13G2 Nx=1 ; unit 21 of 64
-xqb21 nr nr vss vss npn13G2 Nx=1 ; unit 22 of 64
-xqb22 nr nr vss vss npn13G2 Nx=1 ; unit 23 of 64
-xqb23 nr nr vss vss npn13G2 Nx=1 ; unit 24 of 64
-xqb24 nr nr vss vss npn13G2 Nx=1 ; unit 25 of 64
-xqb25 nr nr vss vss npn13G2 Nx=1 ; unit 26 of 64
-xqb26 nr nr vss vss npn13G2 Nx=1 ; unit 27 of 64
-xqb27 nr nr vss vss npn13G2 Nx=1 ; unit 28 of 64
-xqb28 nr nr vss vss npn13G2 Nx=1 ; unit 29 of 64
-xqb29 nr nr vss vss npn13G2 Nx=1 ; unit 30 of 64
-xqb30 nr nr vss vss npn13G2 Nx=1 ; unit 31 of 64
-xqb31 nr nr vss vss npn13G2 Nx=1 ; unit 32 of 64
-xqb32 nr nr vss vss npn13G2 Nx=1 ; unit 33 of 64
-xqb33 nr nr vss vss npn13G2 Nx=1 ; unit 34 of 64
-xqb34 nr nr vss vss npn13G2 Nx=1 ; unit 35 of 64
-xqb35 nr nr vss vss npn13G2 Nx=1 ; unit 36 of 64
-xqb36 nr nr vss vss npn13G2 Nx=1 ; unit 37 of 64
-xqb37 nr nr vss vss npn13G2 Nx=1 ; unit 38 of 64
-xqb38 nr nr vss vss npn13G2 Nx=1 ; unit 39 of 64
-xqb39 nr nr vss vss npn13G2 Nx=1 ; unit 40 of 64
-xqb40 nr nr vss vss npn13G2 Nx=1 ; unit 41 of 64
-xqb41 nr nr vss vss npn13G2 Nx=1 ; unit 42 of 64
-xqb42 nr nr vss vss npn13G2 Nx=1 ; unit 43 of 64
-xqb43 nr nr vss vss npn13G2 Nx=1 ; unit 44 of 64
-xqb44 nr nr vss vss npn13G2 Nx=1 ; unit 45 of 64
-xqb45 nr nr vss vss npn13G2 Nx=1 ; unit 46 of 64
-xqb46 nr nr vss vss npn13G2 Nx=1 ; unit 47 of 64
-xqb47 nr nr vss vss npn13G2 Nx=1 ; unit 48 of 64
-xqb48 nr nr vss vss npn13G2 Nx=1 ; unit 49 of 64
-xqb49 nr nr vss vss npn13G2 Nx=1 ; unit 50 of 64
-xqb50 nr nr vss vss npn13G2 Nx=1 ; unit 51 of 64
-xqb51 nr nr vss vss npn13G2 Nx=1 ; unit 52 of 64
-xqb52 nr nr vss vss npn13G2 Nx=1 ; unit 53 of 64
-xqb53 nr nr vss vss npn13G2 Nx=1 ; unit 54 of 64
-xqb54 nr nr vss vss npn13G2 Nx=1 ; unit 55 of 64
-xqb55 nr nr vss vss npn13G2 Nx=1 ; unit 56 of 64
-xqb56 nr nr vss vss npn13G2 Nx=1 ; unit 57 of 64
-xqb57 nr nr vss vss npn13G2 Nx=1 ; unit 58 of 64
-xqb58 nr nr vss vss npn13G2 Nx=1 ; unit 59 of 64
-xqb59 nr nr vss vss npn13G2 Nx=1 ; unit 60 of 64
-xqb60 nr nr vss vss npn13G2 Nx=1 ; unit 61 of 64
-xqb61 nr nr vss vss npn13G2 Nx=1 ; unit 62 of 64
-xqb62 nr nr vss vss npn13G2 Nx=1 ; unit 63 of 64
-xqb63 nr nr vss vss npn13G2 Nx=1 ; unit 64 of 64
+* Each unit is its own instance because the kit draws one area error per instance. xqa0 to xqa7 are
+* the 8-instance side, xqb0 to xqb63 the 64-instance side.
+xqa0 na na vss vss npn13G2 Nx=1
+xqa1 na na vss vss npn13G2 Nx=1
+xqa2 na na vss vss npn13G2 Nx=1
+xqa3 na na vss vss npn13G2 Nx=1
+xqa4 na na vss vss npn13G2 Nx=1
+xqa5 na na vss vss npn13G2 Nx=1
+xqa6 na na vss vss npn13G2 Nx=1
+xqa7 na na vss vss npn13G2 Nx=1
+xqb0 nr nr vss vss npn13G2 Nx=1
+xqb1 nr nr vss vss npn13G2 Nx=1
+xqb2 nr nr vss vss npn13G2 Nx=1
+xqb3 nr nr vss vss npn13G2 Nx=1
+xqb4 nr nr vss vss npn13G2 Nx=1
+xqb5 nr nr vss vss npn13G2 Nx=1
+xqb6 nr nr vss vss npn13G2 Nx=1
+xqb7 nr nr vss vss npn13G2 Nx=1
+xqb8 nr nr vss vss npn13G2 Nx=1
+xqb9 nr nr vss vss npn13G2 Nx=1
+xqb10 nr nr vss vss npn13G2 Nx=1
+xqb11 nr nr vss vss npn13G2 Nx=1
+xqb12 nr nr vss vss npn13G2 Nx=1
+xqb13 nr nr vss vss npn13G2 Nx=1
+xqb14 nr nr vss vss npn13G2 Nx=1
+xqb15 nr nr vss vss npn13G2 Nx=1
+xqb16 nr nr vss vss npn13G2 Nx=1
+xqb17 nr nr vss vss npn13G2 Nx=1
+xqb18 nr nr vss vss npn13G2 Nx=1
+xqb19 nr nr vss vss npn13G2 Nx=1
+xqb20 nr nr vss vss npn13G2 Nx=1
+xqb21 nr nr vss vss npn13G2 Nx=1
+xqb22 nr nr vss vss npn13G2 Nx=1
+xqb23 nr nr vss vss npn13G2 Nx=1
+xqb24 nr nr vss vss npn13G2 Nx=1
+xqb25 nr nr vss vss npn13G2 Nx=1
+xqb26 nr nr vss vss npn13G2 Nx=1
+xqb27 nr nr vss vss npn13G2 Nx=1
+xqb28 nr nr vss vss npn13G2 Nx=1
+xqb29 nr nr vss vss npn13G2 Nx=1
+xqb30 nr nr vss vss npn13G2 Nx=1
+xqb31 nr nr vss vss npn13G2 Nx=1
+xqb32 nr nr vss vss npn13G2 Nx=1
+xqb33 nr nr vss vss npn13G2 Nx=1
+xqb34 nr nr vss vss npn13G2 Nx=1
+xqb35 nr nr vss vss npn13G2 Nx=1
+xqb36 nr nr vss vss npn13G2 Nx=1
+xqb37 nr nr vss vss npn13G2 Nx=1
+xqb38 nr nr vss vss npn13G2 Nx=1
+xqb39 nr nr vss vss npn13G2 Nx=1
+xqb40 nr nr vss vss npn13G2 Nx=1
+xqb41 nr nr vss vss npn13G2 Nx=1
+xqb42 nr nr vss vss npn13G2 Nx=1
+xqb43 nr nr vss vss npn13G2 Nx=1
+xqb44 nr nr vss vss npn13G2 Nx=1
+xqb45 nr nr vss vss npn13G2 Nx=1
+xqb46 nr nr vss vss npn13G2 Nx=1
+xqb47 nr nr vss vss npn13G2 Nx=1
+xqb48 nr nr vss vss npn13G2 Nx=1
+xqb49 nr nr vss vss npn13G2 Nx=1
+xqb50 nr nr vss vss npn13G2 Nx=1
+xqb51 nr nr vss vss npn13G2 Nx=1
+xqb52 nr nr vss vss npn13G2 Nx=1
+xqb53 nr nr vss vss npn13G2 Nx=1
+xqb54 nr nr vss vss npn13G2 Nx=1
+xqb55 nr nr vss vss npn13G2 Nx=1
+xqb56 nr nr vss vss npn13G2 Nx=1
+xqb57 nr nr vss vss npn13G2 Nx=1
+xqb58 nr nr vss vss npn13G2 Nx=1
+xqb59 nr nr vss vss npn13G2 Nx=1
+xqb60 nr nr vss vss npn13G2 Nx=1
+xqb61 nr nr vss vss npn13G2 Nx=1
+xqb62 nr nr vss vss npn13G2 Nx=1
+xqb63 nr nr vss vss npn13G2 Nx=1
 
 * RESISTORS
 xr1 nb nr vss rppd w=2u l=89.1u b=1 ; 23.4 kOhm, sets 2.3 uA of PTAT current

@@ -22,31 +22,32 @@ xtail tail bias_p vin vin sg13_hv_pmos w=5u l=4u ng=1 ; half of xbias_pdiode, 2.
 xinput_plus mirror vout tail tail sg13_hv_pmos w=512u l=4u ng=16 ; gm/ID 27.5 at L=4u (slow_cold table), 1.25 uA, 2048 um2 for offset
 xinput_minus ota_out sense tail tail sg13_hv_pmos w=512u l=4u ng=16 ; gm/ID 27.5 at L=4u (slow_cold table), 1.25 uA, 2048 um2 for offset
 * MIRROR STACKS
-* Each side is twelve devices in series, one 24u/48u device of 1152 um2 at a low gm/ID, so the mirror adds little offset.
-xmirror_diode1 mirror mirror mirror_diode_stack1 vss sg13_hv_nmos w=24u l=4u ng=1 ; gm/ID 8 at L=4u (tt table) for the stack taken as one 2u/4u device, 1.25 uA
-xmirror_diode2 mirror_diode_stack1 mirror mirror_diode_stack2 vss sg13_hv_nmos w=24u l=4u ng=1 ; diode stack element 2 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_diode3 mirror_diode_stack2 mirror mirror_diode_stack3 vss sg13_hv_nmos w=24u l=4u ng=1 ; diode stack element 3 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_diode4 mirror_diode_stack3 mirror mirror_diode_stack4 vss sg13_hv_nmos w=24u l=4u ng=1 ; diode stack element 4 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_diode5 mirror_diode_stack4 mirror mirror_diode_stack5 vss sg13_hv_nmos w=24u l=4u ng=1 ; diode stack element 5 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_diode6 mirror_diode_stack5 mirror mirror_diode_stack6 vss sg13_hv_nmos w=24u l=4u ng=1 ; diode stack element 6 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_diode7 mirror_diode_stack6 mirror mirror_diode_stack7 vss sg13_hv_nmos w=24u l=4u ng=1 ; diode stack element 7 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_diode8 mirror_diode_stack7 mirror mirror_diode_stack8 vss sg13_hv_nmos w=24u l=4u ng=1 ; diode stack element 8 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_diode9 mirror_diode_stack8 mirror mirror_diode_stack9 vss sg13_hv_nmos w=24u l=4u ng=1 ; diode stack element 9 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_diode10 mirror_diode_stack9 mirror mirror_diode_stack10 vss sg13_hv_nmos w=24u l=4u ng=1 ; diode stack element 10 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_diode11 mirror_diode_stack10 mirror mirror_diode_stack11 vss sg13_hv_nmos w=24u l=4u ng=1 ; diode stack element 11 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_diode12 mirror_diode_stack11 mirror vss vss sg13_hv_nmos w=24u l=4u ng=1 ; diode stack element 12 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_out1 ota_out mirror mirror_out_stack1 vss sg13_hv_nmos w=24u l=4u ng=1 ; output stack element 1 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_out2 mirror_out_stack1 mirror mirror_out_stack2 vss sg13_hv_nmos w=24u l=4u ng=1 ; output stack element 2 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_out3 mirror_out_stack2 mirror mirror_out_stack3 vss sg13_hv_nmos w=24u l=4u ng=1 ; output stack element 3 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_out4 mirror_out_stack3 mirror mirror_out_stack4 vss sg13_hv_nmos w=24u l=4u ng=1 ; output stack element 4 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_out5 mirror_out_stack4 mirror mirror_out_stack5 vss sg13_hv_nmos w=24u l=4u ng=1 ; output stack element 5 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_out6 mirror_out_stack5 mirror mirror_out_stack6 vss sg13_hv_nmos w=24u l=4u ng=1 ; output stack element 6 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_out7 mirror_out_stack6 mirror mirror_out_stack7 vss sg13_hv_nmos w=24u l=4u ng=1 ; output stack element 7 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_out8 mirror_out_stack7 mirror mirror_out_stack8 vss sg13_hv_nmos w=24u l=4u ng=1 ; output stack element 8 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_out9 mirror_out_stack8 mirror mirror_out_stack9 vss sg13_hv_nmos w=24u l=4u ng=1 ; output stack element 9 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_out10 mirror_out_stack9 mirror mirror_out_stack10 vss sg13_hv_nmos w=24u l=4u ng=1 ; output stack element 10 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_out11 mirror_out_stack10 mirror mirror_out_stack11 vss sg13_hv_nmos w=24u l=4u ng=1 ; output stack element 11 of 12, gm/ID 8 at L=4u (tt table) for the stack
-xmirror_out12 mirror_out_stack11 mirror vss vss sg13_hv_nmos w=24u l=4u ng=1 ; output stack element 12 of 12, gm/ID 8 at L=4u (tt table) for the stack
+* Each side is twelve 24u/4u devices in series, one 24u/48u device of 1152 um2 at gm/ID 8 (tt table,
+* L=4u, for the stack taken as one 2u/4u device), so the mirror adds little offset.
+xmirror_diode1 mirror mirror mirror_diode_stack1 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_diode2 mirror_diode_stack1 mirror mirror_diode_stack2 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_diode3 mirror_diode_stack2 mirror mirror_diode_stack3 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_diode4 mirror_diode_stack3 mirror mirror_diode_stack4 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_diode5 mirror_diode_stack4 mirror mirror_diode_stack5 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_diode6 mirror_diode_stack5 mirror mirror_diode_stack6 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_diode7 mirror_diode_stack6 mirror mirror_diode_stack7 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_diode8 mirror_diode_stack7 mirror mirror_diode_stack8 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_diode9 mirror_diode_stack8 mirror mirror_diode_stack9 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_diode10 mirror_diode_stack9 mirror mirror_diode_stack10 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_diode11 mirror_diode_stack10 mirror mirror_diode_stack11 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_diode12 mirror_diode_stack11 mirror vss vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_out1 ota_out mirror mirror_out_stack1 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_out2 mirror_out_stack1 mirror mirror_out_stack2 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_out3 mirror_out_stack2 mirror mirror_out_stack3 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_out4 mirror_out_stack3 mirror mirror_out_stack4 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_out5 mirror_out_stack4 mirror mirror_out_stack5 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_out6 mirror_out_stack5 mirror mirror_out_stack6 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_out7 mirror_out_stack6 mirror mirror_out_stack7 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_out8 mirror_out_stack7 mirror mirror_out_stack8 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_out9 mirror_out_stack8 mirror mirror_out_stack9 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_out10 mirror_out_stack9 mirror mirror_out_stack10 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_out11 mirror_out_stack10 mirror mirror_out_stack11 vss sg13_hv_nmos w=24u l=4u ng=1
+xmirror_out12 mirror_out_stack11 mirror vss vss sg13_hv_nmos w=24u l=4u ng=1
 xmirror_off mirror enable_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; switch, gm/ID under 2 at L=0.6u (tt table), holds the mirror off, gate at VIN
 
 * CASCODE

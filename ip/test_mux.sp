@@ -5,41 +5,44 @@
 xpulldown test_en vss vss rhigh w=0.5u l=340u b=0 ; about 1 MOhm, 3.6 uA with test_en high
 
 * INPUT INVERTERS
-xen_p enable_b test_en vin vin sg13_hv_pmos w=2u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
-xen_n enable_b test_en vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; static logic, gm/ID under 2 at L=0.6u (tt table), gate at VIN
-xsel1_p sel1_b test_sel1 vin vin sg13_hv_pmos w=2u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
-xsel1_n sel1_b test_sel1 vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; static logic, gm/ID under 2 at L=0.6u (tt table), gate at VIN
-xsel0_p sel0_b test_sel0 vin vin sg13_hv_pmos w=2u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
-xsel0_n sel0_b test_sel0 vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; static logic, gm/ID under 2 at L=0.6u (tt table), gate at VIN
+* Every logic device below is static CMOS at VIN levels and draws current only while it switches.
+* They run at a gm/ID under 2 (tt table), at L=0.5u for PMOS and 0.6u for NMOS, because every gate
+* here can see 3.6 V. The NAND3 pull-down stacks are three times as wide as an inverter's NMOS.
+xen_p enable_b test_en vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+xen_n enable_b test_en vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xsel1_p sel1_b test_sel1 vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+xsel1_n sel1_b test_sel1 vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xsel0_p sel0_b test_sel0 vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+xsel0_n sel0_b test_sel0 vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
 * DECODE
 * Each mode is a NAND3 of test_en and the two select levels, followed by an inverter.
-xmode00_pa mode00_b test_en vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
-xmode00_pb mode00_b sel1_b vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
-xmode00_pc mode00_b sel0_b vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
-xmode00_na mode00_b test_en mode00_stack1 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, gm/ID under 2 at L=0.6u (tt table), gate at VIN
-xmode00_nb mode00_stack1 sel1_b mode00_stack2 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, gm/ID under 2 at L=0.6u (tt table), gate at VIN
-xmode00_nc mode00_stack2 sel0_b vss vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, gm/ID under 2 at L=0.6u (tt table), gate at VIN
-xmode00_ip mode00 mode00_b vin vin sg13_hv_pmos w=2u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
-xmode00_in mode00 mode00_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; static logic, gm/ID under 2 at L=0.6u (tt table), gate at VIN
+xmode00_pa mode00_b test_en vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+xmode00_pb mode00_b sel1_b vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+xmode00_pc mode00_b sel0_b vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+xmode00_na mode00_b test_en mode00_stack1 vss sg13_hv_nmos w=3u l=0.6u ng=1
+xmode00_nb mode00_stack1 sel1_b mode00_stack2 vss sg13_hv_nmos w=3u l=0.6u ng=1
+xmode00_nc mode00_stack2 sel0_b vss vss sg13_hv_nmos w=3u l=0.6u ng=1
+xmode00_ip mode00 mode00_b vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+xmode00_in mode00 mode00_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
-xmode01_pa mode01_b test_en vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
-xmode01_pb mode01_b sel1_b vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
-xmode01_pc mode01_b test_sel0 vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
-xmode01_na mode01_b test_en mode01_stack1 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, gm/ID under 2 at L=0.6u (tt table), gate at VIN
-xmode01_nb mode01_stack1 sel1_b mode01_stack2 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, gm/ID under 2 at L=0.6u (tt table), gate at VIN
-xmode01_nc mode01_stack2 test_sel0 vss vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, gm/ID under 2 at L=0.6u (tt table), gate at VIN
-xmode01_ip mode01 mode01_b vin vin sg13_hv_pmos w=2u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
-xmode01_in mode01 mode01_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1 ; static logic, gm/ID under 2 at L=0.6u (tt table), gate at VIN
+xmode01_pa mode01_b test_en vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+xmode01_pb mode01_b sel1_b vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+xmode01_pc mode01_b test_sel0 vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+xmode01_na mode01_b test_en mode01_stack1 vss sg13_hv_nmos w=3u l=0.6u ng=1
+xmode01_nb mode01_stack1 sel1_b mode01_stack2 vss sg13_hv_nmos w=3u l=0.6u ng=1
+xmode01_nc mode01_stack2 test_sel0 vss vss sg13_hv_nmos w=3u l=0.6u ng=1
+xmode01_ip mode01 mode01_b vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+xmode01_in mode01 mode01_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
-xmode10_pa mon_enable_b test_en vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
-xmode10_pb mon_enable_b test_sel1 vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
-xmode10_pc mon_enable_b sel0_b vin vin sg13_hv_pmos w=1u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), gate at VIN
-xmode10_na mon_enable_b test_en mode10_stack1 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, gm/ID under 2 at L=0.6u (tt table), gate at VIN
-xmode10_nb mode10_stack1 test_sel1 mode10_stack2 vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, gm/ID under 2 at L=0.6u (tt table), gate at VIN
-xmode10_nc mode10_stack2 sel0_b vss vss sg13_hv_nmos w=3u l=0.6u ng=1 ; three in series, gm/ID under 2 at L=0.6u (tt table), gate at VIN
-xmode10_ip mon_enable mon_enable_b vin vin sg13_hv_pmos w=4u l=0.5u ng=1 ; static logic, gm/ID under 2 at L=0.5u (tt table), also drives the monitor, gate at VIN
-xmode10_in mon_enable mon_enable_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1 ; static logic, gm/ID under 2 at L=0.6u (tt table), also drives the monitor, gate at VIN
+xmode10_pa mon_enable_b test_en vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+xmode10_pb mon_enable_b test_sel1 vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+xmode10_pc mon_enable_b sel0_b vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+xmode10_na mon_enable_b test_en mode10_stack1 vss sg13_hv_nmos w=3u l=0.6u ng=1
+xmode10_nb mode10_stack1 test_sel1 mode10_stack2 vss sg13_hv_nmos w=3u l=0.6u ng=1
+xmode10_nc mode10_stack2 sel0_b vss vss sg13_hv_nmos w=3u l=0.6u ng=1
+xmode10_ip mon_enable mon_enable_b vin vin sg13_hv_pmos w=4u l=0.5u ng=1 ; twice the inverter, also drives the monitor
+xmode10_in mon_enable mon_enable_b vss vss sg13_hv_nmos w=2u l=0.6u ng=1 ; twice the inverter, also drives the monitor
 
 * REFERENCE FOLLOWER
 * It runs in mode 00 alone, and vref meets only the gate of its input device.
@@ -63,19 +66,20 @@ xref_n follower_out mode00 atest vss sg13_hv_nmos w=4u l=0.6u ng=1 ; switch, gm/
 xref_p follower_out mode00_b atest vin sg13_hv_pmos w=4u l=0.5u ng=1 ; switch, gm/ID under 2 at L=0.5u (tt table), gate at VIN
 * Mode 01, fb through R_iso. The switch sits at the atest end, so the charge that the tester leaves
 * on atest reaches fb only through R_iso. R_iso and its capacitance therefore stay on fb in every mode.
-* R_iso is 6 MOhm so that a tester left at VIN moves VOUT by under 30 mV when it meets fb.
-xisolation1 fb isolation1 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
-xisolation2 isolation1 isolation2 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
-xisolation3 isolation2 isolation3 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
-xisolation4 isolation3 isolation4 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
-xisolation5 isolation4 isolation5 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
-xisolation6 isolation5 isolation6 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
-xisolation7 isolation6 isolation7 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
-xisolation8 isolation7 isolation8 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
-xisolation9 isolation8 isolation9 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
-xisolation10 isolation9 isolation10 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
-xisolation11 isolation10 isolation11 vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
-xisolation12 isolation11 isolation vss rppd w=0.5u l=973u b=0 ; 500 kOhm, one of twelve in R_iso
+* R_iso is 6 MOhm so that a tester left at VIN moves VOUT by under 30 mV when it meets fb. It is
+* twelve equal rppd units of 500 kOhm.
+xisolation1 fb isolation1 vss rppd w=0.5u l=973u b=0
+xisolation2 isolation1 isolation2 vss rppd w=0.5u l=973u b=0
+xisolation3 isolation2 isolation3 vss rppd w=0.5u l=973u b=0
+xisolation4 isolation3 isolation4 vss rppd w=0.5u l=973u b=0
+xisolation5 isolation4 isolation5 vss rppd w=0.5u l=973u b=0
+xisolation6 isolation5 isolation6 vss rppd w=0.5u l=973u b=0
+xisolation7 isolation6 isolation7 vss rppd w=0.5u l=973u b=0
+xisolation8 isolation7 isolation8 vss rppd w=0.5u l=973u b=0
+xisolation9 isolation8 isolation9 vss rppd w=0.5u l=973u b=0
+xisolation10 isolation9 isolation10 vss rppd w=0.5u l=973u b=0
+xisolation11 isolation10 isolation11 vss rppd w=0.5u l=973u b=0
+xisolation12 isolation11 isolation vss rppd w=0.5u l=973u b=0
 xfb_n isolation mode01 atest vss sg13_hv_nmos w=1u l=0.6u ng=1 ; switch, gm/ID under 2 at L=0.6u (tt table), nA only, gate at VIN
 xfb_p isolation mode01_b atest vin sg13_hv_pmos w=1u l=0.5u ng=1 ; switch, gm/ID under 2 at L=0.5u (tt table), nA only, gate at VIN
 * Mode 10, the monitor current of up to 1 mA.
