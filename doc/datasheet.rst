@@ -203,7 +203,7 @@ The tester reads atest through 1 GOhm in parallel with 100 pF. Test mode is ente
      - reads a voltage, with up to 100 pF on the pin or none
    * - 01
      - the feedback node through R_iso (6 MOhm)
-     - reads a voltage through 1 GOhm, 0.6% low, which the trim corrects
+     - reads a voltage through its input resistance (1 GOhm, 0.6% low), which the trim corrects
    * - 10
      - the monitor current, 1/20 of the load current, out of the pin
      - holds atest between 0 and 0.4 V and reads the current
@@ -216,10 +216,12 @@ With test_en low, atest may sit anywhere from 0 V to VIN, and its leakage and th
 ``cruxquiet/trim.py`` is the production trim. It runs as follows.
 
 #. With test_en low, set sel high (1.2 V), test_sel 01 and code 0000, then raise test_en.
-#. For each code from 0000 to 1111, set the code, wait 5 ms and read atest. The wait is about eight time constants of R_iso with the tester's 100 pF.
-#. Lower test_en.
-#. Correct each reading for R_iso against the tester's 1 GOhm. A missing or garbled reading, one outside 0 to 2 V, or a set that does not rise with the code stops the trim with an error.
-#. Program the code whose feedback reading lies nearest 0.900 V.
+#. For each code from 0000 to 1111, set the code, wait 5 ms and read atest. The wait is about eight time constants of R_iso with the tester's 100 pF. Each reading is corrected for R_iso against the tester's input resistance, which the procedure takes as a calibrated value of the tester and not as a constant. A 100 MOhm tester taken for 1 GOhm would read the feedback node 5.4% low.
+#. Pick the code whose reading lies nearest 0.900 V. If that is 0000 or 1111 and the target lies more than half a step beyond it, the die is out of the trim range and is refused.
+#. Set the chosen code, wait and read it once more. A reading that moved by half a step or more since the sweep refuses the die.
+#. Lower test_en and program the code.
+
+A missing or garbled reading, one outside 0 to 2 V, or a set that does not rise with the code also refuses the die with an error.
 
 The trim corrects both the bandgap error and the EA offset. Only the divider ratio stays untrimmed.
 
