@@ -30,7 +30,7 @@ xcore1 vin 0 gate1 na1 nb1 vbg1 bias1 bias1 bias1 bgr_core ; forced copy
 voffset1 inp1 nb1 dc 1.5m
 xamp1 vin 0 inp1 na1 gate1 gate1 bgr_amp ; forced copy
 xtrim1 vin 0 vbg1 case_trim 0 0 0 bgr_trim ; forced copy at code 1000
-xfilter1 vbg1 vref1 0 ref_filter ; forced copy
+xfilter1 vin 0 vbg1 vref1 gate1 ref_filter ; forced copy
 xerror1 na1 gate1 vin vin sg13_hv_pmos w=0.5u l=21.5u ng=1 ; 0.9% of a branch device, set by simulation at tt
 xload1 bias1 bias1 0 0 sg13_hv_nmos w=6u l=1u ng=1 ; one diode for the three bias outputs, 15 uA
 
@@ -38,7 +38,7 @@ xcore2 vin 0 gate2 na2 nb2 vbg2 bias2 bias2 bias2 bgr_core ; forced copy
 voffset2 inp2 nb2 dc 1.5m
 xamp2 vin 0 inp2 na2 gate2 gate2 bgr_amp ; forced copy
 xtrim2 vin 0 vbg2 case_trim 0 0 0 bgr_trim ; forced copy at code 1000
-xfilter2 vbg2 vref2 0 ref_filter ; forced copy
+xfilter2 vin 0 vbg2 vref2 gate2 ref_filter ; forced copy
 xerror2 nb2 gate2 vin vin sg13_hv_pmos w=0.5u l=21.5u ng=1 ; 0.9% of a branch device, set by simulation at tt
 xload2 bias2 bias2 0 0 sg13_hv_nmos w=6u l=1u ng=1 ; one diode for the three bias outputs, 15 uA
 
@@ -46,7 +46,7 @@ xcore3 vin 0 gate3 na3 nb3 vbg3 bias3 bias3 bias3 bgr_core ; forced copy
 voffset3 inp3 nb3 dc -1.5m
 xamp3 vin 0 inp3 na3 gate3 gate3 bgr_amp ; forced copy
 xtrim3 vin 0 vbg3 case_trim 0 0 0 bgr_trim ; forced copy at code 1000
-xfilter3 vbg3 vref3 0 ref_filter ; forced copy
+xfilter3 vin 0 vbg3 vref3 gate3 ref_filter ; forced copy
 xerror3 na3 gate3 vin vin sg13_hv_pmos w=0.5u l=21.5u ng=1 ; 0.9% of a branch device, set by simulation at tt
 xload3 bias3 bias3 0 0 sg13_hv_nmos w=6u l=1u ng=1 ; one diode for the three bias outputs, 15 uA
 
@@ -54,7 +54,7 @@ xcore4 vin 0 gate4 na4 nb4 vbg4 bias4 bias4 bias4 bgr_core ; forced copy
 voffset4 inp4 nb4 dc -1.5m
 xamp4 vin 0 inp4 na4 gate4 gate4 bgr_amp ; forced copy
 xtrim4 vin 0 vbg4 case_trim 0 0 0 bgr_trim ; forced copy at code 1000
-xfilter4 vbg4 vref4 0 ref_filter ; forced copy
+xfilter4 vin 0 vbg4 vref4 gate4 ref_filter ; forced copy
 xerror4 nb4 gate4 vin vin sg13_hv_pmos w=0.5u l=21.5u ng=1 ; 0.9% of a branch device, set by simulation at tt
 xload4 bias4 bias4 0 0 sg13_hv_nmos w=6u l=1u ng=1 ; one diode for the three bias outputs, 15 uA
 

@@ -9,7 +9,7 @@ xamp vin vss xcore.nb xcore.na amp_out mirror_gate bgr_amp ; holds na and nb equ
 
 * OUTPUT RESISTOR AND FILTER
 xtrim vin vss vbg trim3 trim2 trim1 trim0 bgr_trim ; R3 with its 4-bit section
-xfilter vbg vref vss ref_filter ; 2.2 kHz pole, vbg to vref
+xfilter vin vss vbg vref mirror_gate ref_filter ; 80 Hz pole, vbg to vref, bypassed at power-up
 
 * WIRE LOADS
 cwire_mirror_gate mirror_gate vss 50f ; gate line along the six mirror devices
