@@ -59,7 +59,7 @@ xerror4 nb4 gate4 vin vin sg13_hv_pmos w=0.5u l=21.5u ng=1 ; 0.9% of a branch de
 xload4 bias4 bias4 0 0 sg13_hv_nmos w=6u l=1u ng=1 ; one diode for the three bias outputs, 15 uA
 
 .control
-save v(vref) v(xbgr.xcore.nb) v(xbgr.xcore.nr) v(vref1) v(vref2) v(vref3) v(vref4)
+save v(vref) v(xbgr.vbg) v(xbgr.xcore.nb) v(xbgr.xcore.nr) v(vref1) v(vref2) v(vref3) v(vref4)
 tran 0.5u 2200u 0 0.5u
 
 * SETTLED VALUES
@@ -68,8 +68,9 @@ let ptat = v(xbgr.xcore.nb) - v(xbgr.xcore.nr)
 meas tran ptat_v find ptat at=780u
 let ptat_mv = 1000*ptat_v
 print ptat_mv
-meas tran vref_code0_v find v(vref) at=1480u
-meas tran vref_code15_v find v(vref) at=2180u
+* The trim reach is read at vbg, since the reference filter takes milliseconds to follow a code change.
+meas tran vbg_code0_v find v(xbgr.vbg) at=1480u
+meas tran vbg_code15_v find v(xbgr.vbg) at=2180u
 
 * LOWEST FORCED START-UP
 meas tran vref_case1 find v(vref1) at=780u

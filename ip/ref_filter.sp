@@ -15,23 +15,41 @@ xcfilter3 vref vss cap_cmim w=72u l=72u ; 7.8 pF
 * The switch shorts the filter resistor from power-up until the timer below runs out, so vref
 * follows the bandgap at its own speed. Its gate is low afterwards, with source and drain at the
 * same level, where the switch leaks almost nothing.
-xmbypass vbg bypass vref vss sg13_hv_nmos w=2u l=0.6u ng=1 ; about 5 kOhm on at slow_cold, 0.16 us with the capacitor
+* The series resistor keeps the switch's gate edges and the capacitor's first charge off vbg.
+* Without it, ngspice stopped with 'timestep too small' in the core's npn at the start-up release.
+xrbypass vbg switch vss rppd w=0.5u l=20u b=0 ; about 10 kOhm
+xmbypass switch bypass vref vss sg13_hv_nmos w=2u l=0.6u ng=1 ; about 5 kOhm on at slow_cold, 0.5 us with the resistor and the capacitor
 
 * TIMER
 * A copy of the core mirror charges the timer capacitor, so the timer starts only once the bandgap
-* runs, and it ends about 200 us later at tt. The capacitor rests at VIN and the charging device
-* then carries no current. When VIN falls, the device's drain junction empties the capacitor into
-* VIN, so the next power-up starts the timer again.
+* runs. The capacitor rests at VIN and the charging device then carries no current. When VIN falls,
+* the device's drain junction empties the capacitor into VIN, so the next power-up starts again.
 xmcharge timer mirror_gate vin vin sg13_hv_pmos w=0.5u l=60u ng=1 ; about 16 nA, 1/300 of a core branch device
-xctimer vss timer vss vss sg13_hv_nmos w=20u l=30u ng=1 ; MOS capacitor, about 2 pF in inversion
+xctimer vss timer vss vss sg13_hv_nmos w=16u l=30u ng=1 ; MOS capacitor, about 1.6 pF in inversion
 
 * SWITCH DRIVE
-* Long devices keep the current small while the timer node passes the threshold slowly. Gates see VIN.
-xmdrive_p bypass timer vin vin sg13_hv_pmos w=1u l=4u ng=1 ; pulls the switch gate to VIN while the timer runs
-xmdrive_n bypass timer vss vss sg13_hv_nmos w=1u l=4u ng=1 ; holds the switch gate at vss at rest
+* The switch gate is pulled up by a 50 nA copy of the core mirror and released by a stack of three
+* NMOS thresholds on the timer, about 1.8 V at tt. The level is absolute, so during a slow VIN ramp
+* the switch opens only once VIN has passed it, where the bandgap has settled. With a fast ramp the
+* timer takes about 180 us at tt. Once the gate falls, the inverter and the latch device hold it at
+* vss, and the 50 nA pull-up flows to vss through the latch device, the only current at rest.
+xmpull bypass mirror_gate vin vin sg13_hv_pmos w=0.5u l=20u ng=1 ; about 50 nA, 1/120 of a core branch device
+xmrelease bypass timer stack1 vss sg13_hv_nmos w=1u l=1u ng=1 ; first threshold, gate sees VIN
+xmstack1 stack1 stack1 stack2 vss sg13_hv_nmos w=1u l=4u ng=1 ; second threshold, diode
+xmstack2 stack2 stack2 vss vss sg13_hv_nmos w=1u l=4u ng=1 ; third threshold, diode
+* The inverter sees the stack's level of about 1.2 V as low. A fast latch edge stopped the tt power-up
+* with 'timestep too small' in the core's npn, so the inverter and the latch device are long.
+xmheld_p held bypass vin vin sg13_hv_pmos w=1u l=2u ng=1 ; stronger than the NMOS, threshold above the stack level
+xmheld_n held bypass vss vss sg13_hv_nmos w=0.5u l=4u ng=1 ; weak, a quarter of the PMOS in W/L
+* The latch path also passes through a device on the timer, so at power-up, with the timer at
+* vss, the latch cannot hold the gate low before the pull-up starts.
+xmlatch bypass held latch vss sg13_hv_nmos w=0.5u l=20u ng=1 ; weak, so the gate falls slowly, holds it at vss once released
+xmlatch_timer latch timer vss vss sg13_hv_nmos w=1u l=1u ng=1 ; opens the latch path while the timer is low
 
 * WIRE LOADS
-cwire_timer timer vss 5f ; capacitor to the inverter
-cwire_bypass bypass vss 5f ; inverter to the switch gate
+cwire_timer timer vss 5f ; capacitor to the release device
+cwire_bypass bypass vss 5f ; drive to the switch gate
+cwire_switch switch vss 5f ; resistor to the switch
+cwire_held held vss 5f ; inverter to the latch device
 
 .ends ref_filter
