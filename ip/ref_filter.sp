@@ -16,9 +16,10 @@ xcfilter3 vref vss cap_cmim w=72u l=72u ; 7.8 pF
 * follows the bandgap at its own speed. Its gate is low afterwards, with source and drain at the
 * same level, where the switch leaks almost nothing.
 * The series resistor keeps the switch's gate edges and the capacitor's first charge off vbg.
-* Without it, ngspice stopped with 'timestep too small' in the core's npn at the start-up release.
-xrbypass vbg switch vss rppd w=0.5u l=20u b=0 ; about 10 kOhm
-xmbypass switch bypass vref vss sg13_hv_nmos w=2u l=0.6u ng=1 ; about 5 kOhm on at slow_cold, 0.5 us with the resistor and the capacitor
+* With 10 kOhm or none, ngspice stopped with 'timestep too small' in the core's npn at the start-up
+* release at slow_cold.
+xrbypass vbg switch vss rppd w=0.5u l=200u b=0 ; about 100 kOhm, 3 us with the capacitor
+xmbypass switch bypass vref vss sg13_hv_nmos w=2u l=0.6u ng=1 ; about 5 kOhm on at slow_cold, small beside the resistor
 
 * TIMER
 * A copy of the core mirror charges the timer capacitor, so the timer starts only once the bandgap
