@@ -12,7 +12,7 @@ from matplotlib.patches import FancyArrowPatch, Rectangle
 BLOCKS = {
     "bgr_core": ("Bandgap core\nand amplifier", 2.9, 6.0, 2.6, 0.9),
     "bgr_trim": ("Trim resistor R3\n4-bit binary", 2.9, 4.4, 2.6, 0.9),
-    "ref_filter": ("Reference filter\nRC, 2.2 kHz", 2.9, 2.8, 2.6, 0.9),
+    "ref_filter": ("Reference filter\nRC, 80 Hz", 2.9, 2.8, 2.6, 0.9),
     "ea": ("Error amplifier, Cp,\nand gate capacitor", 6.2, 4.4, 2.6, 0.9),
     "divider": ("Divider\n1.2 V and 1.0 V taps", 6.2, 2.8, 2.6, 0.9),
     "pass_sense": ("Pass and sense array\n80 pass, 4 sense units", 10.4, 6.0, 2.8, 0.9),

@@ -38,10 +38,10 @@ xmpull bypass mirror_gate vin vin sg13_hv_pmos w=0.5u l=20u ng=1 ; about 50 nA, 
 xmrelease bypass timer stack1 vss sg13_hv_nmos w=1u l=1u ng=1 ; first threshold, gate sees VIN
 xmstack1 stack1 stack1 stack2 vss sg13_hv_nmos w=1u l=4u ng=1 ; second threshold, diode
 xmstack2 stack2 stack2 vss vss sg13_hv_nmos w=1u l=4u ng=1 ; third threshold, diode
-* The inverter sees the stack's level of about 1.2 V as low. A fast latch edge stopped the tt power-up
+* The inverter must see the stack's level, 1.2 to 1.6 V, as low. A fast latch edge stopped the tt power-up
 * with 'timestep too small' in the core's npn, so the inverter and the latch device are long.
 xmheld_p held bypass vin vin sg13_hv_pmos w=1u l=2u ng=1 ; stronger than the NMOS, threshold above the stack level
-xmheld_n held bypass vss vss sg13_hv_nmos w=0.5u l=4u ng=1 ; weak, a quarter of the PMOS in W/L
+xmheld_n held bypass vss vss sg13_hv_nmos w=0.5u l=40u ng=1 ; weak, 1/40 of the PMOS in W/L
 * The latch path also passes through a device on the timer, so at power-up, with the timer at
 * vss, the latch cannot hold the gate low before the pull-up starts.
 xmlatch bypass held latch vss sg13_hv_nmos w=0.5u l=20u ng=1 ; weak, so the gate falls slowly, holds it at vss once released
