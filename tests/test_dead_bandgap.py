@@ -11,7 +11,11 @@ from cruxquiet.trim_bench import spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-LEAVES = tomllib.loads((ROOT / "signoff" / "cruxquiet.toml").read_text())["library"]["cells"]
+CONFIG = tomllib.loads((ROOT / "signoff" / "cruxquiet.toml").read_text())
+LEAVES = CONFIG["library"]["cells"]
+# The benches' own options. Without rshunt the operating point falls back to a transient one, which
+# ends long before the 2 ms reference filter has charged.
+OPTIONS = CONFIG["spice"]["options"]
 MODELS = [("cornerMOSlv", "mos_tt"), ("cornerMOShv", "mos_tt"), ("cornerRES", "res_typ"), ("cornerCAP", "cap_typ"), ("cornerHBT", "hbt_typ")]
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or not KIT.exists(), reason="ngspice or the kit is missing")
@@ -24,7 +28,7 @@ def typical_deck(folder, bench):
     body = [re.sub(r"^\.include (\w+\.inc)$", rf".include {bench.parent}/\1", line) for line in body]
     body = [line + ("\nprint ptat" if line.startswith("let ptat") else "") for line in body]
     header = [lines[0]] + [f".lib {KIT}/models/{name}.lib {section}" for name, section in MODELS]
-    header += [".temp 27", ".param vdd=3.3 cload=5p", ".option reltol=1e-4 method=gear"]
+    header += [".temp 27", ".param vdd=3.3 cload=5p", f".option {OPTIONS}"]
     header += [f".include {folder}/ip/{leaf}.sp" for leaf in LEAVES]
     return "\n".join(header + body) + "\n"
 

@@ -195,3 +195,5 @@ What is left
   release needs to pass these transients at every corner.
 - The reference filter's capacitor can take at most its own 21.2 uVrms share of the noise, so it
   cannot meet the row alone.
+- The noise row was met later by a filter pole near 80 Hz with a bypass at power-up, with the
+  bandgap as it was (Reference filter notes, section "The design").

@@ -1,0 +1,96 @@
+Reference filter: failures met during design
+============================================
+
+The design
+----------
+
+- The filter is a 64 MOhm rhigh resistor from vbg to vref and four 7.8 pF MIM devices of 72 um by
+  72 um, 31.1 pF in all, so the pole sits near 80 Hz at tt, 52 Hz at slow_cold and 130 Hz at
+  fast_hot. It replaces the 3.6 MOhm rppd and 20 pF of 2.2 kHz, under which the bandgap's flicker
+  noise made 88% of the output noise (Regulator loop notes, section "Output noise split").
+- A bypass shorts the resistor at power-up. An NMOS switch with 100 kOhm of rppd in series joins
+  vbg to vref while its gate is high. A 16 nA copy of the core mirror charges a 1.6 pF MOS
+  capacitor, and the switch opens once that timer node passes three NMOS thresholds, about 1.8 V at
+  tt. A latch then holds the switch gate at vss. At rest the only current is the 50 nA pull-up of
+  the switch gate, which flows to vss through the latch.
+- The timer starts only once the bandgap runs, and its level is absolute, so during a slow VIN ramp
+  the switch opens only after VIN has passed about 2 V.
+
+Results
+-------
+
+Every figure below is on the schematic of the undrawn cells, with the EA and the pass array
+extracted, from ``signoff sim signoff/cruxquiet.toml powerup bgr noise --corner
+tt,slow_cold,fast_hot -j 2`` and ``signoff sim signoff/cruxquiet.toml release testmode loadstep
+psrr iq model --corner tt,slow_cold,fast_hot -j 2``.
+
+=====================================  ===========  ===========  ===========
+Figure                                 tt           slow_cold    fast_hot
+=====================================  ===========  ===========  ===========
+noise, uVrms                           47.26        41.62        54.07
+of which filter resistor, uVrms        14.32        12.22        16.80
+of which rest, uVrms                   43.53        38.21        49.97
+startup, 10 us ramp, us                32.1         38.2         26.6
+bypass opens, 10 us ramp, us           218          248          182
+VIN when the bypass opens, 1 ms ramp   2.37 V       2.67 V       2.01 V
+lowest forced start-up VREF            0.8774 V     0.8800 V     0.8742 V
+=====================================  ===========  ===========  ===========
+
+- When the switch opens, vbg is within 0.1% of its final value at every corner and ramp (a copy
+  of each power-up deck with the switch gate and vbg saved).
+- The switch leaks 6.6 fA from each junction at fast_hot, with its gate at -0.88 V and 7 mV across
+  it, which moves vref by under 1 uV through the resistor.
+- At rest vref sits below vbg by 7.4 mV at fast_hot, 11.3 mV at tt and 15.6 mV at slow_cold (operating
+  points in copies of the noise decks). The [spice] option rshunt puts 100 GOhm from every
+  node to ground, internal nodes of the devices on vref included (14 extracted EA input devices,
+  the clamp's, the mux follower's and the four filter capacitors), and that draws about 185 pA
+  through the resistor. The kit models no gate current, and silicon has no such shunt. The trim
+  takes the offset out at 27 C, and the trim and model benches read the same operating point.
+  The model has no such current, so the model bench's VOUT gap reads 15.0, 20.8 and 9.8 mV at tt,
+  slow_cold and fast_hot.
+
+Attempt 1: a window comparator on vref
+--------------------------------------
+
+- Change: the filter above with a PMOS pair comparing vref with vbg, whose two sides were compared
+  with 1.08 times half the tail current, so the switch closed whenever vref was more than about
+  0.8% from vbg. A kicked vref would then return at once.
+- ``signoff sim signoff/cruxquiet.toml noise --corner fast_hot`` read 53.99 uVrms, and
+  ``signoff sim signoff/cruxquiet.toml noise --corner tt,slow_cold -j 2`` read 130.47 and
+  119.66 uVrms. An operating point in a copy of the noise deck showed vref 9.8 mV below vbg at tt
+  and the switch gate at 1.44 V: the comparator held the switch half on at the window's edge.
+- Cause: the rshunt offset above sits at the window's edge. The comparator cannot tell it from a
+  real error. Fix: a bypass that does not look at vref at rest.
+
+Attempt 2: a timer with an inverter at half VIN
+-----------------------------------------------
+
+- Change: the timer capacitor drove a plain inverter on the switch gate, so the switch opened when
+  the timer passed about VIN/2.
+- ``signoff sim signoff/cruxquiet.toml noise psrr --corner tt,slow_cold,fast_hot -j 2`` read the
+  noise figures of the table above and 43.29 dB at 100 kHz at worst. ``signoff sim
+  signoff/cruxquiet.toml powerup bgr --corner tt,slow_cold,fast_hot -j 2`` gave startup of 16.9 to
+  23.1 us with the 10 us ramp. With the 1 ms ramp VOUT ended 15 to 35% low and t_start read the run's
+  1,900 us at every corner: at tt the switch opened at VIN = 1.14 V with vref at 0.46 V, and the
+  filter then took milliseconds. The bgr bench stopped with 'timestep too small' in an npn 13.5 us
+  into the run at tt and fast_hot.
+- Cause: the threshold scales with VIN, and at low VIN the switch is weak and the bandgap not
+  settled. Fix: an absolute threshold of three NMOS thresholds and a latch.
+
+Attempt 3: an absolute threshold and a latch, kept
+--------------------------------------------------
+
+- The first latch set at power-up, before the pull-up started, and VOUT stayed 51 to 84% low. Its
+  path now also passes a device on the timer.
+- With the switch straight on vbg, or through 10 kOhm, the power-up bench stopped with 'timestep
+  too small' in an npn of the core at the start-up release (14 us, slow_cold), and with a strong
+  latch at the switch's release (213 us, tt). 100 kOhm in series and long latch and inverter
+  devices pass every corner and ramp.
+- At slow_cold the stack held the switch gate at 1.58 V, above the inverter's threshold, so the
+  latch never set and the switch stayed partly on after power-up. The noise bench did not show it,
+  because its operating point finds the latched state. An inverter pull-down 1/40 of its pull-up in
+  W/L sets the latch at every corner. The table above is from this circuit.
+- The test that runs the psrr deck on the schematic at tt had no rshunt. Its operating point failed,
+  as before, and the transient one that ngspice falls back to ended long before the 2 ms filter had
+  charged, so VOUT read 0.72 V and no rejection was printed. The test now takes the benches' own
+  [spice] options.
