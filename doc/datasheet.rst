@@ -1,7 +1,7 @@
 CruxQuietLDO datasheet
 ======================
 
-CruxQuietLDO is a capless linear regulator hard macro for an on-chip analog domain on IHP SG13G2. An HV NMOS source follower passes up to 20 mA from the 3.0 to 3.6 V rail that the chip's logic shares to a 1.2 V or 1.0 V output loaded with 5 to 40 pF on chip. The loop needs no external capacitor. The error amplifier is a single-stage folded cascode whose gate capacitance (Cp of 15 pF in the amplifier and 11.25 pF in the gate_cap cell) sets a unity-gain frequency near 1.4 MHz, and the follower's low output resistance keeps the output pole well above it. A current-mode bandgap on npn13G2 makes the 0.9 V reference, trimmed by a 4-bit code in its output resistor and filtered by a 64 MOhm and 31 pF low-pass near 80 Hz, below most of the bandgap's flicker noise. A timer shorts the filter resistor for the first 100 to 200 us after the bandgap starts. A shunt clamp at VOUT catches fast load releases that the follower cannot sink. A test mux brings the filtered reference, the feedback node or a 1/20 copy of the load current to the atest pin. The macro has no logic, and select, trim and test inputs are pins at VIN levels.
+CruxQuietLDO is a capless linear regulator hard macro for an on-chip analog domain on IHP SG13G2. An HV NMOS source follower passes up to 20 mA from the 3.0 to 3.6 V rail that the chip's logic shares to a 1.2 V or 1.0 V output loaded with 5 to 40 pF on chip. The loop needs no external capacitor. The error amplifier is a single-stage folded cascode whose gate capacitance (Cp of 15 pF in the amplifier and 11.25 pF in the gate_cap cell) sets a unity-gain frequency near 1.4 MHz, and the follower's low output resistance keeps the output pole well above it. A current-mode bandgap on npn13G2 makes the 0.9 V reference, trimmed by a 4-bit code in its output resistor and filtered by a 64 MOhm and 31 pF low-pass near 80 Hz, below most of the bandgap's flicker noise. A timer shorts the filter resistor for about 180 to 250 us after the bandgap starts. A shunt clamp at VOUT catches fast load releases that the follower cannot sink. A test mux brings the filtered reference, the feedback node or a 1/20 copy of the load current to the atest pin. The macro has no logic, and select, trim and test inputs are pins at VIN levels.
 
 .. image:: plots/block_diagram.png
 

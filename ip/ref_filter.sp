@@ -32,7 +32,7 @@ xctimer vss timer vss vss sg13_hv_nmos w=16u l=30u ng=1 ; MOS capacitor, about 1
 * The switch gate is pulled up by a 50 nA copy of the core mirror and released by a stack of three
 * NMOS thresholds on the timer, about 1.8 V at tt. The level is absolute, so during a slow VIN ramp
 * the switch opens only once VIN has passed it, where the bandgap has settled. With a fast ramp the
-* timer takes about 180 us at tt. Once the gate falls, the inverter and the latch device hold it at
+* timer takes about 220 us at tt. Once the gate falls, the inverter and the latch device hold it at
 * vss, and the 50 nA pull-up flows to vss through the latch device, the only current at rest.
 xmpull bypass mirror_gate vin vin sg13_hv_pmos w=0.5u l=20u ng=1 ; about 50 nA, 1/120 of a core branch device
 xmrelease bypass timer stack1 vss sg13_hv_nmos w=1u l=1u ng=1 ; first threshold, gate sees VIN
@@ -45,7 +45,7 @@ xmheld_n held bypass vss vss sg13_hv_nmos w=0.5u l=40u ng=1 ; weak, 1/40 of the 
 * The latch path also passes through a device on the timer, so at power-up, with the timer at
 * vss, the latch cannot hold the gate low before the pull-up starts.
 xmlatch bypass held latch vss sg13_hv_nmos w=0.5u l=20u ng=1 ; weak, so the gate falls slowly, holds it at vss once released
-xmlatch_timer latch timer vss vss sg13_hv_nmos w=1u l=1u ng=1 ; opens the latch path while the timer is low
+xmlatch_timer latch timer vss vss sg13_hv_nmos w=1u l=1u ng=1 ; breaks the latch path while the timer is low
 
 * WIRE LOADS
 cwire_timer timer vss 5f ; capacitor to the release device
