@@ -28,7 +28,7 @@ build/gmid/nmos_tt.csv: cruxquiet/gmid.py | venv
 
 # LAYOUT
 # The GDS is built, never committed. The scripts run KLayout for the kit's PCells.
-layout: build/layout/ea.gds build/extracted/pass_sense.merged.spice
+layout: build/extracted/ea.merged.spice build/extracted/pass_sense.merged.spice
 
 build/layout/ea.gds: layout/ea.py layout/pcells.py | venv
 	$(PYTHON) layout/ea.py
@@ -43,6 +43,14 @@ build/extracted/pass_sense.spice: build/layout/pass_sense.gds ip/pass_sense.sp s
 
 build/extracted/pass_sense.merged.spice: build/extracted/pass_sense.spice layout/merge_fingers.py | venv
 	$(PYTHON) layout/merge_fingers.py --unit-fingers 12 $< $@
+
+# The EA's fingers merge into one instance for each schematic device, so that each device draws
+# one mismatch sample, as in the schematic.
+build/extracted/ea.spice: build/layout/ea.gds ip/ea.sp signoff/ea.toml
+	signoff extract signoff/ea.toml ea
+
+build/extracted/ea.merged.spice: build/extracted/ea.spice layout/merge_fingers.py | venv
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 layout-plot: doc/plots/layout_ea.png doc/plots/layout_pass_sense.png
 
@@ -98,7 +106,9 @@ powerup: all
 	signoff sim $(CONFIG) powerup --corner tt --at ramp=10u
 
 # LONG RUNS OUTSIDE CI
-# The sample runs use the schematics. Extraction adds capacitance alone, which no settled figure sees.
+# The monitor's run uses the schematics. Extraction adds capacitance alone, which no settled figure sees.
+# The trim run simulates the extracted cells, whose merged netlists draw mismatch once for each
+# schematic device, so that it also checks the merge.
 JOBS ?= $(shell nproc)
 
 imon-samples: all
@@ -106,7 +116,7 @@ imon-samples: all
 	$(PYTHON) -m cruxquiet.spread build/signoff/imon_samples/spec/imon ratio_err_pct | tee -a build/imon_samples.txt
 
 trim-samples: all
-	signoff sim $(CONFIG) trim --corner tt --samples 100 --schematic -j $(JOBS) --out build/signoff/trim_samples | tee build/trim_samples.txt
+	signoff sim $(CONFIG) trim --corner tt --samples 100 -j $(JOBS) --out build/signoff/trim_samples | tee build/trim_samples.txt
 	for figure in pretrim_err_pct ea_offset_mv vout_err_pct; do \
 	  $(PYTHON) -m cruxquiet.spread build/signoff/trim_samples/spec/trim $$figure --log command.log | tee -a build/trim_samples.txt; done
 

@@ -2,6 +2,7 @@ import sys
 from decimal import Decimal, InvalidOperation
 
 MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+CAPACITORS = {"cap_cmim"}
 JUNCTIONS = ["ad", "pd", "as", "ps"]
 FINGER = ["w", "l", "ng", "pre_layout"]
 SUFFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3}
@@ -60,7 +61,26 @@ def parse_device(line):
     return key, totals
 
 
-def device_lines(sets, first_number, unit_fingers=None):
+def check_capacitor(line):
+    """A kit MIM unit: two plates, the model and its w and l, each given once."""
+    fields = line.split()
+    if len(fields) != 6 or fields[3].lower() not in CAPACITORS:
+        raise NetlistError(f"not a known capacitor: {line}")
+    parameters = {}
+    for field in fields[4:]:
+        key, equals, text = field.partition("=")
+        key = key.lower()
+        if not equals or key in parameters or key not in ("w", "l"):
+            raise NetlistError(f"unexpected parameter {field!r}: {line}")
+        parameters[key] = parse_value(text)
+
+
+def is_capacitor(line):
+    fields = line.split()
+    return len(fields) > 3 and fields[3].lower() in CAPACITORS
+
+
+def device_lines(sets, first_number, taken, unit_fingers=None):
     """One instance a set, or with unit_fingers one instance of that many fingers for each unit."""
     lines = []
     number = first_number
@@ -77,11 +97,13 @@ def device_lines(sets, first_number, unit_fingers=None):
         else:
             units, values["m"] = int(copies / unit_fingers), Decimal(unit_fingers)
         for _ in range(units):
+            while f"x{number}" in taken:
+                number += 1
             fields = [f"X{number}", drain, gate, source, bulk, model]
             fields += [f"{name}={format_value(name, values[name])}" for name in WRITTEN]
             lines.append(" ".join(fields))
             number += 1
-    return lines
+    return lines, number
 
 
 def logical_lines(text):
@@ -99,30 +121,35 @@ def logical_lines(text):
 # Fingers with the same drain, gate, source, bulk, model, w, l, ng and pre_layout become one
 # instance with m copies of the finger, whose junction areas and perimeters are the fingers'
 # mean. A device with all four terminals on one net is a shorted dummy and is dropped, since it
-# carries no current and no charge. Comments, dot lines and capacitors are copied unchanged,
-# anything else stops the script.
+# carries no current and no charge. Comments, dot lines, capacitors and the kit's MIM units are
+# copied unchanged, since the schematic lists every MIM unit as its own device. Anything else
+# stops the script.
 #
 # The set is not one device of summed w and ng: the kit's PSP card puts rgo = 35 Ohm into the
 # gate of every instance whatever its ng. One such device put 37 Ohm in series with the 62 pF
 # pass gate and read the loop's gain margin up to 2.8 dB above Magic's netlist. An instance
 # with m copies divides the gate resistance by m, as Magic's separate fingers do.
 #
-# The kit draws delvto and factuo once per instance with a sigma of A/sqrt(m*w*l), so the
-# merged instance keeps the threshold and mobility spread of its fingers' mean, and with it
-# that part of the sense to pass ratio's statistics. It also draws dl and dw once per instance
-# with a fixed sigma of 3 nm that does not shrink with area. Magic's 48 sense and 960 pass
-# fingers average that many draws and the schematic's 4 and 80 units fewer, while a merged
-# instance has one, so the merged netlist overstates the ratio's length mismatch. pass_sense's
-# own sign-off keeps Magic's netlist for that reason. With unit_fingers, each set is written as
-# one instance a drawn unit instead, so the merged array has the schematic's 80 and 4 instances
-# and the same number of length and width draws.
+# The kit draws delvto and factuo once per instance with a sigma of A/sqrt(m*w*l), which the
+# merged instance keeps, and dl and dw once per instance with a fixed sigma of 3 nm that does not
+# shrink with area. Magic's netlist has an instance for each finger, so it averages as many length
+# and width draws as the device has fingers and understates the spread of a device that the
+# schematic draws once: the EA's input pair offset fell from about 0.45 to 0.16 mV. Each set of the
+# EA is one schematic device, so its merged netlist draws once a device, as the schematic does.
+# With unit_fingers each set is written as one instance a drawn unit instead, so that the pass
+# array keeps the schematic's 80 and 4 instances and the same number of draws.
 def merge(text, unit_fingers=None):
     output = []
     sets = None
     count = 0
+    taken = set()
     for line, raw in logical_lines(text):
         head = line.lstrip()[:1].lower()
-        if head == "x":
+        if head == "x" and is_capacitor(line):
+            check_capacitor(line)
+            taken.add(line.split()[0].lower())
+            output.extend(raw)
+        elif head == "x":
             key, totals = parse_device(line)
             drain, gate, source, bulk = key[1:5]
             if drain == gate == source == bulk:
@@ -144,9 +171,8 @@ def merge(text, unit_fingers=None):
     lines = []
     for item in output:
         if isinstance(item, dict):
-            written = device_lines(item, count, unit_fingers)
+            written, count = device_lines(item, count, taken, unit_fingers)
             lines += written
-            count += len(written)
         else:
             lines.append(item)
     return "\n".join(lines) + "\n"
@@ -159,11 +185,11 @@ def main():
         unit_fingers, arguments = int(arguments[1]), arguments[2:]
     if len(arguments) != 2:
         sys.exit("usage: merge_fingers.py [--unit-fingers N] EXTRACTED.spice MERGED.spice")
-    with open(arguments[0]) as source:
-        text = source.read()
     try:
+        with open(arguments[0]) as source:
+            text = source.read()
         merged = merge(text, unit_fingers)
-    except NetlistError as error:
+    except (OSError, NetlistError) as error:
         sys.exit(f"merge_fingers: {arguments[0]}: {error}")
     with open(arguments[1], "w") as target:
         target.write(merged)
