@@ -39,7 +39,7 @@ build/layout/pass_sense.gds: layout/pass_sense.py layout/pcells.py | venv
 # Magic extracts every gate finger as a device. The regulator benches simulate the merged netlist,
 # with one instance for each drawn unit of 12 fingers.
 build/extracted/pass_sense.spice: build/layout/pass_sense.gds ip/pass_sense.sp signoff/pass_sense.toml
-	signoff extract signoff/pass_sense.toml pass_sense
+	signoff extract signoff/pass_sense.toml pass_sense -D netlist=
 
 build/extracted/pass_sense.merged.spice: build/extracted/pass_sense.spice layout/merge_fingers.py | venv
 	$(PYTHON) layout/merge_fingers.py --unit-fingers 12 $< $@

@@ -1,16 +1,25 @@
-sense to pass current ratio with the sense source forced to the pass source, 1 and 20 mA
+sense to pass current ratio with the sense pin held on the Kelvin tap through the array's routes, 1 and 20 mA
 
 * SUPPLY
 vsupply supply 0 {vdd}
 rsupply supply vin 0.1
 
-* SOURCES
-* The monitor holds the sense node at the pass source, so both are forced at 1.2 V.
-vvout vout 0 1.2
-vsense sense 0 1.2
-vgate gate 0 2.5
+* ARRAY AND ITS ROUTES
+* The resistors are the regulator's bus resistances, so that the ratio sees the drops that the monitor sees.
+xdut vin gate source kelvin_route sense_units 0 pass_sense
+rsource_bus source plate 0.0057
+rkelvin_bus plate vout 0.0029
+rkelvin_route kelvin_route kelvin 5.2361
+rsense_bus sense_units sense 0.2164
 
-xdut vin gate vout sense 0 pass_sense
+* LOAD, DIVIDER AND MONITOR
+* The load holds the vout pin at 1.2 V. The divider draws its 5 uA through the Kelvin route, and the
+* monitor's OTA holds the sense pin on kelvin, here ideally.
+vvout vout 0 1.2
+idivider kelvin 0 5u
+esense sense_drive 0 kelvin 0 1
+vsense sense sense_drive 0
+vgate gate 0 2.5
 
 .control
 save i(vvout) i(vsense)
@@ -19,9 +28,9 @@ let pass = i(vvout)
 let sensed = i(vsense)
 meas dc sense_high find sensed when pass=20m
 meas dc sense_low find sensed when pass=1m
-let ratio_err_pct = (20*sense_high/20m - 1)*100
-print ratio_err_pct
-let ratio_err_pct = (20*sense_low/1m - 1)*100
-print ratio_err_pct
+let ratio_err_20ma_pct = (20*sense_high/20m - 1)*100
+let ratio_err_1ma_pct = (20*sense_low/1m - 1)*100
+print ratio_err_20ma_pct
+print ratio_err_1ma_pct
 .endc
 .end

@@ -148,19 +148,19 @@ vgate gate 0 dc 2.0
 vdrain_d drain_d 0 dc {vdd} ac 1
 vsource_d source_d 0 dc {PASS_SOURCE_V}
 vgate_d gate_d gate dc 0
-xpass_d drain_d gate_d source_d source_d 0 pass_sense
+xpass_d drain_d gate_d source_d source_d source_d 0 pass_sense
 
 * GATE MOVES
 vdrain_g drain_g 0 dc {vdd}
 vsource_g source_g 0 dc {PASS_SOURCE_V}
 vgate_g gate_g gate dc 0 ac 1
-xpass_g drain_g gate_g source_g source_g 0 pass_sense
+xpass_g drain_g gate_g source_g source_g source_g 0 pass_sense
 
 * SOURCE MOVES
 vdrain_s drain_s 0 dc {vdd}
 vsource_s source_s 0 dc {PASS_SOURCE_V} ac 1
 vgate_s gate_s gate dc 0
-xpass_s drain_s gate_s source_s source_s 0 pass_sense
+xpass_s drain_s gate_s source_s source_s source_s 0 pass_sense
 
 .control
 dc vgate 1.5 3.0 2m

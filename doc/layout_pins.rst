@@ -48,7 +48,7 @@
      - TopMetal2
      - 135.73, 1.00 um
    * - pass_sense
-     - vout
+     - kelvin
      - Metal2
      - 135.73, 0.50 um
    * - pass_sense

@@ -1,6 +1,6 @@
 * pass_sense
 * Written by ip/pass_sense.py. Edit the script, not this file.
-.subckt pass_sense vin gate vout sense vss
+.subckt pass_sense vin gate vout kelvin sense vss
 
 * PASS UNITS
 xpass1 vin gate vout vss sg13_hv_nmos w=216u l=1u ng=12 ; gm/ID 12 at L=1u (slow_cold table), 250 uA, 150 mV overdrive at VSB 1.2 V
@@ -90,5 +90,9 @@ xsense1 vin gate sense vss sg13_hv_nmos w=216u l=1u ng=12 ; pass unit copy for 1
 xsense2 vin gate sense vss sg13_hv_nmos w=216u l=1u ng=12 ; pass unit copy for 1/20 ratio
 xsense3 vin gate sense vss sg13_hv_nmos w=216u l=1u ng=12 ; pass unit copy for 1/20 ratio
 xsense4 vin gate sense vss sg13_hv_nmos w=216u l=1u ng=12 ; pass unit copy for 1/20 ratio
+
+* KELVIN TAP
+* A resistor of its own, so that the tap is a net apart from vout. It carries only the divider's and the monitor's input current.
+xkelvin vout kelvin vss rsil w=6u l=0.5u b=0 ; about 2 Ohm
 
 .ends pass_sense

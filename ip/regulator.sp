@@ -7,16 +7,20 @@ xea vin vss vref ea_inn gate ibias_ea ea ; folded cascode driving the pass gate
 xgate_cap gate vss gate_cap ; 11.25 pF beside Cp, for the rejection at 10 MHz
 
 * PASS AND SENSE
-xpass drain gate source sense_units vss pass_sense ; 80 pass and 4 sense units
+xpass drain gate source kelvin_route sense_units vss pass_sense ; 80 pass and 4 sense units, Kelvin tap
 
 * BUS RESISTANCE
 * Extraction is capacitance only, so the resistance of the array's buses stands here. The values are
 * computed by layout/pass_sense.py from the drawn widths and lengths and the kit's sheet resistance,
-* and make layout prints them. kelvin is the source plate's centre, where the divider and the
-* monitor's OTA sense the pass source.
+* and make layout prints them. The divider and the monitor's OTA sense the pass source at kelvin,
+* which the array's own Kelvin tap takes from the source plate's centre.
+* The extraction has one node for the units' sources and the plate, so the tap's resistor starts at
+* the units, 0.0057 Ohm before the tap's place on the plate. The benches thus read 0.11 mV more load
+* regulation at 20 mA than the layout gives.
 rdrain_bus vin drain 0.0614 ; drain bus, vin pin to the units
-rsource_bus source kelvin 0.0057 ; source plate, units to the Kelvin tap
-rkelvin_bus kelvin vout 0.0029 ; source plate, Kelvin tap to the vout pin
+rsource_bus source plate 0.0057 ; source plate, units to the Kelvin tap's place
+rkelvin_bus plate vout 0.0029 ; source plate, Kelvin tap's place to the vout pin
+rkelvin_route kelvin_route kelvin 5.2361 ; Kelvin route, plate to the kelvin pin beside its resistor
 rsense_bus sense_units sense 0.2164 ; sense route, sense units to the sense pin
 
 * FEEDBACK DIVIDER

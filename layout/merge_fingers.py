@@ -1,8 +1,15 @@
+import re
 import sys
 from decimal import Decimal, InvalidOperation
 
 MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
-CAPACITORS = {"cap_cmim"}
+# signoff ties each floating net to ground through 1e15 Ohm. Magic finds one under the Kelvin
+# resistor of pass_sense.
+FLOAT = re.compile(r"rfloat\d+\s+\S+\s+0\s+1e15", re.I)
+
+# Kit devices that the schematic lists one by one, with their terminal count and parameters.
+PASSIVES = {"cap_cmim": (2, {"w", "l"}), "rsil": (3, {"w", "l", "b", "m"}), "rppd": (3, {"w", "l", "b", "m"}),
+            "rhigh": (3, {"w", "l", "b", "m"})}
 JUNCTIONS = ["ad", "pd", "as", "ps"]
 FINGER = ["w", "l", "ng", "pre_layout"]
 SUFFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3}
@@ -61,23 +68,28 @@ def parse_device(line):
     return key, totals
 
 
-def check_capacitor(line):
-    """A kit MIM unit: two plates, the model and its w and l, each given once."""
+def passive_model(line):
+    """The kit MIM or resistor that a line instantiates, or None."""
     fields = line.split()
-    if len(fields) != 6 or fields[3].lower() not in CAPACITORS:
-        raise NetlistError(f"not a known capacitor: {line}")
+    for model, (terminals, _) in PASSIVES.items():
+        if len(fields) > terminals + 1 and fields[terminals + 1].lower() == model:
+            return model
+    return None
+
+
+def check_passive(line, model):
+    """Its terminals, then its parameters, each given once and each of the kit's."""
+    terminals, known = PASSIVES[model]
+    fields = line.split()
     parameters = {}
-    for field in fields[4:]:
+    for field in fields[terminals + 2:]:
         key, equals, text = field.partition("=")
         key = key.lower()
-        if not equals or key in parameters or key not in ("w", "l"):
+        if not equals or key in parameters or key not in known:
             raise NetlistError(f"unexpected parameter {field!r}: {line}")
         parameters[key] = parse_value(text)
-
-
-def is_capacitor(line):
-    fields = line.split()
-    return len(fields) > 3 and fields[3].lower() in CAPACITORS
+    if not {"w", "l"} <= set(parameters):
+        raise NetlistError(f"missing w or l: {line}")
 
 
 def device_lines(sets, first_number, taken, unit_fingers=None):
@@ -121,9 +133,9 @@ def logical_lines(text):
 # Fingers with the same drain, gate, source, bulk, model, w, l, ng and pre_layout become one
 # instance with m copies of the finger, whose junction areas and perimeters are the fingers'
 # mean. A device with all four terminals on one net is a shorted dummy and is dropped, since it
-# carries no current and no charge. Comments, dot lines, capacitors and the kit's MIM units are
-# copied unchanged, since the schematic lists every MIM unit as its own device. Anything else
-# stops the script.
+# carries no current and no charge. Comments, dot lines, capacitors, signoff's ties of floating
+# nets and the kit's MIM units and resistors are copied unchanged, since the schematic lists each of those as its own device.
+# Anything else stops the script.
 #
 # The set is not one device of summed w and ng: the kit's PSP card puts rgo = 35 Ohm into the
 # gate of every instance whatever its ng. One such device put 37 Ohm in series with the 62 pF
@@ -145,8 +157,8 @@ def merge(text, unit_fingers=None):
     taken = set()
     for line, raw in logical_lines(text):
         head = line.lstrip()[:1].lower()
-        if head == "x" and is_capacitor(line):
-            check_capacitor(line)
+        if head == "x" and passive_model(line):
+            check_passive(line, passive_model(line))
             taken.add(line.split()[0].lower())
             output.extend(raw)
         elif head == "x":
@@ -162,7 +174,7 @@ def merge(text, unit_fingers=None):
                     sets[key][name] += totals[name]
             else:
                 sets[key] = totals
-        elif head in ("", "*", ".", "c"):
+        elif head in ("", "*", ".", "c") or FLOAT.fullmatch(line.strip()):
             if line.lstrip().lower().startswith(".ends"):
                 sets = None
             output.extend(raw)

@@ -91,19 +91,27 @@ def kit_resistances():
     return sheet, cut
 
 
-# UNIT DEVICE
-def unit_cell():
-    spec, path = BUILD / "pass_sense_unit.json", BUILD / "pass_sense_unit.gds"
-    spec.write_text(json.dumps({"pass_sense_unit": ["nmosHV", {"w": "216u", "l": "1u", "ng": "12"}]}))
+# KIT DEVICES
+# The pass unit and the Kelvin tap's resistor, made by the kit's PCells in one KLayout run.
+KELVIN_RESISTOR = {"w": "6u", "l": "0.5u"}
+
+
+def kit_cells():
+    spec, path = BUILD / "pass_sense_devices.json", BUILD / "pass_sense_devices.gds"
+    spec.write_text(json.dumps({"pass_sense_unit": ["nmosHV", {"w": "216u", "l": "1u", "ng": "12"}],
+                                "pass_sense_kelvin": ["rsil", KELVIN_RESISTOR]}))
     environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"))
     subprocess.run(["klayout", "-zz", "-rd", f"spec={spec}", "-rd", f"out={path}", "-r", str(ROOT / "layout" / "pcells.py")],
                    check=True, env=environment)
-    unit = next(cell for cell in gdstk.read_gds(str(path)).cells if cell.name == "pass_sense_unit")
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
+    unit, resistor = cells["pass_sense_unit"], cells["pass_sense_kelvin"]
     unit.remove(*unit.labels)
+    resistor.remove(*resistor.labels)
     (left, bottom), (right, top) = gdstk.Cell("bounds").add(
         *[p for p in unit.polygons if (p.layer, p.datatype) == ACTIV]).bounding_box()
     strips = sorted({round(p.bounding_box()[0][0], 3) for p in unit.polygons if (p.layer, p.datatype) == METAL1})
-    return unit, right - left, top - bottom, strips
+    heads = sorted(tuple(map(tuple, p.bounding_box())) for p in resistor.polygons if (p.layer, p.datatype) == METAL1)
+    return unit, right - left, top - bottom, strips, resistor, heads
 
 
 # Cut layer, size, pitch and inset from the pad edge between each metal and the next one up.
@@ -135,12 +143,12 @@ def stack_resistance(cuts, cut):
 def main():
     BUILD.mkdir(parents=True, exist_ok=True)
     sheet, cut = kit_resistances()
-    unit, width, height, strips = unit_cell()
+    unit, width, height, strips, resistor, heads = kit_cells()
     strip_width = 0.29
     centres = [x + 0.08 for x in strips]
 
     library = gdstk.Library(unit=1e-6, precision=5e-9)
-    library.add(unit)
+    library.add(unit, resistor)
     top = gdstk.Cell("pass_sense")
     library.add(top)
 
@@ -234,25 +242,40 @@ def main():
         vias(top, layer, 0.19, 1.0, sense_left[1], join[0] + 0.3, sense_right[0], join[1] - 0.3)
 
     # KELVIN TAP
-    # Taken from the plate at the array's centre through its own via stack, then a narrow Metal2 line
-    # down the channel. It carries only the monitor's and the divider's input current.
+    # Taken from the plate at the array's centre through its own via stack, then a Metal2 line down the
+    # channel to a salicided poly resistor under the array. The resistor makes kelvin a net of its own,
+    # which LVS tells from vout. The route carries only the monitor's and the divider's input current.
     kelvin_y = 3 * ROW_PITCH + (SOURCE_BAND[0] + SOURCE_BAND[1]) / 2
-    box(top, TOP_METAL1, centre - 1.2, kelvin_y - 2.2, centre + 1.2, kelvin_y + 2.2)
-    vias(top, TOP_VIA2, 0.9, 2.2, centre - 0.45, kelvin_y + 0.4, centre + 0.45, kelvin_y + 1.3)
-    vias(top, TOP_VIA1, 0.42, 1.2, centre - 0.21, kelvin_y - 1.5, centre + 0.21, kelvin_y - 1.08)
+    tap = (centre - 1.2, kelvin_y - 3.0, centre + 1.2, kelvin_y + 3.0)
+    box(top, TOP_METAL1, centre - 3.0, kelvin_y - 3.0, centre + 3.0, kelvin_y + 3.0)
+    tap_cuts = {"TopVia2": vias(top, TOP_VIA2, 0.9, 2.2, centre - 2.4, kelvin_y - 2.4, centre + 2.4, kelvin_y + 2.4),
+                "TopVia1": vias(top, TOP_VIA1, 0.42, 0.9, tap[0] + 0.5, tap[1] + 0.5, tap[2] - 0.5, tap[3] - 0.5)}
     for layer in (METAL3, METAL4, METAL5):
-        box(top, layer, centre - 0.5, kelvin_y - 1.8, centre + 0.5, kelvin_y - 0.8)
-    for layer in (VIA2, VIA3, VIA4):
-        vias(top, layer, 0.19, 1.0, centre - 0.095, kelvin_y - 1.395, centre + 0.095, kelvin_y - 1.205)
-    box(top, METAL2, centre - 0.5, BOTTOM, centre + 0.5, kelvin_y - 0.8)
+        box(top, layer, *tap)
+    for layer, name in ((VIA2, "Via2"), (VIA3, "Via3"), (VIA4, "Via4")):
+        tap_cuts[name] = vias(top, layer, 0.19, 0.48, tap[0] + 0.3, tap[1] + 0.3, tap[2] - 0.3, tap[3] - 0.3)
+
+    # Resistor under the channel, below the row 0 ties, with Via1 arrays on pads over its heads
+    resistor_y = -7.5
+    resistor_width = heads[0][1][0] - heads[0][0][0]
+    top.add(gdstk.Reference(resistor, (centre - resistor_width / 2 - heads[0][0][0], resistor_y)))
+    lower_head = (resistor_y + heads[0][0][1], resistor_y + heads[0][1][1])
+    upper_head = (resistor_y + heads[1][0][1], resistor_y + heads[1][1][1])
+    head_pad = 2.0
+    box(top, METAL1, tap[0], upper_head[0], tap[2], upper_head[0] + head_pad)
+    box(top, METAL1, tap[0], lower_head[1] - head_pad, tap[2], lower_head[1])
+    upper_via1 = vias(top, VIA1, 0.19, 0.48, tap[0] + 0.1, upper_head[1] + 0.1, tap[2] - 0.1, upper_head[0] + head_pad - 0.1)
+    lower_via1 = vias(top, VIA1, 0.19, 0.48, tap[0] + 0.1, lower_head[1] - head_pad + 0.1, tap[2] - 0.1, lower_head[0] - 0.1)
+    box(top, METAL2, tap[0], upper_head[0], tap[2], tap[3])
+    box(top, METAL2, tap[0], BOTTOM, tap[2], lower_head[1])
 
     # PORTS
-    # The level above joins vout along the plate's whole bottom edge. The Metal2 vout pin is the Kelvin tap.
+    # The level above joins vout along the plate's whole bottom edge.
     label(top, METAL2, "gate", right_edge + 1.0, BOTTOM, right_edge + 3.0, BOTTOM + 2.0)
     label(top, METAL1, "vss", -4.0, TIE[0], -2.0, TIE[1])
     label(top, TOP_METAL1, "vin", drain_trunk[0], 3 * ROW_PITCH + DRAIN_BAND[0], drain_trunk[0] + 2.0, 3 * ROW_PITCH + DRAIN_BAND[1])
     label(top, TOP_METAL2, "vout", centre - 5.0, BOTTOM, centre + 5.0, BOTTOM + 2.0)
-    label(top, METAL2, "vout", centre - 0.5, BOTTOM, centre + 0.5, BOTTOM + 1.0)
+    label(top, METAL2, "kelvin", tap[0], BOTTOM, tap[2], BOTTOM + 1.0)
     label(top, METAL3, "sense", centre - 1.0, join[0], centre + 1.0, join[1])
 
     library.write_gds(str(BUILD / "pass_sense.gds"))
@@ -314,10 +337,17 @@ def main():
     sense_stack = via1_source + stack_resistance(sense_cuts, cut) + pad
     sense = (join_drop + sense_stack + (lower + upper) / 2) / 4
 
+    # Kelvin route, from the plate through the tap's stack, the Metal2 line and the resistor's pads.
+    # The resistor itself is a device of the netlist.
+    line_width = tap[2] - tap[0]
+    line = sheet["Metal2"] * ((kelvin_y - upper_head[1]) + (lower_head[0] - BOTTOM)) / line_width
+    kelvin_route = stack_resistance(tap_cuts, cut) + line + cut["Via1"] / upper_via1 + cut["Via1"] / lower_via1
+
     print(f"drain bus, vin pin to the units: {drain:.4f} ohm")
     print(f"source bus, units to the vout plate edge: {source:.4f} ohm")
     print(f"Kelvin tap to the vout plate edge: {kelvin:.4f} ohm")
     print(f"sense route, sense units to the sense pin: {sense:.4f} ohm")
+    print(f"Kelvin route, plate to the kelvin pin beside its resistor: {kelvin_route:.4f} ohm")
 
 
 if __name__ == "__main__":

@@ -102,33 +102,37 @@ def test_unit_fingers_refuse_a_broken_unit():
         merge_fingers.merge(CASE.read_text(), unit_fingers=2)
 
 
-MIM_CASE = """* amplifier, a hand-written extraction with MIM units
-.subckt amplifier vin vss inp out
+MIM_CASE = """* amplifier, a hand-written extraction with MIM units and a resistor
+.subckt amplifier vin vss inp out tap
 X0 fold inp tail tail sg13_hv_pmos ad=7.6p pd=40.38u as=13.6p ps=80.68u w=40u l=0.5u pre_layout=0
 X1 tail inp fold tail sg13_hv_pmos ad=13.6p pd=80.68u as=7.6p ps=40.38u w=40u l=0.5u pre_layout=0
 X2 out vss cap_cmim l=50u w=50u
 X3 fold inp tail tail sg13_hv_pmos ad=7.6p pd=40.38u as=13.6p ps=80.68u w=40u l=0.5u pre_layout=0
 X4 out vss cap_cmim l=50u w=50u
 X5 tail tail tail tail sg13_hv_pmos ad=13.6p pd=80.68u as=0 ps=0 w=40u l=0.5u pre_layout=0
+X6 out tap vss rsil w=6u l=0.5u
+Rfloat0 net_1_2 0 1e15
 C0 out vss 2e-15
 .ends amplifier
 """
 
 
-def test_mim_units_kept_and_fingers_merge_into_one_device():
+def test_mim_units_and_resistor_kept_and_fingers_merge_into_one_device():
     merged = merge_fingers.merge(MIM_CASE)
     mos = [line for line in merged.splitlines() if "sg13_hv_pmos" in line]
     assert mos == ["X0 fold inp tail tail sg13_hv_pmos ad=7.6p pd=40.38u as=13.6p ps=80.68u "
                    "w=40u l=0.5u ng=1 m=3 pre_layout=0"]
     assert [line for line in merged.splitlines() if "cap_cmim" in line] == [
         "X2 out vss cap_cmim l=50u w=50u", "X4 out vss cap_cmim l=50u w=50u"]
+    assert "X6 out tap vss rsil w=6u l=0.5u" in merged.splitlines()
+    assert "Rfloat0 net_1_2 0 1e15" in merged.splitlines()
     assert "C0 out vss 2e-15" in merged
 
 
 def test_merged_names_skip_the_mim_units():
     text = MIM_CASE.replace("X2 out vss", "X0 out vss")
     names = [line.split()[0] for line in merge_fingers.merge(text).splitlines() if line.startswith("X")]
-    assert len(names) == len(set(names)) == 3
+    assert len(names) == len(set(names)) == 4
 
 
 @pytest.mark.parametrize("line", [
@@ -137,8 +141,13 @@ def test_merged_names_skip_the_mim_units():
     "X9 out vss cap_cmim l=50u w=5x",
     "X9 out vss cap_cmim l=50u w=50u m=2",
     "X9 out vss mid cap_cmim l=50u w=50u",
+    "X9 out tap vss rsil w=6u",
+    "X9 out tap vss rsil w=6u l=0.5u nf=2",
+    "X9 out tap rsil w=6u l=0.5u",
+    "Rfloat1 out 0 100",
+    "Rfloat1 out vss 1e15",
 ])
-def test_garbled_mim_unit_fails(tmp_path, line):
+def test_garbled_mim_unit_or_resistor_fails(tmp_path, line):
     source = tmp_path / "bad.spice"
     source.write_text(MIM_CASE.replace(".ends", line + "\n.ends"))
     result = subprocess.run([sys.executable, str(SCRIPT), str(source), str(tmp_path / "out.spice")],
