@@ -36,8 +36,9 @@ build/layout/ea.gds: layout/ea.py layout/pcells.py | venv
 build/layout/pass_sense.gds: layout/pass_sense.py layout/pcells.py | venv
 	$(PYTHON) layout/pass_sense.py
 
-# Magic extracts every gate finger as a device. The regulator benches simulate the merged netlist,
-# with one instance for each drawn unit of 12 fingers.
+# Magic extracts every gate finger as a device. The regulator benches and the cell's own rows
+# simulate the merged netlist, with one instance for each drawn unit of 12 fingers. signoff/pass_sense.toml
+# names that netlist, so -D netlist= has signoff extract Magic's own.
 build/extracted/pass_sense.spice: build/layout/pass_sense.gds ip/pass_sense.sp signoff/pass_sense.toml
 	signoff extract signoff/pass_sense.toml pass_sense -D netlist=
 

@@ -304,9 +304,9 @@ The error amplifier and the pass and sense array are drawn by one short gdstk sc
    * - pass_sense
      - 258.5 um × 164.9 um
      - 42,620 um²
-     - 80 pass and 4 sense units in 7 rows of 12, the sense units symmetric about the centre, a slotted TopMetal2 source plate and a Kelvin tap from its centre
+     - 80 pass and 4 sense units in 7 rows of 12, the sense units symmetric about the centre, a slotted TopMetal2 source plate and a Kelvin tap from its centre behind a resistor of its own
 
-The pins are the cells' net labels, placed from the lower-left corner of each cell's bounding box, from ``make layout`` on commit 92289c4, whose layout scripts are those of 7a69be6.
+The pins are the cells' net labels, placed from the lower-left corner of each cell's bounding box, from ``make layout`` on commit f36d97c.
 
 .. include:: layout_pins.rst
 
@@ -315,7 +315,27 @@ In the CI run of 030a82e ``signoff/ea.toml`` and ``signoff/pass_sense.toml`` bot
 - **ea.** Open-loop gain at 1 Hz into 5 pF, the lower of the outputs held at 1.85 V and 2.35 V, 87.3 dB at slow_cold, the lowest corner, against at least 60 dB.
 - **pass_sense.** Sense to pass current ratio against 1/20 at 1 and 20 mA, with the sense source forced to the pass source, within 0.00002% against ±1%.
 
-Extraction is capacitance only, so ``layout/pass_sense.py`` computes the resistance of the array's buses from their drawn widths and lengths and the kit's sheet resistance, and ``ip/regulator.sp`` carries it: 0.0614 Ohm on the drain bus, 0.0057 Ohm from the units to the Kelvin tap, 0.0029 Ohm from the tap to the vout pin and 0.2164 Ohm on the sense route. The divider and the monitor's OTA sense the pass source at the tap. The regulator benches simulate Magic's extraction of the EA and, for the pass array, a netlist that ``layout/merge_fingers.py`` makes of Magic's 1,008 fingers with one instance a drawn unit, because the fingers alone made every regulator bench 5 to 10 times slower.
+That row could not fail on matching. It now takes 3 sigma of 30 mismatch samples, with the sense pin held on the Kelvin tap through the routes' resistances and the divider's current on the tap, and misses its ±1% at both loads (``signoff sim signoff/pass_sense.toml sense_ratio`` on f36d97c).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Mean
+     - Sigma
+     - 3 sigma about the mean
+   * - 20 mA
+     - -0.32%
+     - 0.27%
+     - -1.13 to +0.49%
+   * - 1 mA
+     - +0.42%
+     - 0.59%
+     - -1.33 to +2.18%
+
+Extraction is capacitance only, so ``layout/pass_sense.py`` computes the resistance of the array's buses from their drawn widths and lengths and the kit's sheet resistance, and ``ip/regulator.sp`` carries it: 0.0614 Ohm on the drain bus, 0.0057 Ohm from the units to the Kelvin tap's place, 0.0029 Ohm from there to the vout pin, 5.2361 Ohm on the Kelvin route and 0.2164 Ohm on the sense route. The divider and the monitor's OTA sense the pass source at the kelvin pin. The tap reaches it through a 6 um by 0.5 um rsil of about 2 Ohm, which makes kelvin a net of its own for LVS. Extraction gives the units and the plate one node, so the benches take the tap at the units and read 0.11 mV more load regulation at 20 mA than the layout gives.
+
+Magic's netlists have an instance for each gate finger, and each instance draws its own mismatch. The regulator benches therefore simulate netlists that ``layout/merge_fingers.py`` makes of them: the EA's with one instance for each schematic device, and the pass array's with one instance for each of its 84 drawn units. Both draw mismatch as their schematics do, and the pass array's also keeps the regulator benches from running 5 to 10 times slower.
 
 ``make layout-plot`` draws the pictures below.
 
