@@ -14,17 +14,19 @@ rsense_bus sense_units sense 0.2164
 
 * LOAD, DIVIDER AND MONITOR
 * The load holds the vout pin at 1.2 V. The divider draws its 5 uA through the Kelvin route, and the
-* monitor's OTA holds the sense pin on kelvin, here ideally.
+* monitor's OTA holds the sense pin on kelvin, here ideally. The pass current is the load's and the
+* divider's, since both leave the pass units.
 vvout vout 0 1.2
-idivider kelvin 0 5u
+vdivider kelvin divider 0
+idivider divider 0 5u
 esense sense_drive 0 kelvin 0 1
 vsense sense sense_drive 0
 vgate gate 0 2.5
 
 .control
-save i(vvout) i(vsense)
+save i(vvout) i(vdivider) i(vsense)
 dc vgate 1.5 3.6 2m
-let pass = i(vvout)
+let pass = i(vvout) + i(vdivider)
 let sensed = i(vsense)
 meas dc sense_high find sensed when pass=20m
 meas dc sense_low find sensed when pass=1m

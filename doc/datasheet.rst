@@ -159,7 +159,7 @@ Every one of the 10,000 dies lies within ±2% after trim, none takes code 0000 o
 Mismatch runs
 ^^^^^^^^^^^^^
 
-Two long sample runs stay outside CI. Both use the schematics, and each names the commit it ran on.
+Two long sample runs stay outside CI, and each names the commit it ran on. The trim run simulates the extracted EA and pass array, whose merged netlists draw mismatch once for each schematic device, and the monitor run uses the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -170,22 +170,22 @@ Two long sample runs stay outside CI. Both use the schematics, and each names th
      - Run
    * - Feedback node before trim, code 1000, 27 C, 3.3 V, sigma
      - 0.85%
-     - 1.09%, missed (range -2.28 to +2.52%)
-     - ``make trim-samples``, 100 samples at tt, commit b3b3434
+     - 1.09%, missed (range -2.59 to +2.29%)
+     - ``make trim-samples JOBS=2``, 100 samples at tt, extracted, commit c9f944d
    * - EA offset, sigma
      - 1 mV
-     - 1.23 mV, missed (range -3.34 to +2.91 mV)
+     - 1.29 mV, missed (range -2.97 to +3.51 mV)
      - ``make trim-samples``, as above
    * - Output error after trim at 27 C, 1.2 V, 1 mA, -20 to 85 C, 3.0 to 3.6 V
      - within ±2%
-     - -0.71 to +0.83%, sigma 0.26%
+     - -0.71 to +0.92%, sigma 0.28%
      - ``make trim-samples``, as above
    * - Monitor ratio error, 3 sigma at 1 mA (the widest load)
      - 3.5%
      - 3.22% at 1.2 V and 3.19% at 1.0 V, worst sample -4.14%
      - ``make imon-samples``, 200 samples at slow_cold, commit 324cc57
 
-The pre-trim spread and the EA offset are wider than the plan's budgets, and the trim range row of the table still leaves margin at 3 sigma on the nearer side at every corner. The EA offset is read as fb minus vref at the trim condition, since the loop's gain leaves under 0.1 mV of its own error there.
+The pre-trim spread and the EA offset are wider than the plan's budgets, and the trim range row of the table still leaves margin at 3 sigma on the nearer side at every corner. The EA offset is read as fb minus vref at the trim condition, since the loop's gain leaves under 0.1 mV of its own error there. The schematic run of b3b3434 read 1.23 mV for the EA offset and the same 1.09% before trim, so the merged EA keeps the schematic's spread, where Magic's netlist of a draw for each finger had cut the input pair's length-mismatch offset from about 0.45 to 0.16 mV.
 
 Trim procedure and test modes
 -----------------------------
@@ -315,23 +315,26 @@ In the CI run of 030a82e ``signoff/ea.toml`` and ``signoff/pass_sense.toml`` bot
 - **ea.** Open-loop gain at 1 Hz into 5 pF, the lower of the outputs held at 1.85 V and 2.35 V, 87.3 dB at slow_cold, the lowest corner, against at least 60 dB.
 - **pass_sense.** Sense to pass current ratio against 1/20 at 1 and 20 mA, with the sense source forced to the pass source, within 0.00002% against ±1%.
 
-That row could not fail on matching. It now takes 3 sigma of 30 mismatch samples, with the sense pin held on the Kelvin tap through the routes' resistances and the divider's current on the tap, and misses its ±1% at both loads (``signoff sim signoff/pass_sense.toml sense_ratio`` on f36d97c).
+That row could not fail on matching. It now takes 3 sigma of 30 mismatch samples, with the sense pin held on the Kelvin tap through the routes' resistances and the divider's current on the tap, and misses its ±1% at both loads (``signoff sim signoff/pass_sense.toml sense_ratio``, the bench as committed after e642f06).
 
 .. list-table::
    :header-rows: 1
 
    * - Load
+     - Without mismatch
      - Mean
      - Sigma
      - 3 sigma about the mean
    * - 20 mA
-     - -0.32%
+     - -0.25%
+     - -0.35%
      - 0.27%
-     - -1.13 to +0.49%
+     - -1.16 to +0.47%
    * - 1 mA
-     - +0.42%
-     - 0.59%
-     - -1.33 to +2.18%
+     - +0.08%
+     - -0.08%
+     - 0.58%
+     - -1.83 to +1.68%
 
 Extraction is capacitance only, so ``layout/pass_sense.py`` computes the resistance of the array's buses from their drawn widths and lengths and the kit's sheet resistance, and ``ip/regulator.sp`` carries it: 0.0614 Ohm on the drain bus, 0.0057 Ohm from the units to the Kelvin tap's place, 0.0029 Ohm from there to the vout pin, 5.2361 Ohm on the Kelvin route and 0.2164 Ohm on the sense route. The divider and the monitor's OTA sense the pass source at the kelvin pin. The tap reaches it through a 6 um by 0.5 um rsil of about 2 Ohm, which makes kelvin a net of its own for LVS. Extraction gives the units and the plate one node, so the benches take the tap at the units and read 0.11 mV more load regulation at 20 mA than the layout gives.
 

@@ -16,3 +16,4 @@ Pass and sense array
 - The first DRC run reported one Slt.c.TM2 error, because the solid 259 um by 163 um TopMetal2 source plate was wider than the kit's 30 um without slits. We added 3 um by 3 um slits on the kit's slit layer in every row's drain band, about 23.6 um apart and clear of the TopVia2 arrays. The slits add about 2% to the plate's resistance in each row that they cross, and the printed bus resistances include them.
 - The Kelvin tap was labelled vout on Metal2 beside the TopMetal2 vout pin, 37 Ohm from the plate through single vias, so LVS could not tell it from the power pin. To signoff's LVS two port labels on one metal net are shorted ports, and Magic extracts the kit's metal resistor marker as an ideal resistor, which signoff takes for a wire. The tap is now a port of its own, kelvin, behind a 6 um by 0.5 um rsil of about 2 Ohm under the array, and its route has via arrays and a 2.4 um Metal2 line, 5.2 Ohm in all.
 - The sense ratio row forced the sense and pass sources to one voltage with no mismatch and read 0.00002%, so it could not fail on matching. It now takes 3 sigma of 30 samples with the routes' resistances and the divider's current in, and misses its ±1% at both loads. It stands in ``signoff/pending`` with its figures.
+- The first bench of the sampled rows counted the load's current alone as the pass current. The divider's 5 uA also leaves the pass units, through the tap, and read as +0.5% at 1 mA. The bench now adds it.
