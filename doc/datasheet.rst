@@ -315,7 +315,7 @@ In the CI run of 030a82e ``signoff/ea.toml`` and ``signoff/pass_sense.toml`` bot
 - **ea.** Open-loop gain at 1 Hz into 5 pF, the lower of the outputs held at 1.85 V and 2.35 V, 87.3 dB at slow_cold, the lowest corner, against at least 60 dB.
 - **pass_sense.** Sense to pass current ratio against 1/20 at 1 and 20 mA, with the sense source forced to the pass source, within 0.00002% against ±1%.
 
-That row could not fail on matching. It now takes 3 sigma of 30 mismatch samples, with the sense pin held on the Kelvin tap through the routes' resistances and the divider's current on the tap, and misses its ±1% at both loads (``signoff sim signoff/pass_sense.toml sense_ratio``, the bench as committed after e642f06).
+That row could not fail on matching. It now takes 3 sigma of 30 mismatch samples, with the sense pin held on the Kelvin tap through the routes' resistances and the divider's current on the tap, and misses its ±1% at both loads (``signoff sim signoff/pass_sense.toml sense_ratio`` on 77054a3).
 
 .. list-table::
    :header-rows: 1
