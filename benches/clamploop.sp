@@ -1,4 +1,4 @@
-clamp loop gain while the clamp sinks a current pushed into VOUT, opened at the clamp's shunt and vout
+clamp loop gain while the clamp sinks a current pushed into VOUT, opened at the clamp's shunt and vout, fast path {armed}
 .include ../ip/bgr.sp
 .include ../ip/regulator.sp
 
@@ -32,6 +32,12 @@ rmux_bias ibias_mux 0 100k
 vbreak vout shunt dc 0 ac 1
 ibreak 0 vout dc 0 ac 0
 
+* FAST PATH
+* With armed = 1 the one-shot's timing node is held at ground, so the fast path stays armed and
+* shares the shunt gate with the slow amplifier, as it does for the first microseconds of a push.
+rarm xreg.xclamp.disarm 0 {armed > 0.5 ? 1 : 1e15}
+varmed armed 0 {armed}
+
 * LOAD AND PUSH
 * The pass device is off while the clamp sinks, so the push less the load flows into the clamp.
 iload vout 0 100u
@@ -39,10 +45,12 @@ ipush 0 vout {ipush}
 cload vout 0 {cload}
 
 .control
-save v(vout) v(shunt) i(vbreak) v(xbgr.xcore.nb) v(xbgr.xcore.nr)
+save v(vout) v(shunt) v(armed) i(vbreak) v(xbgr.xcore.nb) v(xbgr.xcore.nr)
 op
 let ptat = v(xbgr.xcore.nb) - v(xbgr.xcore.nr)
-if abs(v(vout)/1.26 - 1) < 0.03 and ptat > 0.03 and ptat < 0.08
+* The armed fast path holds VOUT near its trip of about 1.23 V, the slow amplifier near 1.26 V.
+let level = 1.26 - 0.03*v(armed)
+if abs(v(vout)/level - 1) < 0.03 and ptat > 0.03 and ptat < 0.08
   set sinking
 end
 
