@@ -1,9 +1,8 @@
 * clamp
 .subckt clamp vin vss vout vref ibias shunt
 
-* One shunt device, whose gate is driven by a one-shot fast path and held by a Miller-compensated
-* slow amplifier. shunt carries its drain and the Miller capacitor. The level above ties it to vout,
-* and every loop through the clamp passes that pair, which is the clamp loop's break.
+* shunt carries the drains of both shunt devices and the Miller capacitor. The level above ties it to
+* vout, and every loop through the clamp passes that pair, which is the clamp loop's break.
 
 * TAP STRING
 * Twenty-eight equal units put the fast tap at 21/28 and the slow tap at 20/28 of VOUT whatever
@@ -65,59 +64,54 @@ xfollower_load follow_gate pbias vin vin sg13_hv_pmos w=32u l=0.5u ng=8 ; eight 
 xfollower_sink source follow_gate vss vss sg13_hv_nmos w=4u l=0.6u ng=1 ; gm/ID 10 at L=0.6u (tt table), 7.5 uA at rest, VGS high enough for xcascode
 
 * DETECTOR
-* xsense rests near 3 uA against a 6 uA load, so the fast path stays off until tap_fast is well above
-* vref. The surplus flows through xlimit into the gate pull-down mirror.
+* xsense is one unit against two follower units, so it rests near 3 uA against a 4.5 uA load and
+* takes over detect once tap_fast is about 18 mV above vref, at 1.224 V of VOUT.
 xsense detect tap_fast source vss sg13_hv_nmos w=20u l=1u ng=1 ; copy of xfollower1, 3 uA at rest
-xdetect_load detect pbias vin vin sg13_hv_pmos w=48u l=0.5u ng=12 ; twelve units of xbias_upper, 6 uA
+xdetect_load detect pbias vin vin sg13_hv_pmos w=36u l=0.5u ng=9 ; nine units of xbias_upper, 4.5 uA
 
-* GATE PULL-DOWN
-* At rest the detector's surplus pulls the shunt gate down, which keeps it off against the
-* injector's idle current. A larger mirror ratio made the armed loop unstable.
-xlimit pull_mirror shift detect vin sg13_hv_pmos w=4u l=0.5u ng=1 ; copy of xbias_upper, 3 uA at rest
-xpull_diode pull_mirror pull_mirror vss vss sg13_hv_nmos w=2u l=2u ng=1 ; gm/ID 12 at L=2u (tt table), 3 uA
-xpull gate pull_mirror vss vss sg13_hv_nmos w=2u l=2u ng=1 ; copy of xpull_diode
+* DETECT LIMIT
+* At rest the surplus of about 1.5 uA flows through xlimit, which holds detect one VSG below VIN
+* rather than at VIN. detect then falls only a few hundred mV to turn the driver on.
+xlimit vss shift detect vin sg13_hv_pmos w=4u l=0.5u ng=1 ; copy of xbias_upper, 1.5 uA at rest
 
-* INJECTOR
-* xinject copies xinject_diode, and xinject_resistor adds the detector's excess current times 40 kOhm
-* to its gate drive, so the injected current grows faster than exponentially above the trip.
-xinject_sink inject_bias ibias vss vss sg13_hv_nmos w=9.6u l=4u ng=1 ; 3/5 of the EA bias device, 3 uA
-xinject_diode inject_bias inject_bias vin vin sg13_hv_pmos w=24u l=0.5u ng=6 ; six units of xbias_upper, pre-bias of xinject
-xinject_resistor inject_bias detect vss rppd w=0.5u l=40u b=0 ; about 40 kOhm, gain from detector current to injector drive
-xenable inject_supply disarm vin vin sg13_hv_pmos w=40u l=0.5u ng=4 ; ten units of xbias_upper, small drop at 1 mA
-xinject gate detect inject_supply vin sg13_hv_pmos w=24u l=0.5u ng=6 ; copy of xinject_diode, 2 uA idle into the gate
+* DRIVER
+xenable drive_supply disarm vin vin sg13_hv_pmos w=40u l=0.5u ng=1 ; ten units of xbias_upper, wider than xdrive so it adds little drop
+xdrive drive detect drive_supply vin sg13_hv_pmos w=24u l=0.5u ng=1 ; six units of xbias_upper, under the 5 uA of xdrive_sink at rest
+xdrive_sink drive ibias vss vss sg13_hv_nmos w=16u l=4u ng=1 ; copy of the EA bias device, 5 uA holds drive at ground at rest
+xdrive_diode drive drive vss vss sg13_hv_nmos w=5u l=0.45u ng=1 ; gm/ID 3 at L=0.45u (tt table), half a shunt finger, bounds drive below 2 V
+xshunt shunt drive vss vss sg13_hv_nmos w=100u l=0.45u ng=10 ; 20 times xdrive_diode
 
 * DISARM
-* A steady shunt current above about 100 uA charges disarm through xdisarm_sense, and xenable then cuts
-* the injector. The gate keeps its charge and the slow amplifier takes over at 1.26 V.
-xdisarm_sense disarm_mirror gate vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; 1/200 of xshunt
-xdisarm_mirror disarm_mirror disarm_mirror vin vin sg13_hv_pmos w=4u l=0.5u ng=1 ; copy of xbias_upper
+* The fast path is a one-shot. While detect is low, xdisarm_source charges disarm until xenable
+* cuts the driver's supply, so a steady overload is left to the slow amplifier. xdisarm_leak rearms
+* the path once VOUT is back under the fast trip.
+* A small steady push holds detect only part way down, where xdisarm_source gives less than the leak
+* and the fast path would regulate VOUT on its own, a loop with no phase margin. xdisarm_sense copies
+* the shunt current, so any shunt current above about 50 uA disarms the path within a few us.
+* xdisarm_limit caps that charge at 2 uA, so a release still gets the whole one-shot.
+xdisarm_source disarm detect vin vin sg13_hv_pmos w=1u l=4u ng=1 ; long and narrow, so a 20 ns release leaves the driver on
+xdisarm_leak disarm ibias vss vss sg13_hv_nmos w=1.6u l=4u ng=1 ; copy of xbias_sink, 0.5 uA
+xdisarm_cap disarm vss cap_cmim w=26u l=26u ; 1.0 pF, sets the one-shot time with xdisarm_source
+xdisarm_sense disarm_mirror drive vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; a fifth of xdrive_diode, 1/100 of the shunt current
+xdisarm_mirror disarm_mirror disarm_mirror vin vin sg13_hv_pmos w=4u l=0.5u ng=1 ; copy of xbias_upper, off at rest with drive at ground
 xdisarm_limit charge_top pbias vin vin sg13_hv_pmos w=16u l=0.5u ng=4 ; four units of xbias_upper, caps the charge at 2 uA
 xdisarm_charge disarm disarm_mirror charge_top vin sg13_hv_pmos w=4u l=0.5u ng=1 ; copy of xdisarm_mirror
-xdisarm_leak disarm ibias vss vss sg13_hv_nmos w=1.6u l=4u ng=1 ; copy of xbias_sink, 0.5 uA rearms
-xdisarm_cap disarm vss cap_cmim w=26u l=26u ; 1.0 pF, about 1 us of one-shot
-
-* GATE FLOOR
-* xfloor holds the shunt gate a little under the replica's level, where the shunt draws 1 to 4 uA.
-xreplica_feed floor_bias pbias vin vin sg13_hv_pmos w=4u l=0.5u ng=1 ; copy of xbias_upper, 0.5 uA
-xfloor_diode floor_bias floor_bias replica vss sg13_hv_nmos w=4u l=1u ng=1 ; copy of xfloor
-xreplica replica replica vss vss sg13_hv_nmos w=20u l=0.45u ng=2 ; two fingers of xshunt at 25 nA a micron
-xfloor vin floor_bias gate vss sg13_hv_nmos w=4u l=1u ng=1 ; gm/ID 25 at L=1u (tt table), 3 to 6 uA at rest
 
 * SLOW AMPLIFIER
-* A two-stage shunt regulator whose second stage is xshunt. It holds tap_slow at vref, which is VOUT at
-* 1.26 V, above the fast trip.
-xtail_slow common_slow pbias vin vin sg13_hv_pmos w=48u l=0.5u ng=12 ; twelve units of xbias_upper, 6 uA
-xinput_sense mirror_slow tap_slow common_slow vin sg13_hv_pmos w=20u l=1u ng=1 ; gm/ID 19 at L=1u (tt table), 3 uA
-xinput_ref gate vref common_slow vin sg13_hv_pmos w=20u l=1u ng=1 ; copy of xinput_sense
-xmirror_diode mirror_slow mirror_slow vss vss sg13_hv_nmos w=4u l=2u ng=1 ; gm/ID 15 at L=2u (tt table)
-xmirror_out gate mirror_slow vss vss sg13_hv_nmos w=4u l=2u ng=1 ; copy of xmirror_diode
-xmiller shunt gate cap_cmim w=32u l=32u ; Cm 1.5 pF, sets both loops' unity-gain frequency
-
-* SHUNT
-xshunt shunt gate vss vss sg13_hv_nmos w=200u l=0.45u ng=20 ; gm/ID 5 at L=0.45u (tt table) at 5 mA
+* A two-stage shunt regulator with Miller compensation. It holds tap_slow at vref, which is VOUT at
+* 1.26 V, above the fast trip, so the fast path stays disarmed while it sinks. The Miller capacitor
+* places the unity-gain frequency at gm of the input pair over 2 pi Cm, whatever the load capacitance.
+xtail_slow common_slow pbias vin vin sg13_hv_pmos w=32u l=0.5u ng=8 ; eight units of xbias_upper, 4 uA
+xinput_sense mirror_slow tap_slow common_slow vin sg13_hv_pmos w=20u l=1u ng=1 ; gm/ID 19 at L=1u (tt table), 2 uA
+xinput_ref slow_gate vref common_slow vin sg13_hv_pmos w=20u l=1u ng=1 ; copy of xinput_sense
+xmirror_diode mirror_slow mirror_slow vss vss sg13_hv_nmos w=4u l=2u ng=1 ; gm/ID 15 at L=2u (tt table), 2 uA
+xmirror_out slow_gate mirror_slow vss vss sg13_hv_nmos w=4u l=2u ng=1 ; copy of xmirror_diode
+xmiller shunt slow_gate cap_cmim w=26u l=26u ; Cm 1.0 pF, four times the gate load of xslow_shunt
+xslow_shunt shunt slow_gate vss vss sg13_hv_nmos w=200u l=0.45u ng=20 ; gm/ID 5 at L=0.45u (tt table) at 5 mA, gate under 1.3 V at slow_cold
 
 * WIRE LOADS
-cwire_detect detect vss 5f ; detector to injector gate
-cwire_gate gate vss 40f ; gate line along the shunt fingers and to both paths
+cwire_detect detect vss 5f ; detector to driver gate
+cwire_drive drive vss 30f ; gate line along the shunt fingers
+cwire_slow_gate slow_gate vss 10f ; amplifier to shunt gate
 
 .ends clamp
