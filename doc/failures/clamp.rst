@@ -122,6 +122,53 @@ Vref kick
   charge from the driver through 37 fF came too late, because the kick has grown to about 7 mV by
   the time the fast path trips.
 
+One shunt gate
+--------------
+
+The review of the drawn core asked for one shunt gate, driven by the fast path and held by the
+slow amplifier, resting just under threshold from a replica. We tried three circuits on that plan.
+Attempts 1 and 2 were measured with a scratch deck of the regulator with an ideal 0.9 V reference and
+the push at 2 us, attempt 3 with signoff. Push figures are for 5 mA in 100 ns at 5 pF unless named.
+
+- Attempt 1. The detector's excess current flowed through a PMOS diode and 40 kOhm, and a copy of
+  the diode injected into the gate, so the injected current grew faster than exponentially. A
+  source follower from a one-finger replica set the gate's rest level, and Cm was 1 pF. At slow_cold
+  VOUT peaked at 1.35 to 1.43 V and fell to 1.03 to 1.11 V. The detector node, 40 kOhm against about
+  0.2 pF, took some 8 ns to turn the injector on, and the gate then overshot. Pre-biasing the
+  injector nearer conduction lowered the peak to 1.31 V, but the only pull-down on the gate at rest
+  was the slow amplifier's, so the armed trip fell to 1.202 to 1.218 V (DC sweep of VOUT) and at
+  fast_hot the shunt drew 5 mA at rest.
+- Attempt 2. The detector's surplus current at rest now pulled the gate down through a 1:4 mirror,
+  and the fast tap's capacitive divider passed 95% of VOUT instead of 75%. The peak was 1.326 V at
+  slow_cold, 1.330 V at tt and 1.340 V at fast_hot, the lowest VOUT 1.12 V, and the release peak
+  1.321 V at tt. Held armed, the clamp loop had 8.4 degrees at 18 MHz (`signoff sim
+  signoff/cruxquiet.toml clamploop --corner slow_cold`, 0.5 mA, 40 pF). The mirror multiplied the
+  detector's gm by four, and the fast loop crossed above the shunt's second pole, gm over CL, which
+  is near 18 MHz at 0.5 mA and 40 pF.
+- Attempt 3 (commit d72cded). Mirror ratio 1, Cm 1.5 pF, a 6 uA detector load and the plain tap
+  divider. Held armed, the worst case reads 51.7 degrees (clamploop as above), and at rest the shunt
+  draws 1.6 to 6.8 uA with the armed trip at 1.212 to 1.224 V. At slow_cold (`signoff sim signoff/cruxquiet.toml clampsink
+  release --corner slow_cold`) the results were:
+
+  ============================ ========= =========
+  Figure                        5 pF      40 pF
+  ============================ ========= =========
+  push_peak_v, 0.5 mA           1.289 V   1.286 V
+  push_peak_v, 5 mA             1.384 V   1.364 V
+  push_min_v, 5 mA              1.146 V   1.133 V
+  push_ripple_mv, 5 mA          40.9      40.9
+  release vout_peak_v           1.375 V   1.375 V
+  ============================ ========= =========
+
+  The push peak fell from 2.26 V, but the release peak rose from 1.31 V. The gate must rise 0.6 to
+  1 V across Cm and its own capacitance, about 1.8 pF, and the injector turns on only after the
+  detector node has fallen through its RC, 10 to 20 ns after the edge. The old fast path drove a
+  diode-loaded gate with a 1:20 mirror and had no integrating node to charge. A 600 um shunt with
+  a matching replica lowered the release peak only to 1.365 V at tt.
+- We kept the two-shunt clamp, which meets release_peak, and reverted the circuit. The injector
+  needs a drive node of low impedance, which costs detector current, or a boost that acts only far
+  above the armed level, so that the armed loop keeps its margin.
+
 Open
 ----
 
@@ -130,7 +177,7 @@ Open
   the margin is thin. A lasting fix belongs to the EA (limit the swing of its tail and fold_mirror at
   the rail) or to the reference filter.
 - A push into VOUT peaks at 1.6 to 2.3 V against 1.32 V at every corner, and with a 10 us rise at tt
-  as well as with 100 ns. The fast path trips first, at 1.224 V, and oscillates in its linear range
+  as well as with 100 ns. The one-gate clamp of the section above is not built yet. The fast path trips first, at 1.224 V, and oscillates in its linear range
   until the shunt current disarms it. At 0.5 mA the peak comes as the path disarms: the slow
   amplifier sinks only above 1.26 V, so nothing sinks the push for a moment, and 0.4 mA charges 5 pF
   at 80 V/us, far faster than the slow loop, which crosses unity near 3 MHz, can follow.
