@@ -177,7 +177,10 @@ Open
   the margin is thin. A lasting fix belongs to the EA (limit the swing of its tail and fold_mirror at
   the rail) or to the reference filter.
 - A push into VOUT peaks at 1.6 to 2.3 V against 1.32 V at every corner, and with a 10 us rise at tt
-  as well as with 100 ns. The one-gate clamp of the section above is not built yet. The fast path trips first, at 1.224 V, and oscillates in its linear range
+  as well as with 100 ns. The one-gate clamp of the section above is not built yet.
+- With the fast path held armed, the two-shunt clamp's loop reads -77 to -15 degrees, or has no
+  phase crossing above unity gain to read, and VOUT swings 186 to 781 mV while armed and dips to
+  1.018 V (`signoff sim signoff/cruxquiet.toml clampsink clamploop --corner tt,slow_cold,fast_hot`). The fast path trips first, at 1.224 V, and oscillates in its linear range
   until the shunt current disarms it. At 0.5 mA the peak comes as the path disarms: the slow
   amplifier sinks only above 1.26 V, so nothing sinks the push for a moment, and 0.4 mA charges 5 pF
   at 80 V/us, far faster than the slow loop, which crosses unity near 3 MHz, can follow.
