@@ -165,3 +165,51 @@ The gate capacitor changes the loop that DR-6 placed, so its cases were worked a
      - The model's gate node would leave out the new cell and read the 10 MHz rejection 2 dB low.
      - The gate capacitor is a cell of its own, which the model bench runs alone for its capacitance.
      - model bench at every corner, which prints the model's and the transistors' PSRR at 10 MHz
+
+Review of the drawn core, the model and the datasheet
+-----------------------------------------------------
+
+The landing with the EA and the pass array drawn, the model and the datasheet was reviewed by reading and by one-corner runs on the extracted netlists. The figures below come from the ``signoff sim`` runs named in each row and in the failure notes, on the extracted EA and pass array with the other cells as schematics. The CI run named in the README's table gives every row at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covering bench or test
+   * - W-1
+     - A push of 5 mA into VOUT in 100 ns at slow_cold and 40 pF peaked VOUT at 2.26 V. When the one-shot fast path disarms, the slow shunt's gate is still low, and nothing sinks the push while it rises.
+     - Not fixed. Three clamps with one shunt gate, driven by the fast path and held by the slow amplifier, were built and measured (Overshoot clamp, section One shunt gate). The best brought the push peak to 1.29 to 1.38 V at slow_cold but raised the release peak from 1.31 to 1.375 V, a row that was met, because its injector starts 10 to 20 ns after the edge. The two-shunt clamp stays, and clampsink_peak stays in ``signoff/pending`` with its figures.
+     - clampsink bench, row clampsink_peak at every corner, both pushes and both loads
+   * - W-2
+     - While the fast path is armed during a push, VOUT oscillated between 1.08 and 1.35 V, and neither bench judged that state.
+     - The benches now judge it. clampsink prints the lowest VOUT and the peak-to-peak VOUT from the push's start, and clamploop holds the fast path armed by grounding its timing node. On the two-shunt clamp all three new figures miss and stand in ``signoff/pending``. The circuit fix is the one of W-1, which is not built.
+     - clampsink rows clampsink_dip (at least 1.14 V) and clampsink_armed_ripple (at most 60 mV); clamploop row clamp_armed_phase_margin (45 degrees), beside clamp_phase_margin for the disarmed path
+   * - W-3
+     - Noise read 80.4 uVrms at fast_hot against the 60 uVrms stretch row, 88% of the power being bandgap flicker under the 2.2 kHz filter pole.
+     - The filter is 64 MOhm of rhigh and 31.1 pF in four MIM devices, a pole near 80 Hz at tt. A timer from the bandgap's mirror holds a bypass switch across the resistor from power-up until about 200 us after the bandgap runs, when vbg is within 0.1% of its final value, and a latch then holds it open. The first bypass, a window comparator on vref against vbg, was held half on by the simulator's shunt offset, and the second opened at low VIN on a slow ramp (Reference filter, attempts 1 and 2). Noise reads 47.3, 41.6 and 54.1 uVrms at tt, slow_cold and fast_hot, and power-up at slow_cold falls from 348 to 38 us. A kick on vref now decays with the filter's 2 ms, and its peak stays within its rows.
+     - noise at three corners; powerup at both ramps; release rows release_vref_kick and release_peak; testmode row test_vref_excursion; bgr row bgr_forced_startup
+   * - W-4
+     - The trim procedure picked code 0000 or 1111 with no error for a die beyond the range, and assumed a 1 GOhm tester, so a 100 MOhm tester left 5.7% of error.
+     - The procedure refuses a die whose nearest code is an end code with more than half a step left, reads the chosen code once more and refuses the die if it moved by half a step, and takes the tester's input resistance as a calibrated value. The model dies count a refused die as a loss.
+     - ``tests/test_trim.py``: dies 5.8% and 20% out in both directions refused, 5.7% trimmed, two tester resistances giving the same code, an uncalibrated tester moving it, a drifting re-read refused in both signs, garbled resistances; ``tests/test_model.py`` and ``tests/test_dies.py`` on the model; the trim bench prints the re-read as feedback_trimmed_v
+   * - W-5
+     - pass_sense's own row forced the sense and pass sources together on identical units and read 0.00002%, so it could not fail on matching.
+     - The row takes 3 sigma of 30 mismatch samples at 20 mA and a second row at 1 mA, with the routes' resistances and the divider's current in the bench. Both miss their ±1% (-1.16% and -1.83 to +1.68%) and stand in ``signoff/pending``. The array keeps the sizes of the monitor's budget, 3.5% at 3 sigma, which the monitor_ratio row holds. The configuration comments say what each netlist draws.
+     - ``signoff/pass_sense.toml`` rows sense_ratio and sense_ratio_1ma
+   * - W-6
+     - The Kelvin tap was labelled vout beside the vout pin, 37 Ohm from the plate through single vias, and LVS could not tell it from the power pin.
+     - kelvin is a port of pass_sense in the schematic, the layout and the regulator. Its route has via arrays and measures 5.2 Ohm. signoff's LVS takes two port labels on one metal net for shorted ports, so the tap leaves the plate through a 2 Ohm rsil, which carries only the divider's 5 uA.
+     - LVS of ``signoff/pass_sense.toml`` with the kelvin port; the planted fault ``tests/faults/sense_on_plate.patch`` still caught
+   * - W-7
+     - The extracted EA kept one instance per gate finger, so its input pair averaged eight mismatch draws and its offset fell to about a third of the schematic's.
+     - ``layout/merge_fingers.py`` merges the EA's extraction into one instance per schematic device, and every regulator bench simulates that netlist. ``make trim-samples`` now runs on the extracted cells. On 100 samples at tt the EA offset sigma reads 1.29 mV (schematic 1.23 mV) and the feedback node before trim 1.09%.
+     - ``make trim-samples``, recorded in the datasheet; ``tests/test_merge_fingers.py``
+   * - W-8
+     - The crossings table predated the gate capacitor, and PSRR at 10 MHz missed at every crossing with no pending row.
+     - ``make crossings`` reran on today's netlists and wrote its table. Every figure that misses at a crossing has its row in ``signoff/pending``.
+     - ``make crossings``, its table in the crossings notes
+
+The crossings of the first landing that stopped the simulator were traced as well. At fast_high_cold the monitor's bias line fell 2.8 V in under a nanosecond when test_en rose and kicked the bandgap, so the monitor's bias switch now ramps its gate over about a microsecond. At fast_low_hot the start-up stopped with a numerical failure in an npn although no node moved faster than 2 V/us, so the bgr and powerup benches limit their step to 0.2 us (Whole macro and trim, section Crossings that stopped the simulator).
