@@ -33,7 +33,10 @@ foreach level 1 0
   if $level eq 0
     alter @vselect[pwl] = [ 0 0 10u 0 ]
   end
-  tran 20n 630u 0 100n
+* The 50 ns step limit is numerical. The reference filter's bypass latch drops its switch gate in
+* about 30 ns some 220 us into the run, which moves vbg by under 1 mV, and with 100 ns an npn of the
+* core then stopped the run at tt with 'timestep too small'.
+  tran 20n 630u 0 50n
   meas tran settled_v avg v(vout) from=590u to=599u
   meas tran vref_v avg v(xdut.vref) from=590u to=599u
   meas tran ptat_v avg v(xdut.xbgr.xcore.nb) from=590u to=599u

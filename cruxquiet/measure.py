@@ -66,6 +66,12 @@ def phase_margin(frequencies, gains):
             share = math.log(low) / (math.log(low) - math.log(high))
             frequency = math.exp(math.log(frequencies[i - 1]) + share * (math.log(frequencies[i]) - math.log(frequencies[i - 1])))
             phase = phases[i - 1] + share * (phases[i] - phases[i - 1])
+            # A second loop that stays closed inside the opened one, such as the coupling of VOUT into
+            # the filtered reference, can give the opened loop a pair of right-half-plane poles. Their
+            # phase lead adds a whole turn below the crossing, so a phase above +180 degrees is taken
+            # back by whole turns, which leaves the angle from -1 and can only lower the margin.
+            while phase > 180.0:
+                phase -= 360.0
             return 180.0 + phase, frequency
     raise MeasureError("the loop gain never falls to unity in the swept range")
 

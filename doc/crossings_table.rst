@@ -12,151 +12,165 @@
      - fast_passives_worst
    * - psrr_100k
      - at least 30 dB
-     - 42.41
-     - 45.03
-     - 41.11
-     - 44.33
-     - 41.97
+     - 42.54
+     - 45.43
+     - 41.02
+     - 44.66
+     - 41.91
    * - load_step_undershoot
      - at most 100 mV
-     - 49.79 to 53.15
-     - 35.19 to 37.28
-     - 54.89 to 57.91
-     - 37.71 to 39.46
-     - 51.74 to 55.02
+     - 50.98 to 53.95
+     - 35.81 to 37.62
+     - 56.25 to 58.83
+     - 38.51 to 39.99
+     - 52.99 to 55.88
    * - load_step_settle
      - at most 2 us
-     - 0.002
+     - 0.014 to 0.02026
      - 0
-     - 0.02534 to 0.02791
+     - 0.07605 to 0.07651
      - 0
-     - 0.014
+     - 0.03764 to 0.03963
    * - phase_margin
      - at least 45 deg
-     - 78.16 to 91.42
-     - 77.39 to 90.21
-     - 80.89 to 92.21
-     - 78.29 to 90.82
-     - 79.94 to 91.53
+     - 441.4 to 452.4
+     - 440.9 to 451.5
+     - 443.9 to 453.4
+     - 441.6 to 452.1
+     - 443.2 to 452.8
+   * - function_typical
+     - at least -3, at most 3 %
+     - -0.2472 to -0.1705
+     - -0.2183 to -0.1317
+     - 0.7438 to 0.8288
+     - -0.1934 to -0.09943
+     - 0.716 to 0.7949
+   * - function
+     - at least -6, at most 6 %
+     - -0.2472 to -0.1705
+     - -0.2183 to -0.1317
+     - 0.7438 to 0.8288
+     - -0.1934 to -0.09943
+     - 0.716 to 0.7949
+   * - startup
+     - at most 500 us
+     - 0 to 28.93
+     - 0 to 24.35
+     - 0 to 42.6
+     - 0 to 26.58
+     - 0 to 39.72
+   * - startup_overshoot
+     - at most 10 %
+     - 0.1523 to 0.2079
+     - 0.1752 to 0.2192
+     - 0.1273 to 0.1944
+     - 0.1645 to 0.2356
+     - 0.1351 to 0.1724
+   * - npn_vce
+     - at most 1.5 V
+     - 0.5444 to 0.5448
+     - 0.7058 to 0.7302
+     - 0.5554 to 0.6175
+     - 0.7127 to 0.7265
+     - 0.5548 to 0.5562
    * - bgr_phase_margin
      - at least 45 deg
-     - 84.8
-     - 82.3
-     - 85.02
-     - 82.78
-     - 84.76
+     - 84.87
+     - 82.44
+     - 85.09
+     - 82.9
+     - 84.84
    * - monitor_phase_margin
      - at least 45 deg
      - 65.71 to 66.28
-     - 65.13 to 65.34
+     - none
      - 66.01 to 66.62
-     - 65.18 to 66.09
-     - 65.94 to 66.61
+     - 65.18 to 66.35
+     - 65.95 to 66.61
    * - psrr_10m
      - at least 20 dB
-     - 17.73 to 17.75 (missed)
-     - 18.02 to 18.05 (missed)
-     - 18.62 to 18.64 (missed)
-     - 17.83 to 17.86 (missed)
-     - 18.77 to 18.79 (missed)
+     - 19.89 to 19.91 (missed)
+     - 20.19 to 20.21
+     - 21.04 to 21.05
+     - 20 to 20.02
+     - 21.2 to 21.21
    * - release_peak
      - at most 1.32 V
-     - 1.289 to 1.328 (missed)
-     - 1.228 to 1.282
-     - 1.301 to 1.357 (missed)
-     - 1.237 to 1.307
-     - 1.291 to 1.327 (missed)
+     - 1.272 to 1.324 (missed)
+     - 1.214 to 1.277
+     - 1.285 to 1.356 (missed)
+     - 1.222 to 1.302
+     - 1.276 to 1.325 (missed)
    * - gain_margin
      - at least 10 dB
-     - 30.89 to 38.02
-     - 28.73 to 37.08
-     - 31.07 to 39.73
-     - 29.71 to 36.83
-     - 30.08 to 39.55
+     - 33.06 to 40.29
+     - 30.96 to 39.39
+     - 33.57 to 42.29
+     - 31.97 to 39.14
+     - 32.54 to 42.1
    * - release_vref_kick
      - at most 9 mV
-     - 2.958 to 8.311
-     - 2.438 to 7.655
-     - 2.421 to 6.45
-     - 2.855 to 7.51
-     - 2.218 to 6.541
+     - 1.837 to 5.069
+     - 1.519 to 4.622
+     - 1.423 to 3.929
+     - 1.768 to 4.525
+     - 1.308 to 3.978
    * - clamp_phase_margin
      - at least 45 deg
-     - 79.88 to 91.13
-     - 73.7 to 87.17
-     - 83.66 to 91.97
-     - 76.2 to 88.1
-     - 80.57 to 88.77
+     - 79.87 to 91.5
+     - 73.71 to 87.25
+     - 83.73 to 92.37
+     - 76.43 to 88.33
+     - 81.08 to 89.11
+   * - bgr_forced_startup
+     - at least 0.846 V
+     - 0.8744
+     - 0.8736
+     - 0.8831
+     - 0.8739
+     - 0.8828
    * - follower_phase_margin
      - at least 45 deg
-     - 86.88 to 91.22
+     - 86.88 to 91.23
      - 86.62 to 90.83
      - 87.52 to 91.25
      - 86.82 to 91.14
      - 87.37 to 90.89
    * - monitor_off_current
      - at most 1 uA
-     - 0.001574
-     - none
-     - 0.00101
-     - 0.0007951
-     - 0.001746
+     - 0.001573
+     - 0.0009102
+     - 0.001008
+     - 0.0007934
+     - 0.001743
    * - crossing_monitor_ratio
      - at least -5, at most 5 %
-     - -0.2357 to 0.8344
+     - -0.3389 to 0.929
+     - -0.4725 to 0.7236
+     - -0.4392 to 0.5888
+     - -0.723 to 0.4878
+     - -0.3331 to 0.8096
+   * - clamp_armed_phase_margin
+     - at least 45 deg
      - none
-     - -0.3286 to 0.5193
-     - -0.5671 to 0.3773
-     - -0.221 to 0.7383
-   * - function_typical
-     - at least -3, at most 3 %
+     - -82.55 to -14.78 (missed)
      - none
-     - -0.02284 to -0.0134
-     - 0.7002 to 0.8795
-     - -0.003278 to 0.006531
-     - 0.6816 to 0.856
-   * - function
-     - at least -6, at most 6 %
      - none
-     - -0.02284 to -0.0134
-     - 0.7002 to 0.8795
-     - -0.003278 to 0.006531
-     - 0.6816 to 0.856
-   * - startup
-     - at most 500 us
      - none
-     - 0 to 236.6
-     - 0 to 356.3
-     - 0 to 239.1
-     - 0 to 354
-   * - startup_overshoot
-     - at most 10 %
-     - none
-     - 0.003485 to 0.7102
-     - 0.001656 to 0.0253
-     - 0.003303 to 0.7166
-     - 0.02618 to 0.02809
-   * - npn_vce
-     - at most 1.5 V
-     - none
-     - 0.706 to 0.7302
-     - 0.5554 to 0.6175
-     - 0.7125 to 0.7265
-     - 0.5549 to 0.5562
-   * - bgr_forced_startup
-     - at least 0.846 V
-     - none
-     - 0.8746
-     - 0.8836
-     - 0.8748
-     - 0.8834
    * - sense_ratio
      - at least -1, at most 1 %
-     - -2e-05 to 0
-     - -2e-05 to 0
-     - -2e-05 to 0
-     - -2e-05 to 0
-     - -2e-05 to 0
+     - -1.062 to 0.4291 (missed)
+     - -1.287 to 0.5201 (missed)
+     - -1.014 to 0.4081 (missed)
+     - -1.21 to 0.4817 (missed)
+     - -1.077 to 0.4396 (missed)
+   * - sense_ratio_1ma
+     - at least -1, at most 1 %
+     - -1.563 to 1.449 (missed)
+     - -2.165 to 1.952 (missed)
+     - -1.517 to 1.424 (missed)
+     - -2.066 to 1.893 (missed)
+     - -1.579 to 1.457 (missed)
    * - ea_gain
      - at least 60 dB
      - 90.31

@@ -43,6 +43,26 @@ def test_three_poles_past_the_crossing_give_a_negative_margin():
     assert margin < 0
 
 
+def right_half_plane_loop(frequencies):
+    """A dominant pole at 1 Hz, a right-half-plane pole pair at 10 Hz and a zero pair at 100 Hz."""
+    return [1e5 * (1 + 1j * f / 100) ** 2 / ((1 - 1j * f / 10) ** 2 * (1 + 1j * f / 1)) for f in frequencies]
+
+
+def test_right_half_plane_poles_give_the_angle_from_minus_one():
+    frequencies = log_sweep(0.01, 1e9)
+    margin, crossing = measure.phase_margin(frequencies, right_half_plane_loop(frequencies))
+    low, high = 1.0, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(right_half_plane_loop([middle])[0]) > 1 else (low, middle)
+    # Unwrapped, the phase at the crossing is 2·atan(f/10) + 2·atan(f/100) - atan(f), near +257 degrees.
+    unwrapped = math.degrees(2 * math.atan(low / 10) + 2 * math.atan(low / 100) - math.atan(low))
+    assert unwrapped > 180
+    assert margin == pytest.approx(unwrapped - 180, abs=0.2)
+    assert margin == pytest.approx(180 + math.degrees(cmath.phase(right_half_plane_loop([low])[0])), abs=0.2)
+    assert crossing == pytest.approx(low, rel=0.01)
+
+
 def test_an_inverted_loop_is_refused():
     frequencies = log_sweep(1, 1e9)
     with pytest.raises(measure.MeasureError, match="not positive"):

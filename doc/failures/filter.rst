@@ -94,3 +94,28 @@ Attempt 3: an absolute threshold and a latch, kept
   as before, and the transient one that ngspice falls back to ended long before the 2 ms filter had
   charged, so VOUT read 0.72 V and no rejection was printed. The test now takes the benches' own
   [spice] options.
+
+After the merge
+---------------
+
+The first clean-clone CI run with this filter (commit c62267c) and ``make crossings`` on the same
+netlists showed three more failures.
+
+- The loop bench read a phase margin of 440.9 to 452.6 degrees. With vref behind 64 MOhm, VOUT's
+  coupling into vref closes a second loop inside the opened one, and the opened loop gains a pair of
+  right-half-plane poles: its phase rises from 0 to +180 degrees by 200 Hz while its magnitude
+  falls. The phase at the crossing then sits a whole turn above the margin's. The loop's
+  encirclements of -1 match the two poles, and the load step, release and selection change benches
+  settle, so the closed loop is stable. The margin measurement now takes a phase above +180 degrees
+  back by whole turns, which can only lower a margin, and reads 80.9 degrees at worst, as before the
+  filter. ``tests/test_measure.py`` has a loop with such a pole pair.
+- The release bench at tt and 40 pF stopped with 'timestep too small' in a start-up npn of the core
+  218 us into the run. Saved at a finer step, the bypass latch drops the switch gate by 1 V in 30 ns
+  there, and vbg dips 0.9 mV. A capacitor on the latch node, alone or behind 1 MOhm to the switch
+  gate, slowed the 50 nA pull-up so much that the switch never closed at power-up, and VOUT stood
+  10 to 21% low at 600 us (``signoff sim signoff/cruxquiet.toml release powerup bgr``, three
+  corners). We kept the latch as it is and limit the release bench's step to 50 ns.
+- The imonloop bench at the crossing fast_high_cold lost its operating point: gmin and source
+  stepping failed, and the transient operating point ended with vbg at 0.76 V and vref at 0.67 V.
+  A ``.nodeset`` of the timer at VIN and the switch gate at vss gives the operating point at once in
+  a scratch copy of the deck. It stands in ``signoff/pending`` until the benches carry such a hint.
