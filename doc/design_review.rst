@@ -189,7 +189,7 @@ The landing with the EA and the pass array drawn, the model and the datasheet wa
      - clampsink rows clampsink_dip (at least 1.14 V) and clampsink_armed_ripple (at most 60 mV); clamploop row clamp_armed_phase_margin (45 degrees), beside clamp_phase_margin for the disarmed path
    * - W-3
      - Noise read 80.4 uVrms at fast_hot against the 60 uVrms stretch row, 88% of the power being bandgap flicker under the 2.2 kHz filter pole.
-     - The filter is 64 MOhm of rhigh and 31.1 pF in four MIM devices, a pole near 80 Hz at tt. A timer from the bandgap's mirror holds a bypass switch across the resistor from power-up until about 200 us after the bandgap runs, when vbg is within 0.1% of its final value, and a latch then holds it open. The first bypass, a window comparator on vref against vbg, was held half on by the simulator's shunt offset, and the second opened at low VIN on a slow ramp (Reference filter, attempts 1 and 2). Noise reads 47.3, 41.6 and 54.1 uVrms at tt, slow_cold and fast_hot, and power-up at slow_cold falls from 348 to 38 us. A kick on vref now decays with the filter's 2 ms, and its peak stays within its rows.
+     - The filter is 64 MOhm of rhigh and 31.1 pF in four MIM devices, a pole near 80 Hz at tt. A timer from the bandgap's mirror holds a bypass switch across the resistor from power-up until about 200 us after the bandgap runs, when vbg is within 0.1% of its final value, and a latch then holds it open. The first bypass, a window comparator on vref against vbg, was held half on by the simulator's shunt offset, and the second opened at low VIN on a slow ramp (Reference filter, attempts 1 and 2). Noise reads 47.3, 41.6 and 54.1 uVrms at tt, slow_cold and fast_hot, and power-up at slow_cold falls from 348 to 38 us. A kick on vref now decays with the filter's 2 ms, and its peak stays within its rows. With vref behind 64 MOhm the opened regulator loop carries a right-half-plane pole pair from VOUT's coupling into vref, and the margin measurement takes its phase back by a whole turn (Reference filter, section After the merge).
      - noise at three corners; powerup at both ramps; release rows release_vref_kick and release_peak; testmode row test_vref_excursion; bgr row bgr_forced_startup
    * - W-4
      - The trim procedure picked code 0000 or 1111 with no error for a die beyond the range, and assumed a 1 GOhm tester, so a 100 MOhm tester left 5.7% of error.
