@@ -20,7 +20,7 @@ Benches
 Schematic run
 -------------
 
-- ``make schematic`` on a clean clone of 030a82e lost the operating point of the imon bench's fast_hot sample 3, and ngspice's transient operating point stopped with 'timestep too small'. The same sample after extraction, in the CI run of the same commit, ran. Adding the gate capacitor cell changed the order of the mismatch draws, so this sample is not the one of earlier runs. It stands in ``signoff/pending`` as schematic_monitor_fast_hot_sample.
+- ``make schematic`` on a clean clone of 030a82e lost the operating point of the imon bench's fast_hot sample 3, and ngspice's transient operating point stopped with 'timestep too small'. The same sample after extraction, in the CI run of the same commit, ran. Adding the gate capacitor cell changed the order of the mismatch draws, so this sample is not the one of earlier runs. It stood in ``signoff/pending`` as schematic_monitor_fast_hot_sample. In ``make schematic`` on a clean clone of eddd523 all 36 monitor samples ran. The monitor's new bias switch devices changed the order of the draws again, so that sample is not the one that failed.
 
 Crossings that stopped the simulator
 ------------------------------------
