@@ -14,7 +14,7 @@ vforce tester_force 0 0
 * Wired as in cruxquiet_ldo, with the clamp's shunt apart from vout. The monitor is off, so the sense
 * source only gets a 1 GOhm path.
 xbgr vin 0 vref ibias_ea ibias_mon ibias_mux trim3 trim2 trim1 trim0 amp_out amp_out bgr
-xreg vin 0 vout vref sel ibias_ea fb fb sense kelvin shunt regulator
+xreg vin 0 vout vref sel ibias_ea fb xreg.gate xreg.gate sense kelvin shunt regulator
 rsense sense vout 1g
 * The two resistors take the bias currents that the monitor and the mux would sink.
 rmonitor_bias ibias_mon 0 100k

@@ -12,7 +12,7 @@ vforce tester_force 0 0
 
 * BLOCKS
 xbgr vin 0 vref ibias_ea ibias_mon ibias_mux trim3 trim2 trim1 trim0 amp_out amp_out bgr
-xreg vin 0 vout vref sel ibias_ea fb fb sense kelvin vout regulator
+xreg vin 0 vout vref sel ibias_ea fb xreg.gate xreg.gate sense kelvin vout regulator
 * The two resistors take the bias currents that the monitor and the mux would sink.
 rmonitor_bias ibias_mon 0 100k
 rmux_bias ibias_mux 0 100k

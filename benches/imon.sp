@@ -24,7 +24,7 @@ vforce tester_force 0 0
 * BLOCKS
 * Wired as in cruxquiet_ldo, with meters in the monitor's supply, sense and bias lines.
 xbgr vin 0 vref ibias_ea ibias_mon ibias_mux trim3 trim2 trim1 trim0 amp_out amp_out bgr
-xreg vin 0 vout vref sel ibias_ea fb fb sense kelvin vout regulator
+xreg vin 0 vout vref sel ibias_ea fb xreg.gate xreg.gate sense kelvin vout regulator
 vmeter_vin vin monitor_vin 0
 vmeter_vout kelvin monitor_vout 0
 vmeter_sense sense monitor_sense 0

@@ -18,7 +18,7 @@ vforce tester_force 0 0
 * BLOCKS
 * Wired as in cruxquiet_ldo, with the monitor loop open.
 xbgr vin 0 vref ibias_ea ibias_mon ibias_mux trim3 trim2 trim1 trim0 amp_out amp_out bgr
-xreg vin 0 vout vref sel ibias_ea fb fb sense kelvin vout regulator
+xreg vin 0 vout vref sel ibias_ea fb xreg.gate xreg.gate sense kelvin vout regulator
 ximon vin 0 kelvin sense mon_out mon_enable mon_enable_b ibias_mon ota_out cascode_gate imon
 xmux vin 0 vref fb mon_out test_en test_sel1 test_sel0 ibias_mux mon_enable mon_enable_b atest follower follower test_mux
 
@@ -28,6 +28,12 @@ xmux vin 0 vref fb mon_out test_en test_sel1 test_sel0 ibias_mux mon_enable mon_
 * a voltage run and a current run, and the loop gain is formed from both.
 vinject cascode_gate ota_out dc 0 ac 1
 iinject 0 cascode_gate dc 0 ac 0
+
+* OPERATING POINT
+* At ff, 3.6 V and -20 C gmin and source stepping failed, and the transient operating point that
+* ngspice falls back to ended with the bandgap short of its level. The hint starts the filter's timer
+* at VIN and its bypass switch open, the state they rest in after power-up.
+.nodeset v(xbgr.xfilter.timer)={vdd} v(xbgr.xfilter.bypass)=0
 
 * TESTER AND LOAD
 vatest atest 0 0.4

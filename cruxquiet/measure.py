@@ -51,7 +51,8 @@ def phase_margin(frequencies, gains):
     """Phase margin and unity-gain frequency of a loop gain that is positive and real at low frequency.
 
     The phase is unwrapped from the lowest frequency, so a loop whose phase passes -180 degrees
-    before the crossing gets a negative margin. The first crossing of unity from above counts.
+    before the crossing gets a negative margin. The first crossing of unity from above counts. The
+    margin means something only for a loop opened where it has no right-half-plane poles.
     """
     if len(frequencies) != len(gains) or len(gains) < 3:
         raise MeasureError("frequency and gain vectors differ in length or are too short")
@@ -66,12 +67,12 @@ def phase_margin(frequencies, gains):
             share = math.log(low) / (math.log(low) - math.log(high))
             frequency = math.exp(math.log(frequencies[i - 1]) + share * (math.log(frequencies[i]) - math.log(frequencies[i - 1])))
             phase = phases[i - 1] + share * (phases[i] - phases[i - 1])
-            # A second loop that stays closed inside the opened one, such as the coupling of VOUT into
-            # the filtered reference, can give the opened loop a pair of right-half-plane poles. Their
-            # phase lead adds a whole turn below the crossing, so a phase above +180 degrees is taken
-            # back by whole turns, which leaves the angle from -1 and can only lower the margin.
-            while phase > 180.0:
-                phase -= 360.0
+            # A loop gain that leads at its crossing comes from a break that leaves a second loop
+            # closed inside the opened one, whose right-half-plane poles add the lead. Its margin
+            # says nothing about the closed loop, so it is refused rather than read.
+            if phase > 0.0:
+                raise MeasureError(f"the loop gain leads by {phase:.1f} degrees at its crossing of unity, so the opened "
+                                   "loop has right-half-plane poles or the break is wrong, and no margin can be read")
             return 180.0 + phase, frequency
     raise MeasureError("the loop gain never falls to unity in the swept range")
 

@@ -6,8 +6,8 @@
 xbgr vin vss vref ibias_ea ibias_mon ibias_mux trim3 trim2 trim1 trim0 amp_out amp_out bgr ; 0.9 V reference and three 5 uA bias outputs
 
 * REGULATOR
-* fb and ea_inn are the regulator loop's break, vout and shunt the clamp loop's.
-xreg vin vss vout vref sel ibias_ea fb fb sense kelvin vout regulator ; EA, pass and sense array, divider and clamp
+* The two gate nets are the regulator loop's break, vout and shunt the clamp loop's.
+xreg vin vss vout vref sel ibias_ea fb xreg.gate xreg.gate sense kelvin vout regulator ; EA, pass and sense array, divider and clamp
 
 * MONITOR
 * ota_out and cascode_gate are the monitor loop's break.

@@ -1,8 +1,8 @@
 * regulator
-.subckt regulator vin vss vout vref sel ibias_ea fb ea_inn sense kelvin shunt
+.subckt regulator vin vss vout vref sel ibias_ea fb ea_out gate sense kelvin shunt
 
 * ERROR AMPLIFIER
-xea vin vss vref ea_inn gate ibias_ea ea ; folded cascode driving the pass gate
+xea vin vss vref fb ea_out ibias_ea ea ; folded cascode driving the pass gate
 
 xgate_cap gate vss gate_cap ; 11.25 pF beside Cp, for the rejection at 10 MHz
 

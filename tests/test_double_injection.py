@@ -19,16 +19,16 @@ def formula(bench):
 
 
 def loop_gain(tmp_path, load):
-    # A transconductor from ea_inn drives fb, which has 10 kOhm and 0.5 pF to ground. The load on
-    # ea_inn closes the loop through the break, so the exact loop gain is gm times both in parallel.
+    # A transconductor from the gate drives ea_out, which has 10 kOhm and 0.5 pF to ground. The load on
+    # the gate closes the loop through the break, so the exact loop gain is gm times both in parallel.
     deck = "\n".join([
         "double injection check",
-        "g1 fb 0 ea_inn 0 1m",
-        "r1 fb 0 10k",
-        "c1 fb 0 0.5p",
+        "g1 ea_out 0 xreg.gate 0 1m",
+        "r1 ea_out 0 10k",
+        "c1 ea_out 0 0.5p",
         *load,
-        "vbreak ea_inn fb dc 0 ac 1",
-        "ibreak 0 ea_inn dc 0 ac 0",
+        "vbreak xreg.gate ea_out dc 0 ac 1",
+        "ibreak 0 xreg.gate dc 0 ac 0",
         ".control",
         "ac dec 10 1k 100g",
         *formula("loop.sp")[:1],
@@ -52,8 +52,8 @@ def exact(frequency, load_admittance):
 
 
 @pytest.mark.parametrize("load, admittance", [
-    (["cin ea_inn 0 1p"], lambda s: s * 1e-12),
-    (["rin ea_inn middle 2k", "cin middle 0 1p"], lambda s: 1 / (2e3 + 1 / (s * 1e-12))),
+    (["cin xreg.gate 0 1p"], lambda s: s * 1e-12),
+    (["rin xreg.gate middle 2k", "cin middle 0 1p"], lambda s: 1 / (2e3 + 1 / (s * 1e-12))),
 ])
 def test_the_bench_formula_gives_the_exact_loop_gain(tmp_path, load, admittance):
     for frequency, gain in loop_gain(tmp_path, load):
@@ -62,7 +62,7 @@ def test_the_bench_formula_gives_the_exact_loop_gain(tmp_path, load, admittance)
 
 def test_a_voltage_run_alone_misreads_a_loaded_break(tmp_path):
     # The check above is not trivial: with the input capacitance the voltage run alone is off by far.
-    gains = dict(loop_gain(tmp_path, ["cin ea_inn 0 1p"]))
+    gains = dict(loop_gain(tmp_path, ["cin xreg.gate 0 1p"]))
     frequency = min(gains, key=lambda f: abs(f - 1e9))
     voltage_only = 1e-3 * (1 / (1 / 10e3 + 2j * 3.141592653589793 * frequency * 0.5e-12))
     assert abs(voltage_only - gains[frequency]) > 0.5 * abs(gains[frequency])

@@ -48,19 +48,55 @@ def right_half_plane_loop(frequencies):
     return [1e5 * (1 + 1j * f / 100) ** 2 / ((1 - 1j * f / 10) ** 2 * (1 + 1j * f / 1)) for f in frequencies]
 
 
-def test_right_half_plane_poles_give_the_angle_from_minus_one():
-    frequencies = log_sweep(0.01, 1e9)
-    margin, crossing = measure.phase_margin(frequencies, right_half_plane_loop(frequencies))
-    low, high = 1.0, 1e9
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if abs(right_half_plane_loop([middle])[0]) > 1 else (low, middle)
+def test_a_loop_that_leads_at_its_crossing_is_refused():
     # Unwrapped, the phase at the crossing is 2·atan(f/10) + 2·atan(f/100) - atan(f), near +257 degrees.
-    unwrapped = math.degrees(2 * math.atan(low / 10) + 2 * math.atan(low / 100) - math.atan(low))
-    assert unwrapped > 180
-    assert margin == pytest.approx(unwrapped - 180, abs=0.2)
-    assert margin == pytest.approx(180 + math.degrees(cmath.phase(right_half_plane_loop([low])[0])), abs=0.2)
-    assert crossing == pytest.approx(low, rel=0.01)
+    frequencies = log_sweep(0.01, 1e9)
+    with pytest.raises(measure.MeasureError, match="leads by 25[0-9]"):
+        measure.phase_margin(frequencies, right_half_plane_loop(frequencies))
+
+
+def coupled_regulator(second_pole_hz, frequencies):
+    """The regulator with VOUT coupled into the filtered reference, as its two loop gains.
+
+    The EA and pass stage have a gain of 3000, a pole at 300 Hz and a double pole at second_pole_hz.
+    The divider gives 0.75. VOUT reaches vref through a coupling of 0.003 that rises through the
+    80 Hz filter pole. Opened at fb the coupling loop stays closed inside; opened at the pass gate
+    every loop is open.
+    """
+    opened_at_feedback, opened_at_gate = [], []
+    for f in frequencies:
+        amplifier = 3000 / ((1 + 1j * f / 300) * (1 + 1j * f / second_pole_hz) ** 2)
+        coupling = 0.003 * (1j * f / 80) / (1 + 1j * f / 80)
+        opened_at_feedback.append(0.75 * amplifier / (1 - amplifier * coupling))
+        opened_at_gate.append(amplifier * (0.75 - coupling))
+    return opened_at_feedback, opened_at_gate
+
+
+def test_an_unstable_coupled_loop_cannot_pass():
+    # The closed loop has right-half-plane poles at 6.9 kHz ± j314 kHz. Opened at fb, the lead of the
+    # inner loop's poles read as a margin of 356.9 degrees with a turn taken back.
+    frequencies = log_sweep(0.1, 1e10)
+    at_feedback, at_gate = coupled_regulator(0.3e6, frequencies)
+    with pytest.raises(measure.MeasureError, match="leads by 17[0-9]"):
+        measure.phase_margin(frequencies, at_feedback)
+    with pytest.raises(measure.MeasureError):
+        measure.stability_margins(frequencies, at_feedback)
+    margin, _ = measure.phase_margin(frequencies, at_gate)
+    assert margin < 0
+    with pytest.raises(measure.MeasureError, match="no gain margin"):
+        measure.stability_margins(frequencies, at_gate)
+
+
+def test_the_stable_twin_reads_its_margin_at_the_gate():
+    # With the double pole at 20 MHz the crossing sits near 672 kHz, where the phase is
+    # -90 - 2·atan(0.672/20) degrees less the coupling's small share: 86.2 degrees.
+    frequencies = log_sweep(0.1, 1e10)
+    at_feedback, at_gate = coupled_regulator(20e6, frequencies)
+    figures = measure.stability_margins(frequencies, at_gate)
+    assert figures["pm_deg"] == pytest.approx(86.2, abs=0.5)
+    assert figures["ugf_hz"] == pytest.approx(672e3, rel=0.02)
+    with pytest.raises(measure.MeasureError, match="leads"):
+        measure.phase_margin(frequencies, at_feedback)
 
 
 def test_an_inverted_loop_is_refused():
