@@ -52,6 +52,27 @@ Loop gain at high frequency
 
 - The loop bench first opened the loop by a voltage source alone at fb and ea_inn, and its curve climbed back to +3 to +6 dB between 0.5 and 3 GHz. We added a current run at the same break and combined the two (Middlebrook). Above about 300 MHz the voltage and current ratios are reciprocal, Tv·Ti = 1 within a few tenths of a dB, which is what a passive divider between the divider's source impedance and the EA's input capacitance gives, and the combined loop gain falls below -75 dB there. We found no path with gain around the loop at those frequencies, so no series resistor went into the EA input. The gain margin reads 29 dB or more at every load, capacitance and selection at the three corners (loop bench, double injection to 20 GHz), against the project's row of 10 dB.
 
+Loop break at the pass gate
+---------------------------
+
+- With vref behind the 64 MOhm filter, VOUT's coupling into vref through the clamp's input gate
+  formed a second loop, through the EA, that stayed closed while the loop bench opened the loop at
+  fb. That inner loop gave the opened loop a pair of right-half-plane poles, and the margin
+  measurement took the resulting lead back by a whole turn. A model loop of that structure (gain
+  3000, poles at 300 Hz and a double pole at 0.3 MHz, divider 0.75, coupling 0.003 rising through
+  80 Hz) is unstable when closed, with poles at 6.9 kHz ± j314 kHz, yet read a phase margin of
+  356.9 degrees. The wrap could therefore pass an unstable loop.
+- Cause: a break that leaves a loop closed inside the opened one. Fix: the bench opens the loop at
+  the pass gate, between the EA's output and the gate net, where every loop through VOUT passes,
+  with the same voltage and current injection. The measurement no longer wraps, and refuses a loop
+  gain that leads at its crossing of unity. ``tests/test_measure.py`` holds the model loop opened at
+  fb (refused), opened at the gate (negative margin, no gain margin) and its stable twin with the
+  double pole at 20 MHz (86.2 degrees).
+- ``signoff sim signoff/cruxquiet.toml loop``, extracted, at tt and then at slow_cold and fast_hot,
+  on the netlists of commit 663a34c: the phase margin reads 80.96 degrees at worst (fast_hot, 40 pF, 100 uA, 1.0 V) and the
+  gain margin 32.04 dB, the figures of the break at fb before the filter. The phase of the opened
+  loop now falls from 0 degrees at 1 Hz with no lead anywhere in the sweep.
+
 Stretch rows: output noise and PSRR at 10 MHz
 ---------------------------------------------
 
