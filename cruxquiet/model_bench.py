@@ -15,7 +15,7 @@ from pathlib import Path
 
 from cruxquiet import model as equations
 from cruxquiet.testers import FAILED, TESTER_OHM, ModelTester
-from cruxquiet.trim import ISOLATION_OHM, TARGET_FEEDBACK_V, TrimError, code_pins, trim
+from cruxquiet.trim import ISOLATION_OHM, TARGET_FEEDBACK_V, TESTER_FARAD, TrimError, code_pins, trim
 from cruxquiet.trim_bench import spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -335,10 +335,13 @@ let transistor_vout = v(vout)
 let transistor_vref = v(xdut.vref)
 let transistor_gate = v(xdut.xreg.gate)
 let transistor_ptat = v(xdut.xbgr.xcore.nb) - v(xdut.xbgr.xcore.nr)
+* The twelve R_iso units are equal, so one gives the whole.
+let transistor_isolation_ohm = 12*@n.xdut.xmux.xisolation1.nr1[r_dc]
 print transistor_vout
 print transistor_vref
 print transistor_gate
 print transistor_ptat
+print transistor_isolation_ohm
 ac dec 20 1k 100meg
 let rejection = vdb(vin) - vdb(vout)
 set wr_singlescale
@@ -508,6 +511,7 @@ def run(header, netlist, folder, vdd, corner_temp):
     if not 0.03 <= ptat <= 0.08:
         raise BenchError(f"the regulator's bandgap is not running: its PTAT voltage is {ptat * 1e3:.1f} mV")
     transistors = {"vout": need(values, "transistor_vout", "regulator"), "vref": need(values, "transistor_vref", "regulator"),
+                   "isolation_ohm": need(values, "transistor_isolation_ohm", "regulator"),
                    "psrr": table(folder / "regulator" / "regulator_ac.txt", 1)}
     return parameters, sources, transistors
 
@@ -550,9 +554,14 @@ def regulator_model(parameters, corner_temp):
     return equations.Regulator(by_temperature, corner)
 
 
-def trim_on_model(regulator):
-    """The production procedure on the model at 27 C and 3.3 V, then the output error at the ends."""
-    tester = ModelTester(regulator, *TRIM_CONDITION, ISOLATION_OHM, TESTER_OHM)
+def trim_on_model(regulator, isolation_ohm=ISOLATION_OHM):
+    """The production procedure on the model at 27 C and 3.3 V, then the output error at the ends.
+
+    atest settles through the corner's filter and through isolation_ohm into the tester's capacitance.
+    The division of R_iso into the tester stays the nominal one that the procedure corrects.
+    """
+    tester = ModelTester(regulator, *TRIM_CONDITION, ISOLATION_OHM, TESTER_OHM,
+                         filter_s=regulator.corner["filter_r"] * regulator.corner["filter_c"], tester_s=isolation_ohm * TESTER_FARAD)
     result = trim(tester, TESTER_OHM)
     tester.set_pins(sel=True, **code_pins(result.code))
     errors = {}
@@ -580,7 +589,9 @@ def report(parameters, sources, transistors, corner_temp, folder):
     print(f"vout_gap_mv = {(model_vout - transistors['vout']) * 1e3:.3f}")
 
     # TRIM ON THE MODEL
-    result, errors = trim_on_model(regulator)
+    result, errors = trim_on_model(regulator, transistors["isolation_ohm"])
+    print(f"trim_filter_ms = {parameters['filter_r'] * parameters['filter_c'] * 1e3:.4f}")
+    print(f"trim_tester_ms = {transistors['isolation_ohm'] * TESTER_FARAD * 1e3:.4f}")
     print(f"trim_code = {result.code}")
     print(f"pretrim_err_pct = {100.0 * (result.readings[UNTRIMMED_CODE] / TARGET_FEEDBACK_V - 1.0):.4f}")
     for (temp, supply), error in errors.items():

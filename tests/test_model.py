@@ -148,7 +148,7 @@ def test_negative_resistance_fails():
 
 def test_trim_on_the_model_picks_the_nearest_code():
     die = regulator({"r3_fixed": 142e3}, ea_gm=1e-3)
-    tester = testers.ModelTester(die, 3.3, 27.0, trim.ISOLATION_OHM, testers.TESTER_OHM)
+    tester = testers.ModelTester(die, 3.3, 27.0, trim.ISOLATION_OHM, testers.TESTER_OHM, filter_s=0.0, tester_s=0.0)
     result = trim.trim(tester, testers.TESTER_OHM)
     errors = [abs(die.feedback(code, 27.0, 3.3) - trim.TARGET_FEEDBACK_V) for code in range(16)]
     assert result.code == errors.index(min(errors))
@@ -159,13 +159,14 @@ def test_trim_on_the_model_picks_the_nearest_code():
 
 def test_trim_on_the_model_refuses_a_die_below_the_range():
     # Code 15 reads 0.8895 V here, 1.2% under the target and more than half a step.
-    tester = testers.ModelTester(regulator({"r3_fixed": 137e3}, ea_gm=1e-3), 3.3, 27.0, trim.ISOLATION_OHM, testers.TESTER_OHM)
+    tester = testers.ModelTester(regulator({"r3_fixed": 137e3}, ea_gm=1e-3), 3.3, 27.0, trim.ISOLATION_OHM, testers.TESTER_OHM,
+                                 filter_s=0.0, tester_s=0.0)
     with pytest.raises(trim.TrimError, match="code 15 .* below the target"):
         trim.trim(tester, testers.TESTER_OHM)
 
 
 def test_model_tester_reads_only_in_mode_01():
-    tester = testers.ModelTester(regulator(), 3.3, 27.0, trim.ISOLATION_OHM, testers.TESTER_OHM)
+    tester = testers.ModelTester(regulator(), 3.3, 27.0, trim.ISOLATION_OHM, testers.TESTER_OHM, filter_s=0.0, tester_s=0.0)
     tester.set_pins(test_en=True, test_sel1=False, test_sel0=False)
     with pytest.raises(trim.TrimError, match="mode 01"):
         tester.read_atest()
