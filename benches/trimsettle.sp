@@ -89,11 +89,14 @@ if abs(v(vout)/v(final_target) - 1) lt 0.06 and ptat gt 0.03 and ptat lt 0.08 an
 end
 
 * MOVE FROM THE INITIAL CODE
-* The 20 us step limit keeps the reading an interpolation between close points.
+* The run ends at the reading, so the last point is the reading. vref at the middle of the wait is
+* the mean over 100 us about it, which differs from its value there by under 0.01% of what is left.
 tran 1u $read_at 0 20u
-meas tran reading_v find v(atest) at=$read_at
-meas tran vref_half find v(xdut.vref) at=$half_at
-meas tran vref_read find v(xdut.vref) at=$read_at
+let last = length(time) - 1
+let reading_v = v(atest)[last]
+let vref_read = v(xdut.vref)[last]
+let middle = (time ge $half_at - 50u) and (time le $half_at + 50u)
+let vref_half = mean(v(xdut.vref)*middle)/mean(middle)
 let ptat = v(xdut.xbgr.xcore.nb)[0] - v(xdut.xbgr.xcore.nr)[0]
 
 * ALIVE CHECK

@@ -216,12 +216,58 @@ With test_en low, atest may sit anywhere from 0 V to VIN, and its leakage and th
 ``cruxquiet/trim.py`` is the production trim. It runs as follows.
 
 #. With test_en low, set sel high (1.2 V), test_sel 01 and code 0000, then raise test_en.
-#. For each code from 0000 to 1111, set the code, wait 5 ms and read atest. The wait is about eight time constants of R_iso with the tester's 100 pF. Each reading is corrected for R_iso against the tester's input resistance, which the procedure takes as a calibrated value of the tester and not as a constant. A 100 MOhm tester taken for 1 GOhm would read the feedback node 5.4% low.
+#. For each code from 0000 to 1111, set the code, wait as below and read atest. Each reading is corrected for R_iso against the tester's input resistance, which the procedure takes as a calibrated value of the tester and not as a constant. A 100 MOhm tester taken for 1 GOhm would read the feedback node 5.4% low.
 #. Pick the code whose reading lies nearest 0.900 V. If that is 0000 or 1111 and the target lies more than half a step beyond it, the die is out of the trim range and is refused.
-#. Set the chosen code, wait and read it once more. A reading that moved by half a step or more since the sweep refuses the die.
+#. Set the chosen code, wait as below and read it once more. A reading that moved by half a step or more since the sweep refuses the die.
 #. Lower test_en and program the code.
 
 A missing or garbled reading, one outside 0 to 2 V, or a set that does not rise with the code also refuses the die with an error.
+
+Waits
+~~~~~
+
+A code change moves vbg at once. vref follows it through the reference filter, the loop holds the feedback node on vref, and atest follows the feedback node through R_iso into the tester's 100 pF. These are two first-order lags in cascade. After each code change the procedure (``Schedule`` in ``cruxquiet/trim.py``) waits until what is left of every earlier move, summed as magnitudes through both lags, is at most 0.07% of the reading, a tenth of a 0.72% step. Both lags take their slowest constants.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source
+   * - Filter time constant
+     - 3.45 ms
+     - filter_r and filter_c (97.49 MOhm, 35.42 pF) of ``signoff sim signoff/cruxquiet.toml model --corner slow_cold``
+   * - Tester time constant
+     - 0.66 ms
+     - R_iso of 6.6 MOhm into 100 pF. The kit's wcs rppd gives 6.48 MOhm at -20 C in the trimsettle bench at slow_cold, and rppd's +170 ppm/K adds about 2% at 85 C
+   * - Step
+     - 0.8%
+     - the largest that the trim_step row allows. Steps compound, so 15 steps are a 12.7% move
+   * - First move
+     - 15 steps, with atest anywhere from 0 V to 3.6 V
+     - the code before test entry is unknown, and so is the tester's level on atest
+
+The waits are whole tenths of a millisecond. A move up and a move down of the same size wait alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading
+     - Wait
+   * - code 0000, after test entry
+     - 18.7 ms
+   * - each further code of the sweep
+     - 9.4 ms
+   * - the chosen code again, from 1111
+     - 0 ms (code 1111) to 18.8 ms (code 0000)
+   * - a lone move of one step, or of 15, from a settled code
+     - 9.2 ms, 18.7 ms
+
+The test time per die is the sum of its waits (``trim_time_s`` in ``cruxquiet/trim.py``), 159.7 ms for a die that takes code 1111 and 178.5 ms for one that takes 0000. The reading itself and the tester's own overhead come on top.
+
+- The waits rely on no bypass of the filter. A wider code move may close the filter's bypass and settle sooner, and then waits longer than it needs.
+- On the model back end, whose atest follows both lags exactly, every reading of a trim with these constants lies within 0.07% of its settled value, and the chosen code is that of a settled tester. With the earlier fixed 5 ms wait the same dies near mid-range are refused or take another code (``tests/test_trim.py``).
+- The trim bench reads operating points, which are settled, so it does not check the waits. The trimsettle bench does, on a transient of the whole macro in mode 01 at 1.2 V, 1 mA and 40 pF. It starts from the operating point at the initial code, changes the code with 5 ns edges behind the pins' 1 kOhm, and reads atest at the wait of a lone move. Its settled value is an operating point at the final code in the same deck. A 60 ms run of the one-step move at slow_cold ends within 0.0001% of that value.
 
 The trim corrects both the bandgap error and the EA offset. Only the divider ratio stays untrimmed.
 
@@ -283,7 +329,7 @@ The bench prints each parameter with the simulation that gave it, the rejection 
      - 8
 
 - The Cgd path sets the rejection from 100 kHz up. Every other path alone rejects at least 8.7 dB more at 100 kHz and 14.6 dB more at 10 MHz. At 10 kHz the reference path through the clamp's input on vref sets it.
-- The trim on the model (the production procedure at 27 C and 3.3 V, then the output at -20 and 85 C and 3.0 and 3.6 V) is the project row model_trim_error, within ±2%.
+- The trim on the model (the production procedure at 27 C and 3.3 V, then the output at -20 and 85 C and 3.0 and 3.6 V) is the project row model_trim_error, within ±2%. Its atest follows the corner's filter_r·filter_c and the corner's R_iso into 100 pF, which the bench prints as trim_filter_ms and trim_tester_ms, R_iso from the whole macro's operating point.
 - The model compares with the transistors only without mismatch. ngspice draws each instance's mismatch in the order of its deck, so a mismatch sample's block runs are another die of the same spread (``doc/failures/model.rst``).
 - The planted fault ``tests/faults/array_units_on_na.patch`` (two array npn on na) moves the model's VOUT at code 1000 from 1.2045 to 1.1357 V at tt, beside the transistors' 1.1351 V, in a run of the model bench on a patched copy of 030a82e.
 
