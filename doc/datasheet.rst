@@ -236,7 +236,7 @@ A code change moves vbg at once. vref follows it through the reference filter, t
      - Source
    * - Filter time constant
      - 3.45 ms
-     - filter_r and filter_c (97.49 MOhm, 35.42 pF) of ``signoff sim signoff/cruxquiet.toml model --corner slow_cold``
+     - filter_r and filter_c (97.49 MOhm, 35.42 pF) of ``signoff sim signoff/cruxquiet.toml model --corner slow_cold``, beside the trimsettle bench's fit to vref below
    * - Tester time constant
      - 0.66 ms
      - R_iso of 6.6 MOhm into 100 pF. The kit's wcs rppd gives 6.48 MOhm at -20 C in the trimsettle bench at slow_cold, and rppd's +170 ppm/K adds about 2% at 85 C
@@ -266,8 +266,45 @@ The waits are whole tenths of a millisecond. A move up and a move down of the sa
 The test time per die is the sum of its waits (``trim_time_s`` in ``cruxquiet/trim.py``), 159.7 ms for a die that takes code 1111 and 178.5 ms for one that takes 0000. The reading itself and the tester's own overhead come on top.
 
 - The waits rely on no bypass of the filter. A wider code move may close the filter's bypass and settle sooner, and then waits longer than it needs.
-- On the model back end, whose atest follows both lags exactly, every reading of a trim with these constants lies within 0.07% of its settled value, and the chosen code is that of a settled tester. With the earlier fixed 5 ms wait the same dies near mid-range are refused or take another code (``tests/test_trim.py``).
-- The trim bench reads operating points, which are settled, so it does not check the waits. The trimsettle bench does, on a transient of the whole macro in mode 01 at 1.2 V, 1 mA and 40 pF. It starts from the operating point at the initial code, changes the code with 5 ns edges behind the pins' 1 kOhm, and reads atest at the wait of a lone move. Its settled value is an operating point at the final code in the same deck. A 60 ms run of the one-step move at slow_cold ends within 0.0001% of that value.
+- On the model back end, whose atest follows both lags exactly, every reading of a trim with these constants lies within the tolerance of its settled value, and the chosen code is that of a settled tester. With the earlier fixed 5 ms wait the same dies near mid-range are refused or take another code (``tests/test_trim.py``).
+- The trim bench reads operating points, which are settled, so it does not check the waits. The trimsettle bench does, below.
+
+The trimsettle bench (``benches/trimsettle.sp``) runs the whole macro in mode 01 at 1.2 V, 1 mA and 40 pF, with the tester's 1 GOhm and 100 pF on atest and 1 kOhm behind every pin.
+
+- It starts from the operating point at the initial code, changes the code 10 us later with 5 ns edges, and reads atest at the wait of a lone move, which no wait of the procedure undercuts.
+- The settled value is an operating point at the final code in the same deck. Each trim source has the final code as its DC value and a waveform that starts at the initial code, and ngspice 45 takes the DC value in op and the waveform's value at t = 0 in the transient's operating point. This costs one operating point instead of a run several times longer.
+- It prints only when both operating points regulate within 6% of their code's nominal output, the bandgap's PTAT voltage lies between 0.03 and 0.08 V, and the filter's bypass switch is open.
+- The row trim_settle holds each reading to the procedure's tolerance.
+
+Figures from ``signoff sim signoff/cruxquiet.toml trimsettle --corner tt,slow_cold,fast_hot -j 2``, in percent of the settled atest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Move, wait
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 0000 to 1111, 18.7 ms
+     - 0.0036
+     - 0.0540
+     - 0.00003
+   * - 1111 to 0000, 18.7 ms
+     - 0.0038
+     - 0.0600
+     - 0.00002
+   * - 0111 to 1000, 9.2 ms
+     - 0.0165
+     - 0.0605
+     - 0.0013
+   * - vref's time constant on the one-step move (ms)
+     - 2.27
+     - 3.43
+     - 1.38
+
+- Each of the nine runs took 5 to 8 s of ngspice on one core (copies of the run decks timed one at a time), and the three corners took 39 s with ``-j 2``.
+- A 60 ms copy of the slow_cold one-step run ends within 0.0001% of the operating point, so the transient lands on the settled value that the bench compares with.
+- A copy of the same run with the old 5 ms wait reads 0.206%, so the row fails a wait that short.
 
 The trim corrects both the bandgap error and the EA offset. Only the divider ratio stays untrimmed.
 
@@ -330,6 +367,7 @@ The bench prints each parameter with the simulation that gave it, the rejection 
 
 - The Cgd path sets the rejection from 100 kHz up. Every other path alone rejects at least 8.7 dB more at 100 kHz and 14.6 dB more at 10 MHz. At 10 kHz the reference path through the clamp's input on vref sets it.
 - The trim on the model (the production procedure at 27 C and 3.3 V, then the output at -20 and 85 C and 3.0 and 3.6 V) is the project row model_trim_error, within ±2%. Its atest follows the corner's filter_r·filter_c and the corner's R_iso into 100 pF, which the bench prints as trim_filter_ms and trim_tester_ms, R_iso from the whole macro's operating point.
+- With these lags ``signoff sim signoff/cruxquiet.toml model --corner tt -j 2`` takes code 1000 where a settled tester takes 0111. The settled readings of the two codes lie 0.345% below and 0.376% above the target, and the sweep's readings, 0.016% low from the lags, bring 1000 nearer. The trim error at the ends then reads 0.30 to 0.34%.
 - The model compares with the transistors only without mismatch. ngspice draws each instance's mismatch in the order of its deck, so a mismatch sample's block runs are another die of the same spread (``doc/failures/model.rst``).
 - The planted fault ``tests/faults/array_units_on_na.patch`` (two array npn on na) moves the model's VOUT at code 1000 from 1.2045 to 1.1357 V at tt, beside the transistors' 1.1351 V, in a run of the model bench on a patched copy of 030a82e.
 
