@@ -216,12 +216,95 @@ With test_en low, atest may sit anywhere from 0 V to VIN, and its leakage and th
 ``cruxquiet/trim.py`` is the production trim. It runs as follows.
 
 #. With test_en low, set sel high (1.2 V), test_sel 01 and code 0000, then raise test_en.
-#. For each code from 0000 to 1111, set the code, wait 5 ms and read atest. The wait is about eight time constants of R_iso with the tester's 100 pF. Each reading is corrected for R_iso against the tester's input resistance, which the procedure takes as a calibrated value of the tester and not as a constant. A 100 MOhm tester taken for 1 GOhm would read the feedback node 5.4% low.
+#. For each code from 0000 to 1111, set the code, wait as below and read atest. Each reading is corrected for R_iso against the tester's input resistance, which the procedure takes as a calibrated value of the tester and not as a constant. A 100 MOhm tester taken for 1 GOhm would read the feedback node 5.4% low.
 #. Pick the code whose reading lies nearest 0.900 V. If that is 0000 or 1111 and the target lies more than half a step beyond it, the die is out of the trim range and is refused.
-#. Set the chosen code, wait and read it once more. A reading that moved by half a step or more since the sweep refuses the die.
+#. Set the chosen code, wait as below and read it once more. A reading that moved by half a step or more since the sweep refuses the die.
 #. Lower test_en and program the code.
 
 A missing or garbled reading, one outside 0 to 2 V, or a set that does not rise with the code also refuses the die with an error.
+
+Waits
+~~~~~
+
+A code change moves vbg at once. vref follows it through the reference filter, the loop holds the feedback node on vref, and atest follows the feedback node through R_iso into the tester's 100 pF. These are two first-order lags in cascade. After each code change the procedure (``Schedule`` in ``cruxquiet/trim.py``) waits until what is left of every earlier move, summed as magnitudes through both lags, is at most 0.07% of the reading, a tenth of a 0.72% step. Both lags take their slowest constants.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source
+   * - Filter time constant
+     - 3.45 ms
+     - filter_r and filter_c (97.49 MOhm, 35.42 pF) of ``signoff sim signoff/cruxquiet.toml model --corner slow_cold``, beside the trimsettle bench's fit to vref below
+   * - Tester time constant
+     - 0.66 ms
+     - R_iso of 6.6 MOhm into 100 pF. The kit's wcs rppd gives 6.48 MOhm at -20 C in the trimsettle bench at slow_cold, and rppd's +170 ppm/K adds about 2% at 85 C
+   * - Step
+     - 0.8%
+     - the largest that the trim_step row allows. Steps compound, so 15 steps are a 12.7% move
+   * - First move
+     - 15 steps, with atest anywhere from 0 V to 3.6 V
+     - the code before test entry is unknown, and so is the tester's level on atest
+
+The waits are whole tenths of a millisecond. A move up and a move down of the same size wait alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading
+     - Wait
+   * - code 0000, after test entry
+     - 18.7 ms
+   * - each further code of the sweep
+     - 9.4 ms
+   * - the chosen code again, from 1111
+     - 0 ms (code 1111) to 18.8 ms (code 0000)
+   * - a lone move of one step, or of 15, from a settled code
+     - 9.2 ms, 18.7 ms
+
+The test time per die is the sum of its waits (``trim_time_s`` in ``cruxquiet/trim.py``), 159.7 ms for a die that takes code 1111 and 178.5 ms for one that takes 0000. The reading itself and the tester's own overhead come on top.
+
+- The waits rely on no bypass of the filter. A wider code move may close the filter's bypass and settle sooner, and then waits longer than it needs.
+- On the model back end, whose atest follows both lags exactly, every reading of a trim with these constants lies within the tolerance of its settled value, and the chosen code is that of a settled tester. With the earlier fixed 5 ms wait the same dies near mid-range are refused or take another code (``tests/test_trim.py``).
+- The trim bench reads operating points, which are settled, so it does not check the waits. The trimsettle bench does, below.
+
+The trimsettle bench (``benches/trimsettle.sp``) runs the whole macro in mode 01 at 1.2 V, 1 mA and 40 pF, with the tester's 1 GOhm and 100 pF on atest and 1 kOhm behind every pin.
+
+- It starts from the operating point at the initial code, changes the code 10 us later with 5 ns edges, and reads atest at the wait of a lone move, which no wait of the procedure undercuts.
+- The settled value is an operating point at the final code in the same deck. Each trim source has the final code as its DC value and a waveform that starts at the initial code, and ngspice 45 takes the DC value in op and the waveform's value at t = 0 in the transient's operating point. This costs one operating point instead of a run several times longer.
+- It prints only when both operating points regulate within 6% of their code's nominal output, the bandgap's PTAT voltage lies between 0.03 and 0.08 V, and the filter's bypass switch is open.
+- The row trim_settle holds each reading to the procedure's tolerance.
+
+Figures from ``signoff sim signoff/cruxquiet.toml trimsettle --corner tt,slow_cold,fast_hot -j 2``, in percent of the settled atest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Move, wait
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 0000 to 1111, 18.7 ms
+     - 0.0036
+     - 0.0540
+     - 0.00003
+   * - 1111 to 0000, 18.7 ms
+     - 0.0038
+     - 0.0600
+     - 0.00002
+   * - 0111 to 1000, 9.2 ms
+     - 0.0165
+     - 0.0605
+     - 0.0013
+   * - vref's time constant on the one-step move (ms)
+     - 2.27
+     - 3.43
+     - 1.38
+
+- Each of the nine runs took 5 to 8 s of ngspice on one core (copies of the run decks timed one at a time), and the three corners took 39 s with ``-j 2``.
+- A 60 ms copy of the slow_cold one-step run ends within 0.0001% of the operating point, so the transient lands on the settled value that the bench compares with.
+- A copy of the same run with the old 5 ms wait reads 0.206%, so the row fails a wait that short.
 
 The trim corrects both the bandgap error and the EA offset. Only the divider ratio stays untrimmed.
 
@@ -283,7 +366,8 @@ The bench prints each parameter with the simulation that gave it, the rejection 
      - 8
 
 - The Cgd path sets the rejection from 100 kHz up. Every other path alone rejects at least 8.7 dB more at 100 kHz and 14.6 dB more at 10 MHz. At 10 kHz the reference path through the clamp's input on vref sets it.
-- The trim on the model (the production procedure at 27 C and 3.3 V, then the output at -20 and 85 C and 3.0 and 3.6 V) is the project row model_trim_error, within ±2%.
+- The trim on the model (the production procedure at 27 C and 3.3 V, then the output at -20 and 85 C and 3.0 and 3.6 V) is the project row model_trim_error, within ±2%. Its atest follows the corner's filter_r·filter_c and the corner's R_iso into 100 pF, which the bench prints as trim_filter_ms and trim_tester_ms, R_iso from the whole macro's operating point.
+- With these lags ``signoff sim signoff/cruxquiet.toml model --corner tt -j 2`` takes code 1000 where a settled tester takes 0111. The settled readings of the two codes lie 0.345% below and 0.376% above the target, and the sweep's readings, 0.016% low from the lags, bring 1000 nearer. The trim error at the ends then reads 0.30 to 0.34%.
 - The model compares with the transistors only without mismatch. ngspice draws each instance's mismatch in the order of its deck, so a mismatch sample's block runs are another die of the same spread (``doc/failures/model.rst``).
 - The planted fault ``tests/faults/array_units_on_na.patch`` (two array npn on na) moves the model's VOUT at code 1000 from 1.2045 to 1.1357 V at tt, beside the transistors' 1.1351 V, in a run of the model bench on a patched copy of 030a82e.
 
