@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 CONFIG := signoff/cruxquiet.toml
+SIGNOFF_RUNS := signoff-cruxquiet signoff-ea signoff-pass_sense
 VENV := build/venv
 
 # The venv's bin comes first on PATH, so the tests and every command bench that signoff starts
@@ -8,7 +9,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
 
-.PHONY: all venv gmid layout layout-plot layout-pins block-diagram datasheet-table test signoff schematic check powerup imon-samples trim-samples model-dies crossings curves clean
+.PHONY: all venv gmid layout layout-plot layout-pins block-diagram datasheet-table test signoff $(SIGNOFF_RUNS) schematic check powerup imon-samples trim-samples model-dies crossings curves clean
 
 all: venv gmid layout
 
@@ -88,10 +89,13 @@ datasheet-table: venv
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# The three configurations run side by side. The drawn cells' DRC and LVS run on one core each,
+# beside the whole macro's benches, and each run's report appears as it ends.
 signoff: all
-	signoff run $(CONFIG)
-	signoff run signoff/ea.toml
-	signoff run signoff/pass_sense.toml
+	$(MAKE) --no-print-directory --output-sync=target -j 3 $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	signoff run signoff/$*.toml
 
 check: test signoff
 
