@@ -50,22 +50,22 @@ xbias_lower shift shift pbias vin sg13_hv_pmos w=4u l=0.5u ng=1 ; copy of xbias_
 * A two-stage shunt regulator whose second stage is xshunt. It holds tap at vref, which is VOUT at
 * 1.26 V. Through xmiller the shunt gate follows VOUT at once, so above the amplifier's unity-gain
 * frequency the shunt acts as a diode from VOUT, and the amplifier adds the rest as an integrator.
-xtail common pbias vin vin sg13_hv_pmos w=96u l=0.5u ng=24 ; 24 units of xbias_upper, 12 uA, slews the gate at about 4 V/us
-xinput_sense mirror tap common vin sg13_hv_pmos w=40u l=1u ng=2 ; gm/ID 15 at L=1u (tt table), 6 uA, gm 90 uS
+xtail common pbias vin vin sg13_hv_pmos w=64u l=0.5u ng=16 ; 16 units of xbias_upper, 8 uA
+xinput_sense mirror tap common vin sg13_hv_pmos w=40u l=1u ng=2 ; gm/ID 16 at L=1u (tt table), 4 uA, gm 64 uS
 xinput_ref gate vref common vin sg13_hv_pmos w=40u l=1u ng=2 ; copy of xinput_sense
-xmirror_diode mirror mirror vss vss sg13_hv_nmos w=8u l=2u ng=1 ; gm/ID 10 at L=2u (tt table), 6 uA
+xmirror_diode mirror mirror vss vss sg13_hv_nmos w=8u l=2u ng=1 ; gm/ID 11 at L=2u (tt table), 4 uA
 xmirror_out gate mirror vss vss sg13_hv_nmos w=8u l=2u ng=1 ; copy of xmirror_diode
-xmiller shunt gate cap_cmim w=36u l=36u ; Cm 1.9 pF, three times the gate load, unity gain near 5 MHz
+xmiller shunt gate cap_cmim w=36u l=36u ; Cm 1.9 pF, about three times the gate load, unity gain near 4 MHz
 xshunt shunt gate vss vss sg13_hv_nmos w=400u l=0.45u ng=40 ; gm/ID 6.6 at 5 mA and 16 at 0.5 mA, L=0.45u (tt table)
 
 * GATE FLOOR
-* At rest the amplifier's output sinks the whole tail, and xfloor holds the gate at the replica's
-* level, where the shunt draws about 20 uA. A push then needs only 0.3 V more on the gate for 5 mA,
-* and the gate never has to climb from ground.
+* At rest the amplifier's output sinks part of the tail, and xfloor holds the gate near the
+* replica's level, where the shunt draws about 12 uA. A push then needs only about 0.35 V more on
+* the gate for 5 mA, and the gate never has to climb from ground.
 xreplica_feed floor_bias pbias vin vin sg13_hv_pmos w=4u l=0.5u ng=1 ; copy of xbias_upper, 0.5 uA
 xfloor_diode floor_bias floor_bias replica vss sg13_hv_nmos w=4u l=1u ng=1 ; gm/ID 22 at L=1u (tt table), same density as xfloor
-xreplica replica replica vss vss sg13_hv_nmos w=10u l=0.45u ng=1 ; one finger of xshunt, 50 nA a micron, gm/ID 27
-xfloor vin floor_bias gate vss sg13_hv_nmos w=96u l=1u ng=24 ; 24 times xfloor_diode, carries the tail at the replica's density
+xreplica replica replica vss vss sg13_hv_nmos w=40u l=0.45u ng=4 ; four fingers of xshunt, 12.5 nA a micron, gm/ID 28
+xfloor vin floor_bias gate vss sg13_hv_nmos w=32u l=1u ng=8 ; eight times xfloor_diode for the 3 to 4 uA it sources at rest
 
 * FAST TAP
 * The fast tap follows VOUT through a capacitive divider of 3/4 and rests at vref through xfast_dc.
