@@ -24,20 +24,18 @@ rmux_bias ibias_mux 0 100k
 * The shunt drains are a current-source output and VOUT a low impedance, so a series voltage source
 * alone reads the loop gain far too high. We add a current injection at the same break and combine
 * the two runs (Middlebrook), which is exact for any impedances on the two sides.
-* Every loop through the clamp ends in the shunt drains: the fast path, the shunt amplifier through
-* the string, and the shunt amplifier's reference input, which the EA moves through vref while it sits
+* Every loop through the clamp ends in the shunt drains: the fast path, the slow amplifier through
+* the string, and the slow amplifier's reference input, which the EA moves through vref while it sits
 * at its lower rail. Opened at the string top instead, that last loop stays closed and puts two
 * right-half-plane poles near 10 Hz into the open loop, so no margin read there is the clamp's own.
-* Opened here, only the shunt amplifier's Miller loop stays closed, and the open loop is stable.
+* Opened here, only the slow amplifier's Miller loop stays closed, and the open loop is stable.
 vbreak vout shunt dc 0 ac 1
 ibreak 0 vout dc 0 ac 0
 
 * FAST PATH
-* The fast tap rests at vref and follows VOUT only above about 0.5 MHz, so at the operating point
-* the fast path is off. With armed = 1 the fast tap is tied to the string's 21/28 point, which holds
-* the fast path conducting as it does in the first few hundred ns of a push. Above 0.5 MHz, where
-* the loop crosses unity, the tie changes nothing but the operating point.
-rarm xreg.xclamp.tap_fast xreg.xclamp.string21 {armed > 0.5 ? 1 : 1e15}
+* With armed = 1 the one-shot's timing node is held at ground, so the fast path stays armed and
+* drives its shunt beside the slow amplifier's, as it does for the first microseconds of a push.
+rarm xreg.xclamp.disarm 0 {armed > 0.5 ? 1 : 1e15}
 varmed armed 0 {armed}
 
 * LOAD AND PUSH
@@ -50,7 +48,7 @@ cload vout 0 {cload}
 save v(vout) v(shunt) v(armed) i(vbreak) v(xbgr.xcore.nb) v(xbgr.xcore.nr)
 op
 let ptat = v(xbgr.xcore.nb) - v(xbgr.xcore.nr)
-* The armed fast path holds VOUT near its trip of about 1.23 V, the shunt amplifier near 1.26 V.
+* The armed fast path holds VOUT near its trip of about 1.23 V, the slow amplifier near 1.26 V.
 let level = 1.26 - 0.03*v(armed)
 if abs(v(vout)/level - 1) < 0.03 and ptat > 0.03 and ptat < 0.08
   set sinking

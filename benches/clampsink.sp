@@ -33,9 +33,9 @@ meas tran array_v avg v(xdut.xbgr.xcore.nr) from=550u to=559u
 let ptat = ptat_v - array_v
 
 * RIPPLE, PEAK AND DIP
-* ripple_mv counts over the last 20 us, after the fast path has let go and the shunt amplifier holds
-* VOUT. push_ripple_mv counts from 1 us after the push starts, so it covers the fast path letting go
-* and any oscillation on the way. push_min_v counts from the push's start.
+* ripple_mv counts over the last 20 us, after the fast path has disarmed and the slow amplifier holds
+* VOUT. push_ripple_mv counts from 1 us after the push starts, so it covers the armed fast path, its
+* hand-over to the slow amplifier and any oscillation on the way. push_min_v counts from the push's start.
 let push = time ge 560u
 let armed = time ge 561u
 let settled = time ge 580u

@@ -28,6 +28,6 @@ xdivider vin vss kelvin fb sel divider ; 1.2 V and 1.0 V taps
 
 * OVERSHOOT CLAMP
 * Off at rest. It trips on VOUT itself at 1.224 V in both selections.
-xclamp vin vss vout vref ibias_ea shunt clamp ; shunt amplifier at 1.26 V and a fast path on VOUT's rises
+xclamp vin vss vout vref ibias_ea shunt clamp ; one-shot fast shunt and a slow shunt regulator at 1.26 V
 
 .ends regulator
