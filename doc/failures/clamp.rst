@@ -169,6 +169,116 @@ the push at 2 us, attempt 3 with signoff. Push figures are for 5 mA in 100 ns at
   needs a drive node of low impedance, which costs detector current, or a boost that acts only far
   above the armed level, so that the armed loop keeps its margin.
 
+Fourth attempt: a shunt amplifier at threshold with a high-passed fast path
+---------------------------------------------------------------------------
+
+Design note
+~~~~~~~~~~~
+
+- With 5 mA rising in 100 ns the push is 50 uA/ns times t, and into 5 pF its charge lifts VOUT by
+  about 5 mV times t² (t in ns). To stay within 120 mV of 1.2 V the sink must carry the push within
+  about 5 ns of the ramp's start, and within 14 ns at 40 pF.
+- The two-shunt clamp misses this by gate charge rather than by detector speed. At the hand-over the
+  slow shunt's gate sits at 0.16 V and must climb about 0.9 V across its Miller capacitor (W-1).
+- A shunt whose gate rests at threshold and is driven class-AB by the detector alone is one loop
+  around CL. It crosses unity at G/CL, G being its transconductance from VOUT. With an integrator
+  for the level and its zero at ωz, a current ramp k leaves an error of k/(G·ωz). The follower's
+  own loop rings near 200 MHz, so the crossing must stay under about 100 MHz at 5 pF, and ωz under
+  half the crossing at 0.5 mA and 40 pF. That gives an error near 1 V for the 5 mA ramp.
+- A two-stage shunt amplifier with its Miller capacitor Cm from VOUT to the shunt gate behaves
+  differently. Above its unity-gain frequency ωu the gate follows VOUT through Cm, so the shunt is
+  a diode from VOUT with no loop delay, and below ωu the amplifier integrates. VOUT sees
+  sCL + gm2 + gm2·ωu/s, and the ramp error is k/(gm2·ωu). With gm2 near 25 mS at 5 mA and
+  ωu = 2π·5 MHz it is about 40 mV. The second pole gm2/CL is lowest at 0.5 mA and 40 pF (near
+  20 MHz), which bounds ωu whatever CL is.
+- The amplifier's gate must rest near threshold from a replica, so that the diode conducts from the
+  first mV and the gate has only about 0.3 V to climb. Its level stays at 1.26 V (tap at 20/28),
+  because an integrator whose level lies within the amplifier's offset of 1.2 V winds up at rest.
+- A diode from a rest current of tens of uA is far too weak for a 20 mA release in 20 ns, so a fast
+  path stays for releases. Its tap follows VOUT through the capacitive divider of 3/4 and rests at
+  vref through a resistor. It trips on any rise of about 24 mV, at 1.224 V from rest, and lets go
+  once VOUT holds still. Nothing disarms it and nothing hands over.
+
+===============================  ============  ===================  ===========  =============  ============
+Circuit                          Sink delay    Gate charge          Quiescent    Rest margin    Release peak
+===============================  ============  ===================  ===========  =============  ============
+Two shunts, one-shot (landed)    about 8 ns    0.9 V at hand-over   about 30 uA  24 and 60 mV   1.312 V
+One gate, injector (attempt 3)   10 to 20 ns   0.6 to 1 V           about 35 uA  12 to 24 mV    1.375 V
+Class-AB from the detector       loop-bound    small                low          24 mV          not built
+Shunt amplifier at threshold     none (Cm)     about 0.3 V          its rest     60 mV          fast path
+===============================  ============  ===================  ===========  =============  ============
+
+The note favours the last row. The release peaks are signoff figures at slow_cold and 40 pF.
+
+Tries
+~~~~~
+
+Tries 1 to 5 ran in a scratch deck of the regulator with an ideal 0.9 V reference and 5 uA bias,
+VIN at the corner's vdd and the push at 2 us. It is not in the repository. Figures are at tt unless
+a corner is named.
+
+- Try 1, class-AB from the detector. A 10 kOhm and 5 pF zero on detect replaced the one-shot and
+  the slow amplifier. The loop read 45.9 degrees at 6.0 MHz (0.5 mA, 40 pF) and 58.8 degrees at
+  69 MHz with 5.4 dB of gain margin (5 mA, 5 pF), and the 5 mA push at 5 pF peaked at 1.845 V and
+  rang for 100 ns, as the note predicts.
+- Try 2, the shunt amplifier alone. A 12 uA tail, Cm 1.9 pF, a 400 um shunt, and a source
+  follower from a replica under the gate. The 5 mA push at 5 pF peaked at 1.372 V, the 0.5 mA push
+  at 40 pF at 1.269 V, VOUT never fell below 1.200 V, and the loop read 74.7 to 86.4 degrees. The
+  release peaked at 1.383 V at 40 pF.
+- Try 3, the old fast path on the amplifier's tap, so that it trips near 1.285 V. The release read
+  1.381 V and the push 1.344 V.
+- Try 4, the fast path on the high-passed tap. The release fell to 1.297 V, but a 5 mA push at 5 pF
+  left the fast path holding VOUT in a limit cycle near 125 MHz, 222 mV peak to peak around
+  1.203 V. A 30 kOhm high-pass, a fast shunt of half the width and a 6 uA detect load kept it.
+- Try 5, the fast driver capped by a PMOS current source. At 100 uA the 5 mA push peaked at
+  1.300 V with VOUT down to 1.158 V, and the release read 1.319 V. At 200 uA the release read
+  1.299 V but the push 1.330 V with VOUT down to 1.145 V. With a kit resistor of 220 kOhm and the
+  cap at 130 uA, slow_cold read a push peak of 1.314 V and a release peak of 1.305 V. We built this
+  as commit 268a17e.
+
+On 268a17e (``signoff sim signoff/cruxquiet.toml BENCH --corner tt,slow_cold,fast_hot -j 2``,
+benches clampsink, release and clamploop, and iq at tt):
+
+========================  ============  ======  ========================
+Row                       Worst figure  Limit   Where
+========================  ============  ======  ========================
+clampsink_peak            1.3200 V      1.32 V  fast_hot, 5 mA, 5 pF
+clampsink_dip             1.1552 V      1.14 V  fast_hot, 5 mA, 5 pF
+clampsink_armed_ripple    0.58 mV       60 mV   fast_hot, 0.5 mA
+clampsink_ripple          0.16 mV       10 mV   fast_hot
+release_peak              1.3165 V      1.32 V  slow_cold, 5 pF
+release_vref_kick         2.46 mV       9 mV    fast_hot, 40 pF
+clamp_phase_margin        72.9 deg      45 deg  fast_hot, 0.5 mA, 40 pF
+clamp_armed_phase_margin  none          45 deg  every run
+quiescent                 254.8 uA      160 uA  tt
+========================  ============  ======  ========================
+
+- With the fast tap tied to the string (armed = 1) clamploop printed no figure: the operating point
+  left VOUT outside the bench's window around 1.23 V, or at fast_hot and 0.5 mA did not converge.
+  In the scratch deck try 5 read -12.0 degrees at 68 MHz in that state (0.5 mA, 5 pF), with the fast
+  path regulating alone, and 110 degrees at 5 mA, where its cap leaves the push to the amplifier.
+- The push peak misses by 0.03 mV at one point and every other push row is met. The fast path
+  rings for the first 100 ns of a 5 mA push at 5 pF before its cap stops it.
+- The quiescent current rose by 121 uA. At rest the amplifier steers only part of its tail, so
+  the floor follower carries 3.6 uA against a design of 12 uA and holds the gate 60 mV above the
+  replica's level, where the shunt draws 109 uA (operating point of the scratch deck).
+- Try 6 (commit fe46bdd) cut the shunt's rest to about 12 uA (wider replica, narrower follower)
+  and the tail to 8 uA. The quiescent current read 157.7 uA (iq, tt). clampsink then showed that
+  the rest current is what damps the fast path: at 0.5 mA and 40 pF the ripple from 1 us read 120
+  to 144 mV, the three runs at 0.5 mA and 5 pF printed nothing (the scratch deck at fast_hot shows
+  a limit cycle near 55 MHz, 175 mV peak to peak around 1.202 V, with the fast driver held half on),
+  and the 5 mA pushes peaked at 1.334 to 1.361 V with VOUT down to 1.083 V. We stopped that run
+  after nine of its twelve runs.
+- On try 6 none of these stopped the limit cycle at 0.5 mA and 5 pF (scratch deck, fast_hot): an
+  RC snubber of 200 or 400 Ohm and 10 pF at the shunt, a fast shunt of 1:10 with the cap doubled,
+  a 6 uA detect load, 20 or 40 kOhm from drive to ground, and a 20 kOhm high-pass (which also
+  raised the release peak to 1.329 V). A copy of the fast driver's current injected into the
+  shunt gate made the 5 mA push oscillate as well.
+- We restored the two-shunt clamp so that no met row regresses. The fourth attempt stays in the
+  branch history. It needs either a fast path that is stable in its linear range at a 0.5 mA push
+  with the shunt's rest current near 12 uA (W-2), or about 100 uA more quiescent current than the
+  160 uA row leaves, which is a question for the specification.
+
 Open
 ----
 
@@ -177,7 +287,8 @@ Open
   the margin is thin. A lasting fix belongs to the EA (limit the swing of its tail and fold_mirror at
   the rail) or to the reference filter.
 - A push into VOUT peaks at 1.6 to 2.3 V against 1.32 V at every corner, and with a 10 us rise at tt
-  as well as with 100 ns. The one-gate clamp of the section above is not built yet.
+  as well as with 100 ns. The fourth attempt above reached 1.3200 V at worst but drew 254.8 uA at
+  rest, and is not in the macro.
 - With the fast path held armed, the two-shunt clamp's loop reads -77 to -15 degrees, or has no
   phase crossing above unity gain to read, and VOUT swings 186 to 781 mV while armed and dips to
   1.018 V (`signoff sim signoff/cruxquiet.toml clampsink clamploop --corner tt,slow_cold,fast_hot`). The fast path trips first, at 1.224 V, and oscillates in its linear range
@@ -187,4 +298,6 @@ Open
 - A tenfold disarm capacitor, which lets the fast path fade over microseconds, did not help. At 5 mA
   the oscillation itself then swung from 1.08 V to 1.88 V while the path was still armed.
 - The fast path needs a stable linear range, or the slow amplifier has to take a slow push below the
-  fast trip, which leaves too little room above the regulated output in the 1.2 V selection.
+  fast trip, which leaves too little room above the regulated output in the 1.2 V selection. The
+  fourth attempt found a third way, a shunt amplifier whose rest current damps the fast path, and
+  its cost in quiescent current.
