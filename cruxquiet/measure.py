@@ -191,6 +191,55 @@ def powerup_file(path):
     return powerup(*([row[i] for row in rows] for i in range(5)))
 
 
+# BROWN-OUT
+
+def brownout(times, vin, vout, ptat, target=1.2, band=0.02, alive=0.06, before_span=20e-6):
+    """Recovery and peak of a run in which VIN settles, dips once and returns to its first level.
+
+    The dip starts when VIN first leaves 0.1% of its final level after settling there, and VIN is
+    back when it last enters that band. The level before the dip is VOUT's mean over the 20 us
+    before it. The recovery time counts from VIN's return until VOUT stays within 2% of that level,
+    and a VOUT still outside at the run's end reads the whole time after the return. The circuit
+    must be alive before the dip (VOUT within 6% of the target and the PTAT voltage between 0.03 and
+    0.08 V), or nothing is measured.
+    """
+    if not (len(times) == len(vin) == len(vout) == len(ptat)) or len(times) < 10:
+        raise MeasureError("the brown-out columns differ in length or are too short")
+    level = vin[-1]
+
+    def inside(v):
+        return abs(v - level) <= 1e-3 * abs(level)
+
+    settled = next((i for i, v in enumerate(vin) if inside(v)), None)
+    start = next((i for i in range(settled, len(vin)) if not inside(vin[i])), None) if settled is not None else None
+    if start is None:
+        raise MeasureError("VIN never settles and then dips")
+    back = max(i for i in range(start, len(vin)) if not inside(vin[i])) + 1
+    if back >= len(vin):
+        raise MeasureError("VIN does not return to its first level")
+    window = [i for i in range(settled, start) if times[i] >= times[start] - before_span]
+    if len(window) < 3:
+        raise MeasureError("too few points before the dip to read VOUT's level")
+    before = sum(vout[i] for i in window) / len(window)
+    ptat_before = sum(ptat[i] for i in window) / len(window)
+    if abs(before / target - 1.0) > alive or not 0.03 < ptat_before < 0.08:
+        raise MeasureError(f"the circuit is not alive before the dip (VOUT {before:.4g} V, PTAT {ptat_before:.4g} V)")
+    last_out = times[back]
+    for i in range(back, len(times)):
+        if abs(vout[i] - before) > band * before:
+            last_out = times[i]
+    return {
+        "vout_before_v": before,
+        "t_recover_us": (last_out - times[back]) * 1e6,
+        "vout_peak_v": max(vout[start:]),
+    }
+
+
+def brownout_file(path):
+    rows = read_columns(path, 4)
+    return brownout(*([row[i] for row in rows] for i in range(4)))
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -207,6 +256,8 @@ def main(argv=None):
     command.add_argument("window_end", type=float)
     command = commands.add_parser("powerup", help="file of time, VIN, VOUT, sel and the highest npn VCE")
     command.add_argument("path")
+    command = commands.add_parser("brownout", help="file of time, VIN, VOUT and the PTAT voltage")
+    command.add_argument("path")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "loop":
@@ -215,6 +266,8 @@ def main(argv=None):
             figures = margins(arguments.path)
         elif arguments.command == "powerup":
             figures = powerup_file(arguments.path)
+        elif arguments.command == "brownout":
+            figures = brownout_file(arguments.path)
         else:
             figures = loadstep(arguments.path, arguments.edge_start, arguments.edge_end, arguments.window_end)
     except MeasureError as error:

@@ -47,10 +47,52 @@ xmheld_n held bypass vss vss sg13_hv_nmos w=0.5u l=40u ng=1 ; weak, 1/40 of the 
 xmlatch bypass held latch vss sg13_hv_nmos w=0.5u l=20u ng=1 ; weak, so the gate falls slowly, holds it at vss once released
 xmlatch_timer latch timer vss vss sg13_hv_nmos w=1u l=1u ng=1 ; breaks the latch path while the timer is low
 
+* RE-ARM
+* The reset device empties the timer whenever the node far is high. That opens the latch path and
+* lets the pull-up close the switch. Once far falls, the timer runs again from vss, and the switch
+* opens as at power-up. far is high while vref is outside a window of about 1% around vbg, and
+* while the core mirror carries no current.
+xmreset timer far vss vss sg13_hv_nmos w=1u l=1u ng=1 ; empties the 1.6 pF timer within 1 us
+
+* COMPARATOR BIAS
+xmbias_copy bias mirror_gate vin vin sg13_hv_pmos w=1u l=10u ng=1 ; 200 nA, 1/30 of a core branch device
+xmbias bias bias vss vss sg13_hv_nmos w=8u l=8u ng=1 ; 25 nA/um, gm/ID 20 (tt table), saturates under 0.15 V
+
+* UPPER EDGE
+* Each pair is unbalanced 8 to 7 in width, so its output falls only once its narrow side leads by
+* about 9 mV at tt. The long inputs sit in moderate inversion at gm/ID 15, not the 25 that the L=4u
+* table gives at the same inversion level, so the ratio was set from the window bench. NMOS inputs
+* keep a VIN well off vref, and long narrow inputs keep their drain overlap on vref near 1 fF.
+xmtail_upper tail_upper bias vss vss sg13_hv_nmos w=8u l=8u ng=1 ; copy of the bias diode, 200 nA
+xmupper_vref upper vref tail_upper vss sg13_hv_nmos w=3.5u l=14u ng=1 ; 100 nA, gm/ID 15 in the window bench, 49 um2 for matching
+xmupper_vbg upper_diode vbg tail_upper vss sg13_hv_nmos w=4u l=14u ng=1 ; 8/7 of the vref side, 56 um2
+xmupper_load upper_diode upper_diode vin vin sg13_hv_pmos w=1u l=20u ng=1 ; 100 nA, gm/ID 8, its mismatch referred to the input shrinks by 8/28
+xmupper_copy upper upper_diode vin vin sg13_hv_pmos w=1u l=20u ng=1 ; copy of the load, upper falls once vref leads
+
+* LOWER EDGE
+xmtail_lower tail_lower bias vss vss sg13_hv_nmos w=8u l=8u ng=1 ; copy of the bias diode, 200 nA
+xmlower_vbg lower vbg tail_lower vss sg13_hv_nmos w=3.5u l=14u ng=1 ; as xmupper_vref
+xmlower_vref lower_diode vref tail_lower vss sg13_hv_nmos w=4u l=14u ng=1 ; 8/7 of the vbg side, 56 um2
+xmlower_load lower_diode lower_diode vin vin sg13_hv_pmos w=1u l=20u ng=1 ; 100 nA, as the upper load
+xmlower_copy lower lower_diode vin vin sg13_hv_pmos w=1u l=20u ng=1 ; copy of the load, lower falls once vbg leads
+
+* FAR
+* Either pair's output pulls far up through its PMOS, against a 200 nA sink. Without core current
+* the sink stops, and the weak pull-up alone raises far, so a dead bandgap also resets the timer.
+xmfar_upper far upper vin vin sg13_hv_pmos w=1u l=1u ng=1 ; off with its gate near VIN, microamps when on
+xmfar_lower far lower vin vin sg13_hv_pmos w=1u l=1u ng=1 ; as xmfar_upper
+xmfar_sink far bias vss vss sg13_hv_nmos w=8u l=8u ng=1 ; copy of the bias diode, 200 nA
+xmfar_weak1 far_weak1 vss vin vin sg13_hv_pmos w=0.5u l=200u ng=1 ; always on, as the core's start-up pull-up
+xmfar_weak2 far_weak2 vss far_weak1 vin sg13_hv_pmos w=0.5u l=200u ng=1 ; in series with xmfar_weak1
+xmfar_weak3 far vss far_weak2 vin sg13_hv_pmos w=0.5u l=200u ng=1 ; in series, about 80 nA at tt, well under the sink
+
 * WIRE LOADS
 cwire_timer timer vss 5f ; capacitor to the release device
 cwire_bypass bypass vss 5f ; drive to the switch gate
 cwire_switch switch vss 5f ; resistor to the switch
 cwire_held held vss 5f ; inverter to the latch device
+cwire_far far vss 5f ; comparator to the reset device
+cwire_upper upper vss 5f ; pair output to its far device
+cwire_lower lower vss 5f ; pair output to its far device
 
 .ends ref_filter
