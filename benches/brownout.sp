@@ -6,8 +6,10 @@ brown-out of the whole macro, VIN dips to vdip for width and returns, 1.2 V, 1.2
 
 * SUPPLY
 * VIN rises in 10 us, and the dip starts once the bypass has opened and the filter has settled.
-* Both dip edges take 5 us.
-.param dip_start=400u edge=5u
+* Both dip edges take 10 us. With 5 us a start-up sense npn of the core stopped the run at tt with
+* 'timestep too small' as VIN reached 0 or came back, after VIN had pushed the sense node to -0.4 V
+* through the start-up device's gate.
+.param dip_start=400u edge=10u
 .param back={dip_start+edge+width+edge}
 vsupply supply 0 pwl(0 0 10u {vdd} {dip_start} {vdd} {dip_start+edge} {vdip} {dip_start+edge+width} {vdip} {back} {vdd})
 

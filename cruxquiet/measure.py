@@ -196,7 +196,7 @@ def powerup_file(path):
 def brownout(times, vin, vout, ptat, target=1.2, band=0.02, alive=0.06, before_span=20e-6):
     """Recovery and peak of a run in which VIN settles, dips once and returns to its first level.
 
-    The dip starts when VIN first leaves 0.1% of its final level after settling there, and VIN is
+    The dip starts when VIN first leaves 0.1% of its highest level after settling there, and VIN is
     back when it last enters that band. The level before the dip is VOUT's mean over the 20 us
     before it. The recovery time counts from VIN's return until VOUT stays within 2% of that level,
     and a VOUT still outside at the run's end reads the whole time after the return. The circuit
@@ -205,18 +205,18 @@ def brownout(times, vin, vout, ptat, target=1.2, band=0.02, alive=0.06, before_s
     """
     if not (len(times) == len(vin) == len(vout) == len(ptat)) or len(times) < 10:
         raise MeasureError("the brown-out columns differ in length or are too short")
-    level = vin[-1]
+    level = max(vin)
 
     def inside(v):
         return abs(v - level) <= 1e-3 * abs(level)
 
-    settled = next((i for i, v in enumerate(vin) if inside(v)), None)
-    start = next((i for i in range(settled, len(vin)) if not inside(vin[i])), None) if settled is not None else None
+    if not inside(vin[-1]):
+        raise MeasureError("VIN does not return to its first level")
+    settled = next(i for i, v in enumerate(vin) if inside(v))
+    start = next((i for i in range(settled, len(vin)) if not inside(vin[i])), None)
     if start is None:
         raise MeasureError("VIN never settles and then dips")
     back = max(i for i in range(start, len(vin)) if not inside(vin[i])) + 1
-    if back >= len(vin):
-        raise MeasureError("VIN does not return to its first level")
     window = [i for i in range(settled, start) if times[i] >= times[start] - before_span]
     if len(window) < 3:
         raise MeasureError("too few points before the dip to read VOUT's level")

@@ -270,3 +270,96 @@ def test_powerup_command_prints_each_value(tmp_path, capsys):
     assert sum(line.startswith("vout_err_pct = ") for line in lines) == 2
     assert any(line.startswith("t_start_us = ") for line in lines)
     assert measure.main(["powerup", str(tmp_path / "absent.txt")]) == 1
+
+
+# BROWN-OUT
+
+def brownout_run(level=1.2, dip=1.0, start=400e-6, edge=5e-6, width=100e-6, drop=0.4, tau=20e-6, stop=1000e-6, step=0.5e-6, ptat=0.055):
+    """VIN settles at 3.3 V, dips to dip and returns, and VOUT falls by drop and recovers with tau."""
+    back = start + 2 * edge + width
+    times, vin, vout, ptats = [], [], [], []
+    for index in range(int(round(stop / step)) + 1):
+        t = index * step
+        if t < 10e-6:
+            supply = 3.3 * t / 10e-6
+        elif t < start:
+            supply = 3.3
+        elif t < start + edge:
+            supply = 3.3 + (dip - 3.3) * (t - start) / edge
+        elif t < start + edge + width:
+            supply = dip
+        elif t < back:
+            supply = dip + (3.3 - dip) * (t - start - edge - width) / edge
+        else:
+            supply = 3.3
+        if t < start:
+            output = level
+        elif t < back:
+            output = level - drop
+        else:
+            output = level - drop * math.exp(-(t - back) / tau)
+        times.append(t)
+        vin.append(supply)
+        vout.append(output)
+        ptats.append(ptat)
+    return times, vin, vout, ptats
+
+
+def test_brownout_known_recovery_from_the_return():
+    figures = measure.brownout(*brownout_run())
+    expected = 20e-6 * math.log(0.4 / (0.02 * 1.2))
+    assert figures["t_recover_us"] == pytest.approx(expected * 1e6, abs=1.0)
+    assert figures["vout_before_v"] == pytest.approx(1.2)
+    assert figures["vout_peak_v"] == pytest.approx(1.2)
+
+
+def test_brownout_recovery_does_not_count_the_dip_itself():
+    short = measure.brownout(*brownout_run(width=100e-6))
+    long = measure.brownout(*brownout_run(width=600e-6, stop=1500e-6))
+    assert long["t_recover_us"] == pytest.approx(short["t_recover_us"], abs=1.0)
+
+
+def test_brownout_never_recovering_reads_the_time_after_the_return():
+    times, vin, vout, ptats = brownout_run(tau=1.0)
+    figures = measure.brownout(times, vin, vout, ptats)
+    assert figures["t_recover_us"] == pytest.approx((1000e-6 - 510e-6) * 1e6, abs=1.0)
+
+
+@pytest.mark.parametrize("first, second", [(1.3, 1.25), (1.25, 1.3)])
+def test_brownout_peak_is_the_higher_of_two_after_the_dip_starts(first, second):
+    times, vin, vout, ptats = brownout_run()
+    vout = list(vout)
+    vout[times.index(next(t for t in times if t >= 200e-6))] = 1.4
+    vout[times.index(next(t for t in times if t >= 450e-6))] = first
+    vout[times.index(next(t for t in times if t >= 700e-6))] = second
+    assert measure.brownout(times, vin, vout, ptats)["vout_peak_v"] == pytest.approx(1.3)
+
+
+def test_brownout_dead_before_the_dip_is_refused():
+    times, vin, vout, ptats = brownout_run()
+    with pytest.raises(measure.MeasureError, match="alive"):
+        measure.brownout(times, vin, [0.6 * v for v in vout], ptats)
+    with pytest.raises(measure.MeasureError, match="alive"):
+        measure.brownout(times, vin, vout, [0.0] * len(ptats))
+
+
+def test_brownout_without_a_dip_or_a_return_fails():
+    times, vin, vout, ptats = brownout_run()
+    with pytest.raises(measure.MeasureError, match="dips"):
+        measure.brownout(times, [3.3] * len(vin), vout, ptats)
+    cut = times.index(next(t for t in times if t >= 450e-6))
+    with pytest.raises(measure.MeasureError, match="return"):
+        measure.brownout(times[:cut], vin[:cut], vout[:cut], ptats[:cut])
+
+
+def test_brownout_command_prints_figures_and_fails_on_bad_files(tmp_path, capsys):
+    path = tmp_path / "brownout.txt"
+    path.write_text("".join(" ".join(f"{x:.9e}" for x in row) + "\n" for row in zip(*brownout_run())))
+    assert measure.main(["brownout", str(path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert any(line.startswith("t_recover_us = ") for line in lines)
+    assert any(line.startswith("vout_peak_v = ") for line in lines)
+    assert measure.main(["brownout", str(tmp_path / "absent.txt")]) == 1
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(path.read_text().replace("e-", "x-", 1))
+    assert measure.main(["brownout", str(garbled)]) == 1
