@@ -95,4 +95,10 @@ cwire_far far vss 5f ; comparator to the reset device
 cwire_upper upper vss 5f ; pair output to its far device
 cwire_lower lower vss 5f ; pair output to its far device
 
+* OPERATING POINT HINT
+* The re-arm closes a loop through the latch and the switch that has no equilibrium once the leakage
+* through the filter resistor exceeds the window, as it does under gmin stepping, and the noise
+* deck's operating point then failed at slow_cold. The hint starts Newton in the state at rest.
+.nodeset v(timer)=3 v(bypass)=0 v(far)=0
+
 .ends ref_filter

@@ -1,6 +1,6 @@
 # CruxQuietLDO
 
-CruxQuietLDO is a capless 20 mA linear regulator hard macro on IHP SG13G2. It takes the 3.3 V rail that the chip's logic shares and makes 1.2 V or 1.0 V for an on-chip analog domain loaded with 5 to 40 pF. The pass device is an HV NMOS source follower, so the output pole sits at high frequency and the loop needs no external capacitor. A current-mode bandgap on npn13G2 makes a 0.9 V reference with a 4-bit trim, filtered near 80 Hz below most of its flicker noise and bypassed at power-up, and a test mux brings the filtered reference, the feedback node or a 1/20 load-current monitor to one analog pin. The macro has no logic. Every block is a hand-written SPICE subcircuit in `ip/`, sized from gm/ID tables that `cruxquiet/gmid.py` builds from ngspice sweeps on the kit. The error amplifier and the pass and sense array are drawn by short gdstk scripts in `layout/` from the kit's PCells, and every regulator bench simulates their extraction, merged into one instance for each schematic device, with the pass array's bus resistance computed from the drawn layout.
+CruxQuietLDO is a capless 20 mA linear regulator hard macro on IHP SG13G2. It takes the 3.3 V rail that the chip's logic shares and makes 1.2 V or 1.0 V for an on-chip analog domain loaded with 5 to 40 pF. The pass device is an HV NMOS source follower, so the output pole sits at high frequency and the loop needs no external capacitor. A current-mode bandgap on npn13G2 makes a 0.9 V reference with a 4-bit trim, filtered near 80 Hz below most of its flicker noise and bypassed at power-up and again after a VIN dip, and a test mux brings the filtered reference, the feedback node or a 1/20 load-current monitor to one analog pin. The macro has no logic. Every block is a hand-written SPICE subcircuit in `ip/`, sized from gm/ID tables that `cruxquiet/gmid.py` builds from ngspice sweeps on the kit. The error amplifier and the pass and sense array are drawn by short gdstk scripts in `layout/` from the kit's PCells, and every regulator bench simulates their extraction, merged into one instance for each schematic device, with the pass array's bus resistance computed from the drawn layout.
 
 ```
 VIN ──┬──────────────────────┬─────────────────────────────┬──────────────┐
