@@ -18,11 +18,11 @@ xdut vin 0 vbg vref mirror_gate ref_filter
 * vref from 3% under to 3% over vbg, in 0.1 mV steps.
 .dc vref 0.873 0.927 0.1m
 .control
-save v(xdut.far) v(vin) v(vref)
+save v(xdut.outside) v(vin) v(vref)
 run
 let half = v(vin)[0]/2
-meas dc lower_trip_v find v(vref) when v(xdut.far)=$&half fall=1
-meas dc upper_trip_v find v(vref) when v(xdut.far)=$&half rise=1
+meas dc lower_trip_v find v(vref) when v(xdut.outside)=$&half fall=1
+meas dc upper_trip_v find v(vref) when v(xdut.outside)=$&half rise=1
 let window_lower_pct = (0.9 - lower_trip_v)/0.9*100
 let window_upper_pct = (upper_trip_v - 0.9)/0.9*100
 print window_lower_pct window_upper_pct

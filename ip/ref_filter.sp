@@ -48,11 +48,11 @@ xmlatch bypass held latch vss sg13_hv_nmos w=0.5u l=20u ng=1 ; weak, so the gate
 xmlatch_timer latch timer vss vss sg13_hv_nmos w=1u l=1u ng=1 ; breaks the latch path while the timer is low
 
 * RE-ARM
-* The reset device empties the timer whenever the node far is high. That opens the latch path and
-* lets the pull-up close the switch. Once far falls, the timer runs again from vss, and the switch
-* opens as at power-up. far is high while vref is outside a window of about 1% around vbg, and
-* while the core mirror carries no current.
-xmreset timer far vss vss sg13_hv_nmos w=1u l=1u ng=1 ; empties the 1.6 pF timer within 1 us
+* The reset device empties the timer while its gate is high. That opens the latch path and lets the
+* pull-up close the switch, and once the gate falls the timer runs again from vss, so the switch
+* opens as at power-up. The gate is high while VIN is under about 2 V or the core mirror carries no
+* current, and it is kicked high for about 1 us whenever vref leaves a window of about 1% around vbg.
+xmreset timer reset vss vss sg13_hv_nmos w=1u l=1u ng=1 ; empties the 1.6 pF timer within 0.5 us
 
 * COMPARATOR BIAS
 xmbias_copy bias mirror_gate vin vin sg13_hv_pmos w=1u l=10u ng=1 ; 200 nA, 1/30 of a core branch device
@@ -66,7 +66,7 @@ xmbias bias bias vss vss sg13_hv_nmos w=8u l=8u ng=1 ; 25 nA/um, gm/ID 20 (tt ta
 xmtail_upper tail_upper bias vss vss sg13_hv_nmos w=8u l=8u ng=1 ; copy of the bias diode, 200 nA
 xmupper_vref upper vref tail_upper vss sg13_hv_nmos w=3.5u l=14u ng=1 ; 100 nA, gm/ID 15 in the window bench, 49 um2 for matching
 xmupper_vbg upper_diode vbg tail_upper vss sg13_hv_nmos w=4u l=14u ng=1 ; 8/7 of the vref side, 56 um2
-xmupper_load upper_diode upper_diode vin vin sg13_hv_pmos w=1u l=20u ng=1 ; 100 nA, gm/ID 8, its mismatch referred to the input shrinks by 8/28
+xmupper_load upper_diode upper_diode vin vin sg13_hv_pmos w=1u l=20u ng=1 ; 100 nA, gm/ID 8, its mismatch referred to the input shrinks by 8/15
 xmupper_copy upper upper_diode vin vin sg13_hv_pmos w=1u l=20u ng=1 ; copy of the load, upper falls once vref leads
 
 * LOWER EDGE
@@ -76,29 +76,41 @@ xmlower_vref lower_diode vref tail_lower vss sg13_hv_nmos w=4u l=14u ng=1 ; 8/7 
 xmlower_load lower_diode lower_diode vin vin sg13_hv_pmos w=1u l=20u ng=1 ; 100 nA, as the upper load
 xmlower_copy lower lower_diode vin vin sg13_hv_pmos w=1u l=20u ng=1 ; copy of the load, lower falls once vbg leads
 
-* FAR
-* Either pair's output pulls far up through its PMOS, against a 200 nA sink. Without core current
-* the sink stops, and the weak pull-up alone raises far, so a dead bandgap also resets the timer.
-xmfar_upper far upper vin vin sg13_hv_pmos w=1u l=1u ng=1 ; off with its gate near VIN, microamps when on
-xmfar_lower far lower vin vin sg13_hv_pmos w=1u l=1u ng=1 ; as xmfar_upper
-xmfar_sink far bias vss vss sg13_hv_nmos w=8u l=8u ng=1 ; copy of the bias diode, 200 nA
-xmfar_weak1 far_weak1 vss vin vin sg13_hv_pmos w=0.5u l=200u ng=1 ; always on, as the core's start-up pull-up
-xmfar_weak2 far_weak2 vss far_weak1 vin sg13_hv_pmos w=0.5u l=200u ng=1 ; in series with xmfar_weak1
-xmfar_weak3 far vss far_weak2 vin sg13_hv_pmos w=0.5u l=200u ng=1 ; in series, about 80 nA at tt, well under the sink
+* OUTSIDE FLAG
+* Either pair's output pulls the flag up through its PMOS, against a 200 nA sink.
+xmoutside_upper outside upper vin vin sg13_hv_pmos w=1u l=1u ng=1 ; off with its gate near VIN, microamps when on
+xmoutside_lower outside lower vin vin sg13_hv_pmos w=1u l=1u ng=1 ; as xmoutside_upper
+xmoutside_sink outside bias vss vss sg13_hv_nmos w=8u l=8u ng=1 ; copy of the bias diode, 200 nA
+
+* RESET GATE
+* The flag reaches the reset gate through a capacitor, so its rising edge restarts the timer and a
+* held flag does not. With the flag wired to the gate, the window closed a loop through the latch and
+* the switch that has no equilibrium once the leakage through the filter resistor exceeds the
+* window, as it does under gmin stepping, and the noise deck lost its operating point at slow_cold.
+xckick outside reset cap_cmim w=8u l=8u ; about 100 fF, lifts the gate by about 2.5 V against its 15 fF
+* Without core current the sink stops, and without VIN its enable device opens. The weak pull-up
+* then raises the gate alone.
+xmreset_weak1 reset_weak1 vss vin vin sg13_hv_pmos w=0.5u l=200u ng=1 ; always on, as the core's start-up pull-up
+xmreset_weak2 reset_weak2 vss reset_weak1 vin sg13_hv_pmos w=0.5u l=200u ng=1 ; in series with xmreset_weak1
+xmreset_weak3 reset vss reset_weak2 vin sg13_hv_pmos w=0.5u l=200u ng=1 ; in series, about 80 nA at tt, well under the sink
+xmreset_enable reset vin_ok reset_sink vss sg13_hv_nmos w=2u l=1u ng=1 ; conducts once VIN passes about 2 V
+xmreset_sink reset_sink bias vss vss sg13_hv_nmos w=8u l=8u ng=1 ; copy of the bias diode, 200 nA, ends a kick in about 1 us
+
+* VIN LEVEL
+* vin_ok sits two PMOS thresholds under VIN, so the enable device needs VIN above two PMOS and one
+* NMOS threshold, 1.6 V at fast_hot to 2.2 V at slow_cold from the gm/ID tables.
+xmlevel1 level level vin vin sg13_hv_pmos w=1u l=8u ng=1 ; diode, 50 nA, gm/ID 10 at L=4u (tt table) at equal density
+xmlevel2 vin_ok vin_ok level level sg13_hv_pmos w=1u l=8u ng=1 ; diode, well at its source so that it adds no body effect
+xmlevel_sink vin_ok bias vss vss sg13_hv_nmos w=2u l=8u ng=1 ; 1/4 of the bias diode, 50 nA
 
 * WIRE LOADS
 cwire_timer timer vss 5f ; capacitor to the release device
 cwire_bypass bypass vss 5f ; drive to the switch gate
 cwire_switch switch vss 5f ; resistor to the switch
 cwire_held held vss 5f ; inverter to the latch device
-cwire_far far vss 5f ; comparator to the reset device
-cwire_upper upper vss 5f ; pair output to its far device
-cwire_lower lower vss 5f ; pair output to its far device
-
-* OPERATING POINT HINT
-* The re-arm closes a loop through the latch and the switch that has no equilibrium once the leakage
-* through the filter resistor exceeds the window, as it does under gmin stepping, and the noise
-* deck's operating point then failed at slow_cold. The hint starts Newton in the state at rest.
-.nodeset v(timer)=3 v(bypass)=0 v(far)=0
+cwire_outside outside vss 5f ; flag to the kick capacitor
+cwire_reset reset vss 5f ; kick capacitor to the reset device
+cwire_upper upper vss 5f ; pair output to its flag device
+cwire_lower lower vss 5f ; pair output to its flag device
 
 .ends ref_filter
