@@ -15,6 +15,9 @@ The design
   the switch gate, which flows to vss through the latch.
 - The timer starts only once the bandgap runs, and its level is absolute, so during a slow VIN ramp
   the switch opens only after VIN has passed about 2 V.
+- A reset device empties the timer again, which lets the latch go and closes the switch, while VIN
+  is under about 2 V or the core mirror carries no current, and for about 1 us whenever vref leaves
+  a window of about 1% around vbg (attempt 6). The timer then runs again as at power-up.
 
 Results
 -------
