@@ -29,8 +29,8 @@ cload vout 0 40p
 xdut vin 0 vout sel trim3 trim2 trim1 trim0 test_en test_sel1 test_sel0 atest cruxquiet_ldo
 
 * The run ends 600 us after VIN is back, beyond the 500 us limit, so a late recovery still reads.
-* The 0.1 us step limit is numerical, as in the powerup bench, whose first 14 us this run repeats.
-.tran 0.5u {back+600u} 0 0.1u
+* The 0.2 us step limit is numerical, as in the powerup bench, whose start-up release this run repeats.
+.tran 0.5u {back+600u} 0 0.2u
 .control
 save v(supply) v(vout) v(xdut.xbgr.xcore.nb) v(xdut.xbgr.xcore.nr)
 run

@@ -22,10 +22,9 @@ cload vout 0 40p
 
 xdut vin 0 vout sel trim3 trim2 trim1 trim0 test_en test_sel1 test_sel0 atest cruxquiet_ldo
 
-* The 0.1 us step limit is numerical, as in the bgr bench: with more, Newton failed in an array npn at
-* the start-up release at fast_low_hot, and with 0.2 us and rshunt=1e12 a start-up sense npn stopped
-* the 10 us ramp at slow_cold with 'timestep too small' 14 us into the run.
-.tran 0.5u {ramp+900u} 0 0.1u
+* The 0.2 us step limit is numerical, as in the bgr bench: with more, Newton failed in an array npn at
+* the start-up release at fast_low_hot.
+.tran 0.5u {ramp+900u} 0 0.2u
 .control
 save v(supply) v(vout) v(sel_drive) v(xdut.xbgr.xcore.na) v(xdut.xbgr.xcore.nr) v(xdut.xbgr.xcore.sense)
 run

@@ -15,8 +15,8 @@ vref vref 0 0.9
 xdut vin 0 vbg vref mirror_gate ref_filter
 
 * SWEEP
-* vref from 3% under to 3% over vbg, in 0.1 mV steps.
-.dc vref 0.873 0.927 0.1m
+* vref from 6% under to 6% over vbg, in 0.1 mV steps.
+.dc vref 0.846 0.954 0.1m
 .control
 save v(xdut.outside) v(vin) v(vref)
 run

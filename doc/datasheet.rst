@@ -1,7 +1,7 @@
 CruxQuietLDO datasheet
 ======================
 
-CruxQuietLDO is a capless linear regulator hard macro for an on-chip analog domain on IHP SG13G2. An HV NMOS source follower passes up to 20 mA from the 3.0 to 3.6 V rail that the chip's logic shares to a 1.2 V or 1.0 V output loaded with 5 to 40 pF on chip. The loop needs no external capacitor. The error amplifier is a single-stage folded cascode whose gate capacitance (Cp of 15 pF in the amplifier and 11.25 pF in the gate_cap cell) sets a unity-gain frequency near 1.4 MHz, and the follower's low output resistance keeps the output pole well above it. A current-mode bandgap on npn13G2 makes the 0.9 V reference, trimmed by a 4-bit code in its output resistor and filtered by a 64 MOhm and 31 pF low-pass near 80 Hz, below most of the bandgap's flicker noise. A timer shorts the filter resistor for about 180 to 250 us after the bandgap starts, and again whenever VIN falls under about 2 V, the bandgap's mirror stops or vref leaves a window of about 1% around the bandgap's output, so the filter recovers from a VIN dip as from a power-up. A shunt clamp at VOUT catches fast load releases that the follower cannot sink. A test mux brings the filtered reference, the feedback node or a 1/20 copy of the load current to the atest pin. The macro has no logic, and select, trim and test inputs are pins at VIN levels.
+CruxQuietLDO is a capless linear regulator hard macro for an on-chip analog domain on IHP SG13G2. An HV NMOS source follower passes up to 20 mA from the 3.0 to 3.6 V rail that the chip's logic shares to a 1.2 V or 1.0 V output loaded with 5 to 40 pF on chip. The loop needs no external capacitor. The error amplifier is a single-stage folded cascode whose gate capacitance (Cp of 15 pF in the amplifier and 11.25 pF in the gate_cap cell) sets a unity-gain frequency near 1.4 MHz, and the follower's low output resistance keeps the output pole well above it. A current-mode bandgap on npn13G2 makes the 0.9 V reference, trimmed by a 4-bit code in its output resistor and filtered by a 64 MOhm and 31 pF low-pass near 80 Hz, below most of the bandgap's flicker noise. A timer shorts the filter resistor for about 180 to 250 us after the bandgap starts, and again whenever VIN falls under about 2 V, the bandgap's mirror stops or vref leaves a window of about 3% around the bandgap's output, so the filter recovers from a VIN dip as from a power-up. A shunt clamp at VOUT catches fast load releases that the follower cannot sink. A test mux brings the filtered reference, the feedback node or a 1/20 copy of the load current to the atest pin. The macro has no logic, and select, trim and test inputs are pins at VIN levels.
 
 .. image:: plots/block_diagram.png
 
@@ -105,7 +105,7 @@ Operation
 ---------
 
 - **Power-up.** The gate is held low until the bandgap bias flows. While the filter's bypass is closed, vref follows the bandgap and VOUT follows vref up, so it arrives with little overshoot. The bypass opens once the timer node has passed about 1.8 V, so during a slow VIN ramp it stays closed until VIN is past that level.
-- **VIN dips.** VIN is the logic rail, so it may dip. A dip under about 2 V, a stop of the bandgap's mirror, or a move of vref out of its window closes the bypass again, and the timer then runs as at power-up. A dip too shallow and short to do any of these leaves the bypass open, and vref returns within the filter's time constant. The brown-out rows of the table below bound the recovery and the peak.
+- **VIN dips.** VIN is the logic rail, so it may dip. A dip under about 2 V, a stop of the bandgap's mirror, or a move of vref out of its window closes the bypass again, and the timer then runs as at power-up. Under the first two, vref is also emptied, so VOUT falls and starts again from zero as at power-up. A dip too shallow and short to do any of these leaves the bypass open, and vref, then less than the window from the bandgap's output, returns within the filter's time constant. The brown-out rows of the table below bound the recovery and the peak.
 - **Output selection.** sel high gives 1.2 V (β = 0.75), sel low gives 1.0 V (β = 0.9). sel may change at any load from 100 uA to 20 mA, and the dip, the peak and the settling are bounded by the selection rows of the table below. The clamp trips on VOUT itself, so a falling sel does not fire it.
 - **Trim.** The output rises with the code. Code 1000 is the untrimmed setting, and the nominal output lies halfway between 0111 and 1000.
 - **Load edges.** Releases from 20 mA to 100 uA as fast as 20 ns are covered by the release rows. The clamp's fast path trips at 1.224 V for such releases, and a slow shunt amplifier holds VOUT at 1.26 V if a current is pushed into VOUT for longer.

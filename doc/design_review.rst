@@ -213,3 +213,29 @@ The landing with the EA and the pass array drawn, the model and the datasheet wa
      - ``make crossings``, its table in the crossings notes
 
 The crossings of the first landing that stopped the simulator were traced as well. At fast_high_cold the monitor's bias line fell 2.8 V in under a nanosecond when test_en rose and kicked the bandgap, so the monitor's bias switch now ramps its gate over about a microsecond. At fast_low_hot the start-up stopped with a numerical failure in an npn although no node moved faster than 2 V/us, so the bgr and powerup benches limit their step to 0.2 us (Whole macro and trim, section Crossings that stopped the simulator).
+
+Review of the repairs landing
+-----------------------------
+
+The landing with the 80 Hz reference filter and its power-up bypass was reviewed by reading its netlists and measurement code, with one-corner runs of copies of the power-up bench that changed only the VIN or trim waveform, and a model loop run through the margin code. The figures below come from the runs named in each row and in the failure notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covering bench or test
+   * - X-1
+     - The trim waited 5 ms a reading, set from R_iso into the tester's 100 pF alone, while the reference filter lies in the same path. In mode 01 at slow_cold atest still read 1.44% above its settled value 5 ms after a move from 1111 to 1000, so a die near mid-range read a step away at the verify read and was refused. Both tester back ends took waiting as free.
+     - Each wait comes from both lags at their slowest (filter 3.45 ms, from the model bench at slow_cold, and 0.66 ms of R_iso into 100 pF), for every earlier move, so that each reading lies within 0.07% of its settled value, a tenth of a step. The test time per die is 160 to 179 ms. The model back end's atest follows both lags (Trim waits in the integration notes).
+     - trimsettle bench, row trim_settle at three corners for moves of 15 steps up and down and one step; ``tests/test_trim.py`` on the model back end with the lags, where the old 5 ms wait makes dies near mid-range take another code or be refused
+   * - X-2
+     - The bypass latch stayed set through a VIN dip. With VIN at 1.0 V for 2 ms (tt, 1 mA, 40 pF), vref drained through the 64 MOhm resistor, and VOUT read 0.889 V 100 us after VIN was back and 1.111 V after 3 ms.
+     - A reset device empties the timer, which frees the latch and closes the bypass, while VIN is under about 2 V or the core mirror stops, and for about 1 us whenever vref leaves a window of about 3% around vbg on either side. Under the first two holds vref is emptied as well, so VOUT starts again as at power-up. The window reaches the reset through a capacitor, so no loop closes at DC (Reference filter notes, section Re-arm after a VIN dip).
+     - brownout bench, rows brownout_recovery and brownout_peak, VIN at 0, 1.0, 1.4 and 1.8 V for 100 us and 2 ms at three corners; window bench, rows filter_window_lower and filter_window_upper at 3 sigma of 12 samples at three corners; the noise, powerup, release and psrr rows at three corners; ``tests/test_measure.py`` for the brown-out measure
+   * - X-3
+     - The loop bench opened the loop at fb, and VOUT's coupling into vref through the clamp's input gate stayed closed inside the opened loop, which gave it a right-half-plane pole pair. The margin code took the resulting lead back by a turn, so a model loop of that structure, unstable when closed, read 356.9 degrees of phase margin.
+     - The loop bench opens the loop at the pass gate, between the EA's output and the gate net, where every loop through VOUT passes, with voltage and current injection as before. The margin code takes no turn back and refuses a loop gain that leads at its crossing (Regulator loop notes, section Loop break at the pass gate).
+     - loop bench, rows phase_margin and gain_margin at three corners; ``tests/test_measure.py`` with the model loop opened at fb (refused) and at the gate (negative margin) and its stable twin (86.2 degrees)

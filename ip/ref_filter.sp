@@ -51,7 +51,7 @@ xmlatch_timer latch timer vss vss sg13_hv_nmos w=1u l=1u ng=1 ; breaks the latch
 * The reset device empties the timer while its gate is high. That opens the latch path and lets the
 * pull-up close the switch, and once the gate falls the timer runs again from vss, so the switch
 * opens as at power-up. The gate is high while VIN is under about 2 V or the core mirror carries no
-* current, and it is kicked high for about 1 us whenever vref leaves a window of about 1% around vbg.
+* current, and it is kicked high for about 1 us whenever vref leaves a window of about 3% around vbg.
 xmreset timer reset vss vss sg13_hv_nmos w=1u l=1u ng=1 ; empties the 1.6 pF timer within 0.5 us
 
 * COMPARATOR BIAS
@@ -59,20 +59,21 @@ xmbias_copy bias mirror_gate vin vin sg13_hv_pmos w=1u l=10u ng=1 ; 200 nA, 1/30
 xmbias bias bias vss vss sg13_hv_nmos w=8u l=8u ng=1 ; 25 nA/um, gm/ID 20 (tt table), saturates under 0.15 V
 
 * UPPER EDGE
-* Each pair is unbalanced 8 to 7 in width, so its output falls only once its narrow side leads by
-* about 9 mV at tt. The long inputs sit in moderate inversion at gm/ID 15, not the 25 that the L=4u
+* Each pair is unbalanced 3 to 2 in width, so its output falls only once its narrow side leads by
+* about 27 mV at tt. The window is wide because rshunt pulls vref up to about 1.3% under vbg in
+* simulation (Reference filter notes, section Shunt offset against the window). The long inputs sit in moderate inversion at gm/ID 15, not the 25 that the L=4u
 * table gives at the same inversion level, so the ratio was set from the window bench. NMOS inputs
 * keep a VIN well off vref, and long narrow inputs keep their drain overlap on vref near 1 fF.
 xmtail_upper tail_upper bias vss vss sg13_hv_nmos w=8u l=8u ng=1 ; copy of the bias diode, 200 nA
-xmupper_vref upper vref tail_upper vss sg13_hv_nmos w=3.5u l=14u ng=1 ; 100 nA, gm/ID 15 in the window bench, 49 um2 for matching
-xmupper_vbg upper_diode vbg tail_upper vss sg13_hv_nmos w=4u l=14u ng=1 ; 8/7 of the vref side, 56 um2
+xmupper_vref upper vref tail_upper vss sg13_hv_nmos w=4u l=14u ng=1 ; 100 nA, gm/ID 15 in the window bench, 56 um2 for matching
+xmupper_vbg upper_diode vbg tail_upper vss sg13_hv_nmos w=6u l=14u ng=1 ; 3/2 of the vref side, 84 um2
 xmupper_load upper_diode upper_diode vin vin sg13_hv_pmos w=1u l=20u ng=1 ; 100 nA, gm/ID 8, its mismatch referred to the input shrinks by 8/15
 xmupper_copy upper upper_diode vin vin sg13_hv_pmos w=1u l=20u ng=1 ; copy of the load, upper falls once vref leads
 
 * LOWER EDGE
 xmtail_lower tail_lower bias vss vss sg13_hv_nmos w=8u l=8u ng=1 ; copy of the bias diode, 200 nA
-xmlower_vbg lower vbg tail_lower vss sg13_hv_nmos w=3.5u l=14u ng=1 ; as xmupper_vref
-xmlower_vref lower_diode vref tail_lower vss sg13_hv_nmos w=4u l=14u ng=1 ; 8/7 of the vbg side, 56 um2
+xmlower_vbg lower vbg tail_lower vss sg13_hv_nmos w=4u l=14u ng=1 ; as xmupper_vref
+xmlower_vref lower_diode vref tail_lower vss sg13_hv_nmos w=6u l=14u ng=1 ; 3/2 of the vbg side, 84 um2
 xmlower_load lower_diode lower_diode vin vin sg13_hv_pmos w=1u l=20u ng=1 ; 100 nA, as the upper load
 xmlower_copy lower lower_diode vin vin sg13_hv_pmos w=1u l=20u ng=1 ; copy of the load, lower falls once vbg leads
 
@@ -103,6 +104,18 @@ xmlevel1 level level vin vin sg13_hv_pmos w=1u l=8u ng=1 ; diode, 50 nA, gm/ID 1
 xmlevel2 vin_ok vin_ok level level sg13_hv_pmos w=1u l=8u ng=1 ; diode, well at its source so that it adds no body effect
 xmlevel_sink vin_ok bias vss vss sg13_hv_nmos w=2u l=8u ng=1 ; 1/4 of the bias diode, 50 nA
 
+* VIN LOW
+* low is high under the same holds as the reset gate, VIN under the enable level or no core current,
+* but the window's kick does not reach it. xmempty then empties vref, so VOUT starts again from zero
+* as at power-up. At VIN 1.4 V the bandgap read 1.07 V for want of headroom, vref followed it through
+* the bypass, and on VIN's return VOUT peaked at 1.368 V at slow_cold.
+xmlow_weak1 low_weak1 vss vin vin sg13_hv_pmos w=0.5u l=200u ng=1 ; as xmreset_weak1
+xmlow_weak2 low_weak2 vss low_weak1 vin sg13_hv_pmos w=0.5u l=200u ng=1 ; in series
+xmlow_weak3 low vss low_weak2 vin sg13_hv_pmos w=0.5u l=200u ng=1 ; in series, about 80 nA at tt
+xmlow_enable low vin_ok low_sink vss sg13_hv_nmos w=2u l=1u ng=1 ; as xmreset_enable
+xmlow_sink low_sink bias vss vss sg13_hv_nmos w=8u l=8u ng=1 ; copy of the bias diode, 200 nA
+xmempty vref low vss vss sg13_hv_nmos w=1u l=2u ng=1 ; microamps at VIN 1.4 V, empties the 31 pF in a few us
+
 * WIRE LOADS
 cwire_timer timer vss 5f ; capacitor to the release device
 cwire_bypass bypass vss 5f ; drive to the switch gate
@@ -112,5 +125,6 @@ cwire_outside outside vss 5f ; flag to the kick capacitor
 cwire_reset reset vss 5f ; kick capacitor to the reset device
 cwire_upper upper vss 5f ; pair output to its flag device
 cwire_lower lower vss 5f ; pair output to its flag device
+cwire_low low vss 5f ; hold to the emptying device
 
 .ends ref_filter

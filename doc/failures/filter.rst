@@ -17,7 +17,7 @@ The design
   the switch opens only after VIN has passed about 2 V.
 - A reset device empties the timer again, which lets the latch go and closes the switch, while VIN
   is under about 2 V or the core mirror carries no current, and for about 1 us whenever vref leaves
-  a window of about 1% around vbg (attempt 6). The timer then runs again as at power-up.
+  a window of about 3% around vbg (attempt 6). The timer then runs again as at power-up.
 
 Results
 -------
@@ -112,6 +112,9 @@ netlists showed three more failures.
   settle, so the closed loop is stable. The margin measurement now takes a phase above +180 degrees
   back by whole turns, which can only lower a margin, and reads 80.9 degrees at worst, as before the
   filter. ``tests/test_measure.py`` has a loop with such a pole pair.
+  The repairs landing replaced this. The loop bench now opens the loop at the pass gate, where the
+  opened loop has no such poles, and the margin code takes no turn back (Regulator loop notes,
+  section Loop break at the pass gate).
 - The release bench at tt and 40 pF stopped with 'timestep too small' in a start-up npn of the core
   218 us into the run. Saved at a finer step, the bypass latch drops the switch gate by 1 V in 30 ns
   there, and vbg dips 0.9 mV. A capacitor on the latch node, alone or behind 1 MOhm to the switch
@@ -121,4 +124,65 @@ netlists showed three more failures.
 - The imonloop bench at the crossing fast_high_cold lost its operating point: gmin and source
   stepping failed, and the transient operating point ended with vbg at 0.76 V and vref at 0.67 V.
   A ``.nodeset`` of the timer at VIN and the switch gate at vss gives the operating point at once in
-  a scratch copy of the deck. It stands in ``signoff/pending`` until the benches carry such a hint.
+  a scratch copy of the deck. The imonloop bench now carries that hint with its reason, and the
+  crossing reads 65.13 degrees.
+
+Re-arm after a VIN dip
+----------------------
+
+The latch of attempt 3 stayed set through a VIN dip. With VIN at 1.0 V for 2 ms at tt, vref drained
+through the 64 MOhm resistor and VOUT read 0.889 V 100 us after VIN was back (design review X-2). The
+bypass must close again whenever vref is far from vbg, in either direction and whatever the cause,
+and then open as at power-up.
+
+Attempt 4: the window wired to the reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Change: two NMOS pairs, each unbalanced 8 to 7 in width, compared vref with vbg from either side,
+  about 1% apart. Either output raised a flag that drove a reset device on the timer, and a weak
+  PMOS pull-up raised it when the core mirror carried no current. rshunt went to 1 TOhm in all
+  three configurations, so that its offset on vref fell well inside the window.
+- Result: the flag, the latch and the switch closed a loop. Once the leakage through the filter
+  resistor exceeded the window, as under gmin stepping, that loop had no equilibrium, and the noise
+  deck's operating point failed at slow_cold.
+
+Attempt 5: an operating point hint in the cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Change: a ``.nodeset`` in the filter's subcircuit started the timer at VIN and the switch gate and
+  the flag at vss.
+- We replaced it by attempt 6, since a hint only starts Newton near the state at rest and leaves the
+  loop without an equilibrium in the cell.
+
+Attempt 6: a kicked reset and two holds, kept
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The flag reaches the reset gate through a 100 fF capacitor, so its rising edge empties the timer
+  for about 1 us and a held flag does not. No loop is closed at DC.
+- The reset gate is held high while VIN is under two PMOS and one NMOS threshold (1.6 V at fast_hot
+  to 2.2 V at slow_cold from the gm/ID tables), and through the weak pull-up while the core mirror
+  carries no current.
+- The first brown-out run at slow_cold read a peak of 1.3678 V after 2 ms at 1.4 V. A scratch copy
+  of that run at tt with more nodes saved showed why: at 1.4 V the bandgap read 1.072 V for want of
+  headroom, vref followed it through the bypass to 0.994 V, and on VIN's return VOUT followed vref
+  to 1.3057 V. A device on vref now empties it under the same two holds, without the window's kick,
+  so VOUT starts again from zero as at power-up.
+
+Shunt offset against the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- At rshunt=1e12 the psrr bench's operating point failed at tt, gmin stepping, source stepping and
+  the transient fallback alike, and so did the testmode bench's monitor entry at 0.4 V, also with a
+  ``.nodeset`` of the timer and the switch gate. With the filter of attempt 3 in a copy of the psrr
+  deck the operating point also needed the transient fallback at 1e12. rshunt stays 1e11.
+- At 1e11, operating points in copies of the psrr deck read vref 8.2 mV under vbg at tt and
+  11.4 mV (1.25%) at slow_cold, which is the edge of a 1% window. The pairs are now unbalanced 3 to 2,
+  which puts the window near 3%.
+- A dip that leaves vref inside the window but more than 2% from vbg, with VIN above the hold level
+  and the bandgap running, is not re-armed, and VOUT then settles with the filter's time constant.
+  None of the brown-out bench's dips does so.
+
+Results
+~~~~~~~
+
+RESULTS_PLACEHOLDER

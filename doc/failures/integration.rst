@@ -7,7 +7,7 @@ Operating points
 - The trim bench read VOUT 0.13 V at -20 C after a good trim at 27 C. The operating point had failed, and the transient operating point that ngspice falls back to ended with vref at 0.1 V, because the reference filter's 72 us time constant had not run out. A transient power-up at the same corner reached 1.2 V.
 - The failure showed a singular matrix in the mux's isolation resistor chain, and in test mode the operating point failed again once the monitor was in the netlist. Single-device mirrors in place of the monitor's stacks converged, in a scratch copy.
 - We set ``rshunt=1e11`` for every bench. 1 TOhm cured the cold case but not test mode, and 10 GOhm loaded R_iso enough to read the feedback node 1.1% low after the R_iso correction. At 100 GOhm every bench converges, and the trim reading is about 0.1% low.
-- The reference filter's re-arm window needs the shunt offset on vref well under 1%, so rshunt is now 1e12 in every configuration (Reference filter, section Shunt offset against the window). The powerup bench's 10 us ramp at slow_cold then stopped with 'timestep too small' in a start-up sense npn, and its step limit is now 0.1 us.
+- The reference filter's re-arm window must clear the shunt offset on vref. At rshunt=1e12, a tenth of the shunt current, the psrr and testmode operating points failed at tt, the transient fallback included, so rshunt stays 1e11 and the window is about 3% wide (Reference filter, section Shunt offset against the window).
 - The trim back end now treats a transient operating point, a failed source stepping or any ngspice error as a failed reading, so such a die gives no code.
 
 Benches
