@@ -266,7 +266,7 @@ The waits are whole tenths of a millisecond. A move up and a move down of the sa
 
 The test time per die is the sum of its waits (``trim_time_s`` in ``cruxquiet/trim.py``), 159.7 ms for a die that takes code 1111 and 178.5 ms for one that takes 0000. The reading itself and the tester's own overhead come on top.
 
-- The waits rely on no bypass of the filter. A wider code move may close the filter's bypass and settle sooner, and then waits longer than it needs.
+- The waits rely on no bypass of the filter. A move of more than about four steps takes vref out of the re-arm window, closes the bypass and settles sooner, and then waits longer than it needs.
 - On the model back end, whose atest follows both lags exactly, every reading of a trim with these constants lies within the tolerance of its settled value, and the chosen code is that of a settled tester. With the earlier fixed 5 ms wait the same dies near mid-range are refused or take another code (``tests/test_trim.py``).
 - The trim bench reads operating points, which are settled, so it does not check the waits. The trimsettle bench does, below.
 

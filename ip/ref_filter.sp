@@ -61,9 +61,10 @@ xmbias bias bias vss vss sg13_hv_nmos w=8u l=8u ng=1 ; 25 nA/um, gm/ID 20 (tt ta
 * UPPER EDGE
 * Each pair is unbalanced 3 to 2 in width, so its output falls only once its narrow side leads by
 * about 27 mV at tt. The window is wide because rshunt pulls vref up to about 1.3% under vbg in
-* simulation (Reference filter notes, section Shunt offset against the window). The long inputs sit in moderate inversion at gm/ID 15, not the 25 that the L=4u
-* table gives at the same inversion level, so the ratio was set from the window bench. NMOS inputs
-* keep a VIN well off vref, and long narrow inputs keep their drain overlap on vref near 1 fF.
+* simulation (Reference filter notes, section Shunt offset against the window). The long inputs
+* sit in moderate inversion at gm/ID 15, not the 25 that the L=4u table gives at the same inversion
+* level, so the ratio was set from the window bench. NMOS inputs keep a VIN well off vref, and long
+* narrow inputs keep their drain overlap on vref near 1 fF.
 xmtail_upper tail_upper bias vss vss sg13_hv_nmos w=8u l=8u ng=1 ; copy of the bias diode, 200 nA
 xmupper_vref upper vref tail_upper vss sg13_hv_nmos w=4u l=14u ng=1 ; 100 nA, gm/ID 15 in the window bench, 56 um2 for matching
 xmupper_vbg upper_diode vbg tail_upper vss sg13_hv_nmos w=6u l=14u ng=1 ; 3/2 of the vref side, 84 um2

@@ -185,4 +185,18 @@ Shunt offset against the window
 Results
 ~~~~~~~
 
-RESULTS_PLACEHOLDER
+From ``signoff sim signoff/cruxquiet.toml brownout --corner C -j 4`` at each corner and
+``signoff sim signoff/cruxquiet.toml window --corner tt -j 2``, on the circuit of commit 220461b.
+Each dip runs at 1.2 V with 1.2 kOhm and 40 pF, VIN at 0, 1.0, 1.4 or 1.8 V for 100 us or 2 ms.
+
+======================================  ==============  ==============  ==============
+Figure                                  tt              slow_cold       fast_hot
+======================================  ==============  ==============  ==============
+recovery to 2% after VIN is back, us    25.2 to 33.2    34.4 to 39.8    0 to 27.5
+highest VOUT from the dip's start, V    1.2046          1.2089          1.2077
+window at 3 sigma, below and above      2.48% / 2.42%   not run         not run
+======================================  ==============  ==============  ==============
+
+- At fast_hot a dip to 1.8 V stays above the hold level, and VOUT holds within 2% through it.
+- The noise, powerup, release and psrr rows at the three corners come from the CI run named in the
+  README.
