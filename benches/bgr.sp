@@ -62,8 +62,9 @@ xload4 bias4 bias4 0 0 sg13_hv_nmos w=6u l=1u ng=1 ; one diode for the three bia
 save v(vref) v(xbgr.vbg) v(xbgr.xcore.nb) v(xbgr.xcore.nr) v(vref1) v(vref2) v(vref3) v(vref4)
 * The step limit is numerical. At fast_low_hot a 0.5 us limit let Newton fail in an array npn while the
 * start-up let go, though no node moved faster than 2 V/us there, and 0.2 us ran through with the
-* waveform of a 2 ns limit.
-tran 0.5u 2200u 0 0.2u
+* waveform of a 2 ns limit. With the filter's re-arm, 0.2 us stopped in the same npn 6.1 us into the
+* ramp at the crossing slow_low_hot, and 0.1 us runs through.
+tran 0.5u 2200u 0 0.1u
 
 * SETTLED VALUES
 meas tran vref_v find v(vref) at=780u

@@ -32,9 +32,11 @@ iinject 0 cascode_gate dc 0 ac 0
 * OPERATING POINT
 * At ff, 3.6 V and -20 C gmin and source stepping failed, and the transient operating point that
 * ngspice falls back to ended with the bandgap short of its level. The hint starts the filter's timer
-* at VIN and its bypass switch open, the state they rest in after power-up. The re-arm's reset and
-* hold nodes rest at vss, and without them in the hint the same corner failed again.
-.nodeset v(xbgr.xfilter.timer)={vdd} v(xbgr.xfilter.bypass)=0 v(xbgr.xfilter.reset)=0 v(xbgr.xfilter.low)=0
+* at VIN and its bypass switch open, the state they rest in after power-up. The re-arm's nodes
+* take their rest as well, flag, reset and hold at vss and the window's pair outputs at VIN. With
+* only the timer and the switch in the hint, fast_high_cold and slow_passives_best failed again.
+.nodeset v(xbgr.xfilter.timer)={vdd} v(xbgr.xfilter.bypass)=0 v(xbgr.xfilter.reset)=0
++ v(xbgr.xfilter.low)=0 v(xbgr.xfilter.outside)=0 v(xbgr.xfilter.upper)={vdd} v(xbgr.xfilter.lower)={vdd}
 
 * TESTER AND LOAD
 vatest atest 0 0.4

@@ -167,6 +167,13 @@ Attempt 6: a kicked reset and two holds, kept
   headroom, vref followed it through the bypass to 0.994 V, and on VIN's return VOUT followed vref
   to 1.3057 V. A device on vref now empties it under the same two holds, without the window's kick,
   so VOUT starts again from zero as at power-up.
+- With that device, the bgr bench at the crossing slow_low_hot stopped with 'timestep too small' in
+  an array npn 6.1 us into the VIN ramp, and ran through in a copy with a 0.1 us step limit, which the
+  bench now takes. A device that held the switch open under the holds, so that the emptying device
+  would not load vbg, ran that copy at 0.2 us, but stopped every brown-out run at fast_hot in an
+  array npn 13 us into the power-up, and some at slow_cold in a start-up sense npn at VIN's return,
+  long and narrow or not. Unloaded by the filter capacitor, vbg starts too fast for the simulator,
+  so that device is not in the cell.
 
 Shunt offset against the window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
