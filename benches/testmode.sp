@@ -39,6 +39,14 @@ cload vout 0 40p
 
 xdut vin 0 vout sel trim3 trim2 trim1 trim0 test_en test_sel1 test_sel0 atest cruxquiet_ldo
 
+* OPERATING POINT
+* The leakage point with atest at VIN lost gmin and source stepping, and the transient operating
+* point that ngspice falls back to made this the longest run of CI. The hint starts the filter in
+* its rest after power-up, as in the imonloop bench.
+.nodeset v(xdut.xbgr.xfilter.timer)={vdd} v(xdut.xbgr.xfilter.bypass)=0 v(xdut.xbgr.xfilter.reset)=0
++ v(xdut.xbgr.xfilter.low)=0 v(xdut.xbgr.xfilter.outside)=0 v(xdut.xbgr.xfilter.upper)={vdd}
++ v(xdut.xbgr.xfilter.lower)={vdd}
+
 .control
 save v(vout) v(vin) v(atest) v(xdut.vref) v(xdut.mon_out) v(xdut.xmux.mon_gate) v(xdut.xmux.mon_gate_b)
 + v(xdut.xmux.mode00) v(xdut.xmux.mode00_b) v(xdut.xmux.mode01) v(xdut.xmux.mode01_b)

@@ -15,7 +15,7 @@ trim code move of {move} steps in mode 01 at 1.2 V, 1 mA, 40 pF, atest read at t
 * cruxquiet.trim.move_wait_s(15) and move_wait_s(1), the waits for a lone move from a settled code.
 * The procedure's own waits are never shorter, since earlier moves only add to what is left to settle.
 * tests/test_trim.py holds these two numbers equal to the procedure's.
-.param wait_largest = 18.7m
+.param wait_largest = 18.8m
 .param wait_one_step = 9.2m
 .param wait = {abs(move) > 1 ? wait_largest : wait_one_step}
 vread read_time 0 {edge + wait}

@@ -77,6 +77,11 @@ def bandgap_deck(header, netlist, vdd, corner_temp):
         "",
         "xbgr vin 0 vref ibias_ea ibias_mon ibias_mux trim3 trim2 trim1 trim0 amp_out amp_out bgr",
         "",
+        "* FILTER PROBE",
+        "* A current into vref reads the filter's impedance. vref over vbg with VIN moving is a ratio of",
+        "* two tiny signals, which the re-arm window's own coupling from VIN into vref spoils.",
+        "iprobe 0 vref dc 0 ac 0",
+        "",
         ".control",
     ]
     core = "xbgr.xcore"
@@ -125,6 +130,11 @@ def bandgap_deck(header, netlist, vdd, corner_temp):
         "let filter_gain = v(vref)/v(xbgr.vbg)",
         "set wr_singlescale",
         "wrdata bandgap_ac.txt real(supply_gain) imag(supply_gain) real(filter_gain) imag(filter_gain)",
+        "alter vsupply acmag=0",
+        "alter iprobe acmag=1",
+        "ac lin 1 10k 10k",
+        "let filter_impedance = v(vref)",
+        "wrdata filter_ac.txt real(filter_impedance) imag(filter_impedance)",
         ".endc",
         ".end",
     ]
@@ -379,6 +389,14 @@ def simulate(folder, name, deck):
     return values
 
 
+def filter_capacitance(resistance, frequency, impedance):
+    """The filter's capacitance from its impedance seen at vref, Z = R/(1 + sRC), vbg being low impedance."""
+    ratio = resistance / abs(impedance)
+    if not ratio > 1.0:
+        raise BenchError(f"the filter's impedance at {frequency:g} Hz is not below its resistance")
+    return math.sqrt(ratio ** 2 - 1.0) / (2 * math.pi * frequency * resistance)
+
+
 def table(path, count):
     """Columns of a wrdata file with one scale: frequency, then count values."""
     if not path.exists():
@@ -439,9 +457,8 @@ def run(header, netlist, folder, vdd, corner_temp):
     take("bgr_supply_gain", low[1], f"bandgap .ac at {low[0]:g} Hz")
     take("bgr_supply_zero_hz", low[1] / slope / (2 * math.pi), f"bandgap .ac, rising slope at {rising[0]:g} Hz")
     take("bgr_supply_pole_hz", peak / abs(slope) / (2 * math.pi), "bandgap .ac, highest magnitude over the rising slope")
-    point = nearest(rows, 1e4)
-    magnitude = abs(complex(point[3], point[4]))
-    take("filter_c", 1.0 / (2 * math.pi * parameters["filter_r"] * point[0] / math.sqrt(1.0 / magnitude ** 2 - 1.0)), f"bandgap .ac, filter at {point[0]:g} Hz")
+    frequency, real, imaginary = table(folder / "bandgap" / "filter_ac.txt", 2)[0]
+    take("filter_c", filter_capacitance(parameters["filter_r"], frequency, complex(real, imaginary)), f"bandgap .ac, current into vref at {frequency:g} Hz")
 
     # PASS AND SENSE
     # Columns: drain moves (source, gate current), gate moves (source, gate), source moves (source, gate),

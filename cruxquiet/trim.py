@@ -13,9 +13,9 @@ PINS = ("sel", "trim3", "trim2", "trim1", "trim0", "test_en", "test_sel1", "test
 # vref, and atest follows fb through R_iso into the tester's capacitance: two first-order lags.
 # Both constants are their slowest, and every wait holds what is left of every earlier move under
 # the tolerance.
-# filter_r·filter_c of the model bench at slow_cold, 97.49 MOhm and 35.42 pF
+# filter_r·filter_c of the model bench at slow_cold, 97.49 MOhm and 35.53 pF
 # (signoff sim signoff/cruxquiet.toml model --corner slow_cold). The trimsettle bench fits 3.43 ms to vref there.
-FILTER_S = 97.49e6 * 35.42e-12
+FILTER_S = 97.49e6 * 35.53e-12
 # R_iso at the kit's wcs sheet resistance (rppd 286 against 260 Ohm a square) reads 6.48 MOhm in the
 # trimsettle bench at slow_cold, -20 C. rppd's +170 ppm/K raise it to about 6.6 MOhm at 85 C, which we take.
 ISOLATION_HIGH_OHM = 6.6e6

@@ -236,8 +236,8 @@ A code change moves vbg at once. vref follows it through the reference filter, t
      - Value
      - Source
    * - Filter time constant
-     - 3.45 ms
-     - filter_r and filter_c (97.49 MOhm, 35.42 pF) of ``signoff sim signoff/cruxquiet.toml model --corner slow_cold``, beside the trimsettle bench's fit to vref below
+     - 3.46 ms
+     - filter_r and filter_c (97.49 MOhm, 35.53 pF) of ``signoff sim signoff/cruxquiet.toml model --corner slow_cold``, beside the trimsettle bench's fit to vref below
    * - Tester time constant
      - 0.66 ms
      - R_iso of 6.6 MOhm into 100 pF. The kit's wcs rppd gives 6.48 MOhm at -20 C in the trimsettle bench at slow_cold, and rppd's +170 ppm/K adds about 2% at 85 C
@@ -256,15 +256,15 @@ The waits are whole tenths of a millisecond. A move up and a move down of the sa
    * - Reading
      - Wait
    * - code 0000, after test entry
-     - 18.7 ms
+     - 18.8 ms
    * - each further code of the sweep
-     - 9.4 ms
+     - 9.5 ms
    * - the chosen code again, from 1111
      - 0 ms (code 1111) to 18.8 ms (code 0000)
    * - a lone move of one step, or of 15, from a settled code
-     - 9.2 ms, 18.7 ms
+     - 9.2 ms, 18.8 ms
 
-The test time per die is the sum of its waits (``trim_time_s`` in ``cruxquiet/trim.py``), 159.7 ms for a die that takes code 1111 and 178.5 ms for one that takes 0000. The reading itself and the tester's own overhead come on top.
+The test time per die is the sum of its waits (``trim_time_s`` in ``cruxquiet/trim.py``), 161.3 ms for a die that takes code 1111 and 180.1 ms for one that takes 0000. The reading itself and the tester's own overhead come on top.
 
 - The waits rely on no bypass of the filter. A move of more than about four steps takes vref out of the re-arm window, closes the bypass and settles sooner, and then waits longer than it needs.
 - On the model back end, whose atest follows both lags exactly, every reading of a trim with these constants lies within the tolerance of its settled value, and the chosen code is that of a settled tester. With the earlier fixed 5 ms wait the same dies near mid-range are refused or take another code (``tests/test_trim.py``).

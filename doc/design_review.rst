@@ -229,7 +229,7 @@ The landing with the 80 Hz reference filter and its power-up bypass was reviewed
      - Covering bench or test
    * - X-1
      - The trim waited 5 ms a reading, set from R_iso into the tester's 100 pF alone, while the reference filter lies in the same path. In mode 01 at slow_cold atest still read 1.44% above its settled value 5 ms after a move from 1111 to 1000, so a die near mid-range read a step away at the verify read and was refused. Both tester back ends took waiting as free.
-     - Each wait comes from both lags at their slowest (filter 3.45 ms, from the model bench at slow_cold, and 0.66 ms of R_iso into 100 pF), for every earlier move, so that each reading lies within 0.07% of its settled value, a tenth of a step. The test time per die is 160 to 179 ms. The model back end's atest follows both lags (Trim waits in the integration notes).
+     - Each wait comes from both lags at their slowest (filter 3.46 ms, from the model bench at slow_cold, and 0.66 ms of R_iso into 100 pF), for every earlier move, so that each reading lies within 0.07% of its settled value, a tenth of a step. The test time per die is 161 to 180 ms. The model back end's atest follows both lags (Trim waits in the integration notes).
      - trimsettle bench, row trim_settle at three corners for moves of 15 steps up and down and one step; ``tests/test_trim.py`` on the model back end with the lags, where the old 5 ms wait makes dies near mid-range take another code or be refused
    * - X-2
      - The bypass latch stayed set through a VIN dip. With VIN at 1.0 V for 2 ms (tt, 1 mA, 40 pF), vref drained through the 64 MOhm resistor, and VOUT read 0.889 V 100 us after VIN was back and 1.111 V after 3 ms.

@@ -235,3 +235,18 @@ def test_gate_capacitance_divides_the_cgd_path():
     # No loop and no load: at high frequency the gate is the divider Cgd/(C_gate + Cgg), times gm/gms.
     die = regulator(pass_cgd=5e-12, pass_cgg=5e-12, gate_capacitance=15e-12, pass_gds=0.0)
     assert abs(die.paths(1e9, 0.0)["cgd"]) == pytest.approx(5 / 20 * 0.2 / 0.25, rel=1e-3)
+
+
+def test_filter_capacitance_from_its_impedance():
+    resistance, capacitance = 97.49e6, 35.53e-12
+    impedance = resistance / (1 + 2j * math.pi * 1e4 * resistance * capacitance)
+    assert model_bench.filter_capacitance(resistance, 1e4, impedance) == pytest.approx(capacitance, rel=1e-9)
+    # Twice the capacitance halves the impedance's magnitude, nearly.
+    assert model_bench.filter_capacitance(resistance, 1e4, impedance / 2) == pytest.approx(2 * capacitance, rel=1e-3)
+
+
+def test_filter_capacitance_refuses_an_impedance_at_its_resistance():
+    with pytest.raises(model_bench.BenchError, match="not below"):
+        model_bench.filter_capacitance(64e6, 1e4, 64e6)
+    with pytest.raises(model_bench.BenchError, match="not below"):
+        model_bench.filter_capacitance(64e6, 1e4, -80e6j)

@@ -40,6 +40,6 @@ Datasheet curves
 Trim waits
 ----------
 
-- The trim waited a fixed 5 ms a reading, set from R_iso into the tester's 100 pF alone. The 80 Hz reference filter lies in the same path, with a time constant of 3.45 ms at slow_cold (model bench), so 5 ms after a move from 1111 to 1000 atest still read 1.44% high at slow_cold, and a die near mid-range was refused at the verify read (design review X-1). Both tester back ends took waiting as free. The waits now come from both lags at their slowest, the model back end follows both lags, and the trimsettle bench reads atest at the procedure's wait.
+- The trim waited a fixed 5 ms a reading, set from R_iso into the tester's 100 pF alone. The 80 Hz reference filter lies in the same path, with a time constant of 3.46 ms at slow_cold (model bench), so 5 ms after a move from 1111 to 1000 atest still read 1.44% high at slow_cold, and a die near mid-range was refused at the verify read (design review X-1). Both tester back ends took waiting as free. The waits now come from both lags at their slowest, the model back end follows both lags, and the trimsettle bench reads atest at the procedure's wait.
 - Our first schedule sized a move of n steps as n times 0.8%, and the first test die moved by 0.8% of the target a step. At the low codes of a die 5.5% low that is 0.9% of its own level, beyond the trim_step row, and its readings missed the tolerance by up to 0.009%. The test die now steps by a share of its own level, as the trim_step row reads it, and the schedule takes n steps as 1.008^n - 1, which a move down needs.
 - The first trimsettle deck judged VOUT within 6% of 1.2 V at every code. Codes 0000 and 1111 sit 5.4% from 1.2 V before the untrimmed error, so at tt code 0000 read 1.127 V and the 15-step moves printed nothing. The alive check now takes each code's own nominal output.
