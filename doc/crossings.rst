@@ -40,18 +40,16 @@ CI judges every row at tt, slow_cold and fast_hot. The ranges of the specificati
 Results
 -------
 
-The table is written by ``make crossings`` (``python3 -m cruxquiet.results crossings``) from the values of its run, here in the working tree of commit c62267c, with the 80 Hz filter, the monitor's ramped bias switch and the bgr and powerup benches' 0.2 us step limit. Each cell is the range of the row's figures at that corner over its loads, capacitances and selections. Each corner runs on its own, so a run that gives no value leaves its rows at none at that corner alone, and those cases are listed after the table.
-
-The phase margin column of that run reads one turn high (440.9 to 453.4 degrees). The margin measurement then unwrapped the phase of the opened loop, which the filter gives a right-half-plane pole pair, and it now takes such a phase back by whole turns (Reference filter, section After the merge). A rerun of ``make crossings`` on the measurement as it is now was stopped after two corners so that CI could finish; at fast_low_hot and fast_high_cold it read the same figures as the table but for that column, whose margins there read 81.4 to 92.4 and 80.9 to 91.5 degrees. The CI run named in the README reads 80.9 degrees or more at the three corners.
+The table is written by ``python3 -m cruxquiet.results crossings``, the last step of ``make crossings``, from two runs on the filter with its re-arm and the two-shunt clamp. ``make crossings`` in the working tree of commit 220461b gave fast_low_hot, fast_passives_worst and the pass_sense and ea rows. After the imonloop bench took the re-arm's rest state into its operating point hint and the bgr bench a 0.1 us step limit, fast_high_cold, slow_low_hot and slow_passives_best were run again on commit b047f40 (``signoff sim crossings/cruxquiet.toml BENCHES --corner C --samples 0 -j 5``, the benches of ``make crossings``). The cells are the same in both runs. Each cell of the table is the range of the row's figures at that corner over its loads, capacitances and selections. Each corner runs on its own, so a run that gives no value leaves its rows at none at that corner alone, and those cases are listed after the table.
 
 .. include:: crossings_table.rst
 
 What misses
 -----------
 
-- **Release peak in the heat.** The peak after a 20 ns release from 20 mA reads up to 1.356 V at slow_low_hot, 1.325 V at fast_passives_worst and 1.324 V at fast_low_hot, against 1.32 V. The clamp's fast path turns its shunt on too late when the transistors are hot.
-- **PSRR at 10 MHz at fast_low_hot.** The stretch row reads 19.89 to 19.91 dB against 20 dB there, and 20.00 dB at slow_passives_best.
-- **Monitor loop at fast_high_cold gives no value.** The imonloop bench loses its operating point there since the filter's bypass latch went in, and the transient operating point ends before the bandgap has settled.
+- **Release peak in the heat.** The peak after a 20 ns release from 20 mA reads up to 1.356 V at slow_low_hot, 1.325 V at fast_passives_worst and 1.323 V at fast_low_hot, against 1.32 V. The clamp's fast path turns its shunt on too late when the transistors are hot.
+- **PSRR at 10 MHz at fast_low_hot.** The stretch row reads 19.90 to 19.91 dB against 20 dB there, and 20.01 dB at slow_passives_best.
+- **Monitor loop at fast_high_cold, 20 mA, gives no value.** Its operating point fails, transient fallback included, with the re-arm's rest state in the hint. At 1 mA it reads 65.3 degrees. Hints that added vref and vbg, or VOUT, failed there as well in copies of the deck.
 - **The clamp with its fast path held armed** has no phase margin at any crossing, as at the three corners.
 
-Each stands in ``signoff/pending``. The start-up at fast_low_hot and the monitor at fast_high_cold, which stopped the simulator in the crossings of the first landing, now run and meet their rows (Whole macro and trim, section Crossings that stopped the simulator). Every other row is met at every crossing.
+Each stands in ``signoff/pending``. Every other row is met at every crossing.

@@ -12,123 +12,123 @@
      - fast_passives_worst
    * - psrr_100k
      - at least 30 dB
-     - 42.54
-     - 45.43
-     - 41.02
-     - 44.66
-     - 41.91
+     - 42.42
+     - 45.25
+     - 40.94
+     - 44.51
+     - 41.82
    * - load_step_undershoot
      - at most 100 mV
-     - 50.98 to 53.95
+     - 50.98 to 53.96
      - 35.81 to 37.62
-     - 56.25 to 58.83
+     - 56.26 to 58.83
      - 38.51 to 39.99
-     - 52.99 to 55.88
+     - 53 to 55.88
    * - load_step_settle
      - at most 2 us
-     - 0.014 to 0.02026
+     - 0.014
      - 0
      - 0.07605 to 0.07651
      - 0
-     - 0.03764 to 0.03963
+     - 0.03963 to 0.04001
    * - phase_margin
      - at least 45 deg
-     - 441.4 to 452.4
-     - 440.9 to 451.5
-     - 443.9 to 453.4
-     - 441.6 to 452.1
-     - 443.2 to 452.8
+     - 81.41 to 92.46
+     - 80.91 to 91.7
+     - 83.93 to 93.44
+     - 81.65 to 92.15
+     - 83.18 to 92.96
    * - function_typical
      - at least -3, at most 3 %
-     - -0.2472 to -0.1705
-     - -0.2183 to -0.1317
-     - 0.7438 to 0.8288
-     - -0.1934 to -0.09943
-     - 0.716 to 0.7949
+     - -0.2869 to -0.1954
+     - -0.2554 to -0.1538
+     - 0.7118 to 0.811
+     - -0.2296 to -0.1209
+     - 0.679 to 0.7736
    * - function
      - at least -6, at most 6 %
-     - -0.2472 to -0.1705
-     - -0.2183 to -0.1317
-     - 0.7438 to 0.8288
-     - -0.1934 to -0.09943
-     - 0.716 to 0.7949
+     - -0.2869 to -0.1954
+     - -0.2554 to -0.1538
+     - 0.7118 to 0.811
+     - -0.2296 to -0.1209
+     - 0.679 to 0.7736
    * - startup
      - at most 500 us
-     - 0 to 28.93
-     - 0 to 24.35
-     - 0 to 42.6
-     - 0 to 26.58
-     - 0 to 39.72
+     - 0 to 29.05
+     - 0 to 24.5
+     - 0 to 42.73
+     - 0 to 26.7
+     - 0 to 40.02
    * - startup_overshoot
      - at most 10 %
-     - 0.1523 to 0.2079
-     - 0.1752 to 0.2192
-     - 0.1273 to 0.1944
-     - 0.1645 to 0.2356
-     - 0.1351 to 0.1724
+     - 0.1771 to 0.2469
+     - 0.1971 to 0.2607
+     - 0.1448 to 0.2314
+     - 0.1857 to 0.2613
+     - 0.1561 to 0.2142
    * - npn_vce
      - at most 1.5 V
      - 0.5444 to 0.5448
      - 0.7058 to 0.7302
      - 0.5554 to 0.6175
-     - 0.7127 to 0.7265
+     - 0.7129 to 0.7265
      - 0.5548 to 0.5562
    * - bgr_phase_margin
      - at least 45 deg
-     - 84.87
-     - 82.44
-     - 85.09
-     - 82.9
-     - 84.84
+     - 84.89
+     - 82.46
+     - 85.1
+     - 82.92
+     - 84.85
    * - monitor_phase_margin
      - at least 45 deg
      - 65.71 to 66.28
      - none
-     - 66.01 to 66.62
-     - 65.18 to 66.35
+     - 66.02 to 66.62
+     - 65.18 to 66.41
      - 65.95 to 66.61
    * - psrr_10m
      - at least 20 dB
-     - 19.89 to 19.91 (missed)
-     - 20.19 to 20.21
-     - 21.04 to 21.05
-     - 20 to 20.02
-     - 21.2 to 21.21
+     - 19.9 to 19.91 (missed)
+     - 20.2 to 20.22
+     - 21.05 to 21.06
+     - 20.01 to 20.03
+     - 21.21 to 21.22
    * - release_peak
      - at most 1.32 V
-     - 1.272 to 1.324 (missed)
+     - 1.272 to 1.323 (missed)
      - 1.214 to 1.277
      - 1.285 to 1.356 (missed)
      - 1.222 to 1.302
      - 1.276 to 1.325 (missed)
    * - gain_margin
      - at least 10 dB
-     - 33.06 to 40.29
-     - 30.96 to 39.39
-     - 33.57 to 42.29
-     - 31.97 to 39.14
-     - 32.54 to 42.1
+     - 33.06 to 40.02
+     - 30.97 to 38.55
+     - 33.57 to 42.04
+     - 31.98 to 38.88
+     - 32.55 to 41.47
    * - release_vref_kick
      - at most 9 mV
-     - 1.837 to 5.069
-     - 1.519 to 4.622
-     - 1.423 to 3.929
-     - 1.768 to 4.525
-     - 1.308 to 3.978
+     - 1.82 to 5.025
+     - 1.504 to 4.591
+     - 1.411 to 3.902
+     - 1.746 to 4.492
+     - 1.296 to 3.949
    * - clamp_phase_margin
      - at least 45 deg
-     - 79.87 to 91.5
-     - 73.71 to 87.25
-     - 83.73 to 92.37
-     - 76.43 to 88.33
-     - 81.08 to 89.11
+     - 79.9 to 91.58
+     - 73.75 to 87.27
+     - 83.75 to 92.44
+     - 76.51 to 88.38
+     - 81.21 to 89.2
    * - bgr_forced_startup
      - at least 0.846 V
-     - 0.8744
-     - 0.8736
-     - 0.8831
-     - 0.8739
-     - 0.8828
+     - 0.8741
+     - 0.8733
+     - 0.8829
+     - 0.8737
+     - 0.8825
    * - follower_phase_margin
      - at least 45 deg
      - 86.88 to 91.23
@@ -138,22 +138,22 @@
      - 87.37 to 90.89
    * - monitor_off_current
      - at most 1 uA
-     - 0.001573
-     - 0.0009102
+     - 0.001572
+     - 0.0009099
      - 0.001008
-     - 0.0007934
+     - 0.0007931
      - 0.001743
    * - crossing_monitor_ratio
      - at least -5, at most 5 %
-     - -0.3389 to 0.929
-     - -0.4725 to 0.7236
-     - -0.4392 to 0.5888
-     - -0.723 to 0.4878
-     - -0.3331 to 0.8096
+     - -0.3396 to 0.927
+     - -0.4735 to 0.721
+     - -0.4408 to 0.5858
+     - -0.7317 to 0.4849
+     - -0.3342 to 0.8064
    * - clamp_armed_phase_margin
      - at least 45 deg
      - none
-     - -82.55 to -14.78 (missed)
+     - -82.48 to -14.78 (missed)
      - none
      - none
      - none

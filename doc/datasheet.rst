@@ -277,7 +277,7 @@ The trimsettle bench (``benches/trimsettle.sp``) runs the whole macro in mode 01
 - It prints only when both operating points regulate within 6% of their code's nominal output, the bandgap's PTAT voltage lies between 0.03 and 0.08 V, and the filter's bypass switch is open.
 - The row trim_settle holds each reading to the procedure's tolerance.
 
-Figures from ``signoff sim signoff/cruxquiet.toml trimsettle --corner tt,slow_cold,fast_hot -j 2``, in percent of the settled atest:
+Figures from the clean-clone CI run of b047f40, in percent of the settled atest:
 
 .. list-table::
    :header-rows: 1
@@ -286,24 +286,25 @@ Figures from ``signoff sim signoff/cruxquiet.toml trimsettle --corner tt,slow_co
      - tt
      - slow_cold
      - fast_hot
-   * - 0000 to 1111, 18.7 ms
-     - 0.0036
-     - 0.0540
-     - 0.00003
-   * - 1111 to 0000, 18.7 ms
-     - 0.0038
-     - 0.0600
-     - 0.00002
+   * - 0000 to 1111, 18.8 ms
+     - 0.0003
+     - 0.0070
+     - 0.0001
+   * - 1111 to 0000, 18.8 ms
+     - 0.0003
+     - 0.0069
+     - 0.0001
    * - 0111 to 1000, 9.2 ms
-     - 0.0165
-     - 0.0605
-     - 0.0013
+     - 0.0168
+     - 0.0611
+     - 0.0012
    * - vref's time constant on the one-step move (ms)
-     - 2.27
-     - 3.43
-     - 1.38
+     - 2.28
+     - 3.44
+     - 1.34
 
-- Each of the nine runs took 5 to 8 s of ngspice on one core (copies of the run decks timed one at a time), and the three corners took 39 s with ``-j 2``.
+- The 15-step moves close the filter's bypass, as above, and settle far sooner than their waits.
+- In that run each of the nine runs took 9 to 23 s of ngspice beside the other benches.
 - A 60 ms copy of the slow_cold one-step run ends within 0.0001% of the operating point, so the transient lands on the settled value that the bench compares with.
 - A copy of the same run with the old 5 ms wait reads 0.206%, so the row fails a wait that short.
 

@@ -124,8 +124,9 @@ netlists showed three more failures.
 - The imonloop bench at the crossing fast_high_cold lost its operating point: gmin and source
   stepping failed, and the transient operating point ended with vbg at 0.76 V and vref at 0.67 V.
   A ``.nodeset`` of the timer at VIN and the switch gate at vss gives the operating point at once in
-  a scratch copy of the deck. The imonloop bench now carries that hint with its reason, and the
-  crossing reads 65.13 degrees.
+  a scratch copy of the deck. The imonloop bench now carries that hint, with the re-arm's rest
+  state added. At 1 mA the crossing reads 65.3 degrees, and at 20 mA its operating point still fails
+  (Crossings, section What misses).
 
 Re-arm after a VIN dip
 ----------------------
@@ -192,18 +193,20 @@ Shunt offset against the window
 Results
 ~~~~~~~
 
-From ``signoff sim signoff/cruxquiet.toml brownout --corner C -j 4`` at each corner and
-``signoff sim signoff/cruxquiet.toml window --corner tt -j 2``, on the circuit of commit 220461b.
-Each dip runs at 1.2 V with 1.2 kOhm and 40 pF, VIN at 0, 1.0, 1.4 or 1.8 V for 100 us or 2 ms.
+From the clean-clone CI run of b047f40. Each dip runs at 1.2 V with 1.2 kOhm and 40 pF, VIN at 0,
+1.0, 1.4 or 1.8 V for 100 us or 2 ms.
 
 ======================================  ==============  ==============  ==============
 Figure                                  tt              slow_cold       fast_hot
 ======================================  ==============  ==============  ==============
 recovery to 2% after VIN is back, us    25.2 to 33.2    34.4 to 39.8    0 to 27.5
 highest VOUT from the dip's start, V    1.2046          1.2089          1.2077
-window at 3 sigma, below and above      2.48% / 2.42%   not run         not run
+window at 3 sigma, below, %             2.48            2.32            2.71
+window at 3 sigma, above, %             2.42            2.27            2.65
+noise, uVrms                            47.29           41.66           54.08
+startup, 10 us ramp, us                 32.7            39.3            27.3
+release peak, V                         1.3089          1.3114          1.3105
+PSRR at 100 kHz, dB                     43.16           43.36           43.19
 ======================================  ==============  ==============  ==============
 
 - At fast_hot a dip to 1.8 V stays above the hold level, and VOUT holds within 2% through it.
-- The noise, powerup, release and psrr rows at the three corners come from the CI run named in the
-  README.

@@ -31,55 +31,60 @@ The top subcircuit is `cruxquiet_ldo vin vss vout sel trim3 trim2 trim1 trim0 te
 
 ## Results
 
-The table is written by `python3 -m cruxquiet.results readme` from two runs on clean clones of commit eddd523. The column after extraction is the `signoff run signoff/cruxquiet.toml` that `.ci/run` made there, whose verdict was SIGNOFF OPEN, and in which the error amplifier and the pass and sense array are extracted and merged into one instance for each schematic device (capacitance from the layout, the pass array's bus and Kelvin route resistance computed from it) while the nine undrawn cells stay schematics. The schematic column is `make schematic` on a second clean clone of the same commit, which ran beside it. In the same CI run `signoff/ea.toml` ended in SIGNOFF PASS and `signoff/pass_sense.toml` in SIGNOFF OPEN, each with no DRC error and an LVS match, the latter open on its two sense ratio rows. That `.ci/run`, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, exited 0 after 3,810 s on 8 cores, which it shared with the schematic run and, for about its first 50 minutes, with `make crossings`. Earlier runs with the cores to themselves took 1,235 to 1,430 s. The commits after eddd523 change documents only.
+The table is written by `python3 -m cruxquiet.results readme` from two runs on clean clones of commit b047f40. The column after extraction is the `signoff run signoff/cruxquiet.toml` that `.ci/run` made there, whose verdict was SIGNOFF OPEN, and in which the error amplifier and the pass and sense array are extracted and merged into one instance for each schematic device (capacitance from the layout, the pass array's bus and Kelvin route resistance computed from it) while the nine undrawn cells stay schematics. The schematic column is `make schematic` on a second clean clone of the same commit, run after it. In the same CI run `signoff/ea.toml` ended in SIGNOFF PASS and `signoff/pass_sense.toml` in SIGNOFF OPEN, each with no DRC error and an LVS match, the latter open on its two sense ratio rows. That `.ci/run`, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, exited 0 after 1,610 s on 8 cores, which it had to itself. The commits after b047f40 change documents and `signoff/pending` only.
 
-Worst is the value nearest its limit over the corners tt, slow_cold and fast_hot, and Where says where the extracted run found it. Rows with samples ran 12 fixed-seed mismatch samples at each corner. Stretch rows gate nothing. The rows from the load release on are the project's own. Three planted faults stand: the bandgap's start-up disabled and two array npn wired to the wrong side (circuits, `signoff/cruxquiet.toml`), and a sense unit strapped to the pass plate (layout, `signoff/pass_sense.toml`). The model's rows compare `cruxquiet/model.py`, whose parameters come from block runs of the same corner, with the transistors. Everything not met or not built stands in `signoff/pending`, which CI prints, and the crossings of the ranges, run on c62267c with today's circuits, are in `doc/crossings.rst`.
+Worst is the value nearest its limit over the corners tt, slow_cold and fast_hot, and Where says where the extracted run found it. Rows with samples ran 12 fixed-seed mismatch samples at each corner. Stretch rows gate nothing. The rows from the test sequences on are the project's own. Three planted faults stand: the bandgap's start-up disabled and two array npn wired to the wrong side (circuits, `signoff/cruxquiet.toml`), and a sense unit strapped to the pass plate (layout, `signoff/pass_sense.toml`). The model's rows compare `cruxquiet/model.py`, whose parameters come from block runs of the same corner, with the transistors. Everything not met or not built stands in `signoff/pending`, which CI prints, and the crossings of the ranges, run on 220461b and b047f40, are in `doc/crossings.rst`.
 
 | Row | Limit | Schematic | After extraction | Where | Status |
 |---|---|---|---|---|---|
-| Output error at 1.2 V, 1 mA, after trim at 27 C, over -20..85 C and 3.0..3.6 V | at least -2, at most 2 | 0.83371 % | 0.91797 % | slow_cold sample 5 | met |
-| PSRR at 100 kHz, 20 mA | at least 30 | 43.319 dB | 43.28 dB | tt cload=40p | met |
-| Undershoot for a 100 uA to 10 mA load step in 1 us | at most 100 | 54.505 mV | 52.998 mV | fast_hot cload=40p | met |
+| Output error at 1.2 V, 1 mA, after trim at 27 C, over -20..85 C and 3.0..3.6 V | at least -2, at most 2 | none | 0.80485 % | tt sample 11 | met |
+| PSRR at 100 kHz, 20 mA | at least 30 | 43.202 dB | 43.164 dB | tt cload=40p | met |
+| Undershoot for a 100 uA to 10 mA load step in 1 us | at most 100 | 54.508 mV | 53 mV | fast_hot cload=40p | met |
 | Settling to 1% after the end of the 100 uA to 10 mA edge | at most 2 | 0.006 us | 0.014 us | fast_hot cload=40p | met |
 | Load regulation, 100 uA to 20 mA | at most 10 | 0.18534 mV | 0.18534 mV | tt | met |
-| Regulator loop phase margin, 100 uA and 20 mA, 5 and 40 pF, both output selections | at least 45 | 80.391 deg | 80.945 deg | fast_hot cload=40p iload=100u vsel=0 | met |
-| Quiescent current, 100 uA load, test mode off | at most 160 | 133.47 uA | 133.47 uA | tt | met |
-| Load-current monitor ratio error against 1/20, 1 to 20 mA | at least -5, at most 5 | 2.4477 % | -2.632 % | slow_cold sample 7 | met |
-| Output step between adjacent trim codes, rising with the code | at least 0, at most 0.8 | 0.77063 % | 0.7714 % | fast_hot sample 5 | met |
-| Margin from the 1.2 V target to the nearer end of the trim range, at 3 sigma | at least 0 | 1.4245 % | 1.585 % | fast_hot, 3sigma of 12 samples | met |
-| Whole regulator after power-up, 1 mA, mid trim code, both selections: output error | at least -3, at most 3 | 0.23358 % | 0.23347 % | tt | met |
-| Whole regulator after power-up at every corner, mid trim code: output inside the trim range | at least -6, at most 6 | 0.60891 % | 0.6088 % | slow_cold | met |
-| Time after VIN settles until VOUT is within 2% of its final value, 10 us and 1 ms ramps | at most 500 | 39.037 us | 39.036 us | slow_cold ramp=10u | met |
-| Highest VOUT during power-up, above its final value | at most 10 | 0.21554 % | 0.21707 % | tt ramp=1m | met |
-| Highest collector-emitter voltage of any npn13G2 during power-up | at most 1.5 | 0.74161 V | 0.74161 V | slow_cold ramp=1m | met |
-| Error amplifier output high level below VIN, driving the pass device at 20 mA into 1.2 V | at most 350 | 101.64 mV | 101.64 mV | fast_hot | met |
-| Bandgap amplifier loop phase margin | at least 45 | 82.782 deg | 82.782 deg | slow_cold | met |
-| Monitor loop phase margin, 1 mA and 20 mA | at least 45 | 65.321 deg | 65.319 deg | slow_cold iload=20m | met |
-| Model against transistors: PSRR at 100 kHz, 20 mA | at most 3 | 0.669 dB | 0.714 dB | slow_cold | met |
-| PSRR at 10 MHz, 20 mA | at least 20 | 20.135 dB | 20.358 dB | fast_hot cload=40p | met (stretch) |
-| Output noise 10 Hz to 100 kHz, estimated from .noise | at most 60 | 54.193 uV | 54.197 uV | fast_hot | met (stretch) |
-| Highest VOUT after a 20 mA to 100 uA load release in 20 ns, both selections | at most 1.32 | 1.3121 V | 1.3116 V | slow_cold cload=40p | met |
-| Regulator loop gain margin by double injection to 20 GHz, 100 uA and 20 mA, 5 and 40 pF, both output selections | at least 10 | 32.836 dB | 32.036 dB | fast_hot cload=40p iload=100u vsel=0 | met |
-| Largest vref move after the 20 mA to 100 uA load release, both selections, 1% of VREF | at most 9 | 7.362 mV | 5.0394 mV | fast_hot cload=5p | met |
-| Clamp loop phase margin by double injection at the clamp's shunt, while it sinks 0.5 and 5 mA pushed into VOUT at a 100 uA load, 5 and 40 pF, with the fast path disarmed | at least 45 | 78.425 deg | 78.018 deg | slow_cold armed=0 cload=40p ipush=500u | met |
+| Regulator loop phase margin, 100 uA and 20 mA, 5 and 40 pF, both output selections | at least 45 | 80.404 deg | 80.958 deg | fast_hot cload=40p iload=100u vsel=0 | met |
+| Quiescent current, 100 uA load, test mode off | at most 160 | 134.32 uA | 134.32 uA | tt | met |
+| Load-current monitor ratio error against 1/20, 1 to 20 mA | at least -5, at most 5 | none | 2.8796 % | slow_cold sample 11 | met |
+| Output step between adjacent trim codes, rising with the code | at least 0, at most 0.8 | none | 0.76989 % | fast_hot sample 6 | met |
+| Margin from the 1.2 V target to the nearer end of the trim range, at 3 sigma | at least 0 | none | 1.6866 % | fast_hot, 3sigma of 12 samples | met |
+| Whole regulator after power-up, 1 mA, mid trim code, both selections: output error | at least -3, at most 3 | 0.2138 % | 0.21368 % | tt | met |
+| Whole regulator after power-up at every corner, mid trim code: output inside the trim range | at least -6, at most 6 | 0.59163 % | 0.59154 % | slow_cold | met |
+| Time after VIN settles until VOUT is within 2% of its final value, 10 us and 1 ms ramps | at most 500 | 39.209 us | 39.276 us | slow_cold ramp=10u | met |
+| Highest VOUT during power-up, above its final value | at most 10 | 0.25233 % | 0.25319 % | tt ramp=1m | met |
+| Highest collector-emitter voltage of any npn13G2 during power-up | at most 1.5 | 0.7416 V | 0.7416 V | slow_cold ramp=1m | met |
+| Error amplifier output high level below VIN, driving the pass device at 20 mA into 1.2 V | at most 350 | 101.93 mV | 101.93 mV | fast_hot | met |
+| Bandgap amplifier loop phase margin | at least 45 | 82.805 deg | 82.805 deg | slow_cold | met |
+| Monitor loop phase margin, 1 mA and 20 mA | at least 45 | none | 65.319 deg | slow_cold iload=20m | met |
+| Model against transistors: PSRR at 100 kHz, 20 mA | at most 3 | 0.563 dB | 0.608 dB | slow_cold | met |
+| PSRR at 10 MHz, 20 mA | at least 20 | 20.138 dB | 20.362 dB | fast_hot cload=40p | met (stretch) |
+| Output noise 10 Hz to 100 kHz, estimated from .noise | at most 60 | 54.078 uV | 54.081 uV | fast_hot | met (stretch) |
+| Largest VOUT move in the test sequences 10 to 01 and 10 to 00, skews up to 1 us, atest forced at 0 V and VIN, and on monitor entry at 100 uA and 5 pF with atest held at 0 and 0.4 V | at most 40 | 16.113 mV | 16.104 mV | tt | met |
+| Highest VOUT in the test sequences, against the load's LV rating with margin | at most 1.32 | 1.1991 V | 1.199 V | tt | met |
+| Largest vref move in the test sequences, 1% of VREF | at most 9 | 2.0512 mV | 2.0496 mV | tt | met |
+| atest leakage with test mode off, atest at 0 V and VIN | at most 10 | 0.56109 nA | 0.56109 nA | fast_hot | met |
+| Lowest settled VREF over four start-ups with 3-sigma amplifier offset and mirror error forced in both signs | at least 0.846 | 0.87384 V | 0.87384 V | fast_hot | met |
+| Highest VOUT after a 20 mA to 100 uA load release in 20 ns, both selections | at most 1.32 | 1.3119 V | 1.3114 V | slow_cold cload=40p | met |
+| Regulator loop gain margin by double injection to 20 GHz, 100 uA and 20 mA, 5 and 40 pF, both output selections | at least 10 | 32.829 dB | 32.039 dB | fast_hot cload=40p iload=100u vsel=0 | met |
+| Largest vref move after the 20 mA to 100 uA load release, both selections, 1% of VREF | at most 9 | 7.3001 mV | 4.9964 mV | fast_hot cload=5p | met |
+| Clamp loop phase margin by double injection at the clamp's shunt, while it sinks 0.5 and 5 mA pushed into VOUT at a 100 uA load, 5 and 40 pF, with the fast path disarmed | at least 45 | 78.473 deg | 78.066 deg | slow_cold armed=0 cload=40p ipush=500u | met |
 | Clamp loop phase margin as above, with the fast path held armed, as it is for the first microseconds of a push | at least 45 | none | none |  | not measured |
-| Peak-to-peak VOUT ripple while the clamp sinks a steady 0.5 and 5 mA pushed into VOUT at a 100 uA load, from 20 us after the push. The 10 mV limit, 1% of the lower selection, flags any sustained oscillation | at most 10 | 0.11435 mV | 0.090014 mV | fast_hot cload=5p ipush=5m | met |
-| Lowest VOUT from the start of a 0.5 or 5 mA push into VOUT in 100 ns at a 100 uA load. The 1.14 V limit is the bottom of the 5% band at 1.2 V, so the clamp may not pull VOUT out of regulation while it takes the push | at least 1.14 | 1.0108 V | 1.0162 V | fast_hot cload=5p ipush=5m | missed |
-| Peak-to-peak VOUT from 1 us after the start of a 0.5 or 5 mA push into VOUT at a 100 uA load, through the armed fast path and its hand-over to the slow amplifier. The 60 mV limit holds the planned step of about 36 mV from the fast trip at 1.224 V to the slow level at 1.26 V with margin, and fails a sustained oscillation such as the 270 mV of the first landing | at most 60 | 787.54 mV | 780.03 mV | slow_cold cload=5p ipush=500u | missed |
-| Highest VOUT when 0.5 or 5 mA pushed into VOUT rises in 100 ns at a 100 uA load, against the load's LV rating with margin | at most 1.32 | 2.2642 V | 2.2639 V | slow_cold cload=5p ipush=5m | missed |
-| Lowest VOUT after sel falls, 100 uA and 20 mA, 5 and 40 pF | at least 0.95 | 0.98146 V | 0.98031 V | slow_cold cload=40p iload=100u | met |
-| Highest VOUT after sel rises, 100 uA and 20 mA, 5 and 40 pF | at most 1.32 | 1.2072 V | 1.2072 V | slow_cold cload=40p iload=100u | met |
-| Time from sel falling until VOUT stays within 1% of its new level | at most 20 | 0.368 us | 0.40059 us | slow_cold cload=40p iload=100u | met |
-| Time from sel rising until VOUT stays within 1% of its new level | at most 20 | 0.26236 us | 0.26942 us | slow_cold cload=40p iload=100u | met |
-| Feedback node before trim at code 1000, 27 C, 3.3 V, against 0.900 V, within the plan's pre-trim budget | at least -4.5, at most 4.5 | -2.396 % | -2.3111 % | fast_hot sample 8 | met (stretch) |
-| Lowest settled VREF over four start-ups with 3-sigma amplifier offset and mirror error forced in both signs | at least 0.846 | 0.87415 V | 0.87415 V | fast_hot | met |
-| Largest VOUT move in the test sequences 10 to 01 and 10 to 00, skews up to 1 us, atest forced at 0 V and VIN, and on monitor entry at 100 uA and 5 pF with atest held at 0 and 0.4 V | at most 40 | 16.104 mV | 16.095 mV | tt | met |
-| Highest VOUT in the test sequences, against the load's LV rating with margin | at most 1.32 | 1.2008 V | 1.2006 V | tt | met |
-| Largest vref move in the test sequences, 1% of VREF | at most 9 | 2.0399 mV | 2.0382 mV | tt | met |
-| atest leakage with test mode off, atest at 0 V and VIN | at most 10 | 0.56111 nA | 0.56111 nA | fast_hot | met |
+| Peak-to-peak VOUT ripple while the clamp sinks a steady 0.5 and 5 mA pushed into VOUT at a 100 uA load, from 20 us after the push. The 10 mV limit, 1% of the lower selection, flags any sustained oscillation | at most 10 | 0.12731 mV | 0.10339 mV | fast_hot cload=40p ipush=5m | met |
+| Lowest VOUT from the start of a 0.5 or 5 mA push into VOUT in 100 ns at a 100 uA load. The 1.14 V limit is the bottom of the 5% band at 1.2 V, so the clamp may not pull VOUT out of regulation while it takes the push | at least 1.14 | 1.0104 V | 1.0165 V | fast_hot cload=5p ipush=5m | missed |
+| Peak-to-peak VOUT from 1 us after the start of a 0.5 or 5 mA push into VOUT at a 100 uA load, through the armed fast path and its hand-over to the slow amplifier. The 60 mV limit holds the planned step of about 36 mV from the fast trip at 1.224 V to the slow level at 1.26 V with margin, and fails a sustained oscillation such as the 270 mV of the first landing | at most 60 | 787.35 mV | 780.05 mV | slow_cold cload=5p ipush=500u | missed |
+| Highest VOUT when 0.5 or 5 mA pushed into VOUT rises in 100 ns at a 100 uA load, against the load's LV rating with margin | at most 1.32 | 2.264 V | 2.2635 V | slow_cold cload=40p ipush=5m | missed |
+| Lowest VOUT after sel falls, 100 uA and 20 mA, 5 and 40 pF | at least 0.95 | 0.98131 V | 0.98016 V | slow_cold cload=40p iload=100u | met |
+| Highest VOUT after sel rises, 100 uA and 20 mA, 5 and 40 pF | at most 1.32 | 1.207 V | 1.207 V | slow_cold cload=40p iload=100u | met |
+| Time from sel falling until VOUT stays within 1% of its new level | at most 20 | 0.37493 us | 0.40008 us | slow_cold cload=40p iload=100u | met |
+| Time from sel rising until VOUT stays within 1% of its new level | at most 20 | 0.26225 us | 0.26931 us | slow_cold cload=40p iload=100u | met |
+| Time from VIN's return after a dip until VOUT stays within 2% of its level before the dip, 1.2 V, 1.2 kOhm, 40 pF, as the startup row for a first power-up | at most 500 | none | 39.818 us | slow_cold vdip=0 width=100u | met |
+| Highest VOUT from the start of a VIN dip, against the load's LV rating with margin | at most 1.32 | none | 1.2089 V | slow_cold vdip=0 width=100u | met |
+| Reference filter re-arm window below vbg at 3 sigma, vref forced: above the up to 1.3% that the simulator's shunts leave between vref and vbg at rest, and under 4%, so that a dip ending just inside the window leaves VOUT within 4% while the filter settles | at least 2, at most 4 | 3.6917 % | 3.6917 % | fast_hot, 3sigma of 12 samples | met |
+| Reference filter re-arm window above vbg at 3 sigma, vref forced, as the lower edge | at least 2, at most 4 | 2.2677 % | 2.2677 % | slow_cold, 3sigma of 12 samples | met |
+| Feedback node before trim at code 1000, 27 C, 3.3 V, against 0.900 V, within the plan's pre-trim budget | at least -4.5, at most 4.5 | none | -1.8681 % | fast_hot sample 6 | met (stretch) |
 | Model: output error at 1.2 V after the production trim on the model at 27 C and 3.3 V, at -20 and 85 C and 3.0 and 3.6 V | at least -2, at most 2 | -0.4227 % | -0.4227 % | tt | met |
 | Reference follower loop phase margin in mode 00, with the tester's 100 pF on atest and with atest open | at least 45 | 86.87 deg | 86.87 deg | fast_hot | met |
-| Monitor current with test mode off | at most 1 | 0.0016523 uA | 0.0016523 uA | fast_hot | met |
+| Monitor current with test mode off | at most 1 | 0.0016519 uA | 0.0016519 uA | fast_hot | met |
+| atest in mode 01 at 1.2 V, 1 mA, 40 pF, read at the trim procedure's wait after a lone code move of 15 steps up, 15 steps down and one step (0111 to 1000): distance from its settled value at the new code. The 0.07% limit is a tenth of a 0.72% step | at most 0.07 | 0.061285 % | 0.061093 % | slow_cold move=1 | met |
 
 ## Getting started
 
