@@ -26,6 +26,7 @@ xmode00_nc mode00_stack2 sel0_b vss vss sg13_hv_nmos w=3u l=0.6u ng=1
 xmode00_ip mode00 mode00_b vin vin sg13_hv_pmos w=2u l=0.5u ng=1
 xmode00_in mode00 mode00_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
+* Mode 01, sized as mode 00.
 xmode01_pa mode01_b test_en vin vin sg13_hv_pmos w=1u l=0.5u ng=1
 xmode01_pb mode01_b sel1_b vin vin sg13_hv_pmos w=1u l=0.5u ng=1
 xmode01_pc mode01_b test_sel0 vin vin sg13_hv_pmos w=1u l=0.5u ng=1
@@ -35,6 +36,7 @@ xmode01_nc mode01_stack2 test_sel0 vss vss sg13_hv_nmos w=3u l=0.6u ng=1
 xmode01_ip mode01 mode01_b vin vin sg13_hv_pmos w=2u l=0.5u ng=1
 xmode01_in mode01 mode01_b vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 
+* Mode 10, sized as mode 00 but for its output inverter.
 xmode10_pa mon_enable_b test_en vin vin sg13_hv_pmos w=1u l=0.5u ng=1
 xmode10_pb mon_enable_b test_sel1 vin vin sg13_hv_pmos w=1u l=0.5u ng=1
 xmode10_pc mon_enable_b sel0_b vin vin sg13_hv_pmos w=1u l=0.5u ng=1

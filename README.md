@@ -31,7 +31,7 @@ The top subcircuit is `cruxquiet_ldo vin vss vout sel trim3 trim2 trim1 trim0 te
 
 ## Results
 
-The table is written by `python3 -m cruxquiet.results readme` from two runs on clean clones of commit b047f40. The column after extraction is the `signoff run signoff/cruxquiet.toml` that `.ci/run` made there, whose verdict was SIGNOFF OPEN, and in which the error amplifier and the pass and sense array are extracted and merged into one instance for each schematic device (capacitance from the layout, the pass array's bus and Kelvin route resistance computed from it) while the nine undrawn cells stay schematics. The schematic column is `make schematic` on a second clean clone of the same commit, run after it. In the same CI run `signoff/ea.toml` ended in SIGNOFF PASS and `signoff/pass_sense.toml` in SIGNOFF OPEN, each with no DRC error and an LVS match, the latter open on its two sense ratio rows. That `.ci/run`, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, exited 0 after 1,610 s on 8 cores, which it had to itself. The commits after b047f40 change documents and `signoff/pending` only.
+The table is written by `python3 -m cruxquiet.results readme` from two runs on clean clones of commit b047f40. The column after extraction is the `signoff run signoff/cruxquiet.toml` that `.ci/run` made there, whose verdict was SIGNOFF OPEN, and in which the error amplifier and the pass and sense array are extracted and merged into one instance for each schematic device (capacitance from the layout, the pass array's bus and Kelvin route resistance computed from it) while the nine undrawn cells stay schematics. The schematic column is `make schematic` on a second clean clone of the same commit, run after it. In the same CI run `signoff/ea.toml` ended in SIGNOFF PASS and `signoff/pass_sense.toml` in SIGNOFF OPEN, each with no DRC error and an LVS match, the latter open on its two sense ratio rows. That `.ci/run`, with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, exited 0 after 1,610 s on 8 cores, which it had to itself. The commits after b047f40 change documents, `signoff/pending` and two comments in `ip/test_mux.sp` only.
 
 Worst is the value nearest its limit over the corners tt, slow_cold and fast_hot, and Where says where the extracted run found it. Rows with samples ran 12 fixed-seed mismatch samples at each corner. Stretch rows gate nothing. The rows from the test sequences on are the project's own. Three planted faults stand: the bandgap's start-up disabled and two array npn wired to the wrong side (circuits, `signoff/cruxquiet.toml`), and a sense unit strapped to the pass plate (layout, `signoff/pass_sense.toml`). The model's rows compare `cruxquiet/model.py`, whose parameters come from block runs of the same corner, with the transistors. Everything not met or not built stands in `signoff/pending`, which CI prints, and the crossings of the ranges, run on 220461b and b047f40, are in `doc/crossings.rst`.
 
